@@ -1,0 +1,97 @@
+Comparator hysteresis and delay
+
+* SUPPLIES AND REFERENCE
+VDDA vdda 0 {vdd}
+VDDL vddl 0 {vdd_logic}
+IREF vdda iref 10u
+
+* BLOCKS
+XBIAS vdda 0 iref vref ipre icmp ladp ladn ils start bias
+XCMP vdda 0 in vref ladp ladn icmp start out comparator
+XLS vddl 0 out ils shifted level_shifter
+
+* LOADS
+* The preamplifier is left out, so its PMOS diode is repeated here as the load of IPRE.
+XMPRE ipre ipre vdda vdda sg13_hv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+XRX rx shifted vddl 0 sg13g2_inv_1
+CRX rx 0 2f   ; decoder input and wire
+
+* INPUT
+* The operating point of the bias needs gmin stepping, which drops the nodeset, so the input
+* starts below the window where OUT low is the only solution. A slow triangle gives the trip
+* points, then come ramps of 5 and 25 mV/us, all referred to VREF.
+VTRI drive vref PWL(0 -80m 5u -80m 165u 80m 325u -80m
++ 357u 80m 362u 80m 394u -80m 399u -80m
++ 405.4u 80m 410.4u 80m 416.8u -80m 422u -80m)
+RIN drive in 1k
+
+.nodeset v(out)=0
+
+.control
+set num_threads=1
+save in vref out vdda
+tran 1n 422u 0 10n
+
+let vd = v(in) - v(vref)
+let half = v(vdda)[0] / 2
+
+* Measure results go to /dev/null so that only the figures below are printed.
+
+* TRIP POINTS
+let trip_up = 1e30
+let trip_down = 1e30
+meas tran trip_up find vd when v(out)=$&half rise=1 > /dev/null
+meas tran trip_down find vd when v(out)=$&half fall=1 > /dev/null
+
+* RAMP CROSSINGS
+let in_up_5 = 1e30
+let out_up_5 = 1e30
+let in_down_5 = 1e30
+let out_down_5 = 1e30
+let in_up_25 = 1e30
+let out_up_25 = 1e30
+let in_down_25 = 1e30
+let out_down_25 = 1e30
+meas tran in_up_5 when vd=$&trip_up rise=1 td=325u > /dev/null
+meas tran out_up_5 when v(out)=$&half rise=1 td=325u > /dev/null
+meas tran in_down_5 when vd=$&trip_down fall=1 td=362u > /dev/null
+meas tran out_down_5 when v(out)=$&half fall=1 td=362u > /dev/null
+meas tran in_up_25 when vd=$&trip_up rise=1 td=399u > /dev/null
+meas tran out_up_25 when v(out)=$&half rise=1 td=399u > /dev/null
+meas tran in_down_25 when vd=$&trip_down fall=1 td=410.4u > /dev/null
+meas tran out_down_25 when v(out)=$&half fall=1 td=410.4u > /dev/null
+
+* FAILED MEASURES
+let failed = 0
+if v(out)[0] > half
+  echo "error: OUT did not start low"
+  let failed = failed + 1
+end
+foreach name trip_up trip_down in_up_5 out_up_5 in_down_5 out_down_5 in_up_25 out_up_25 in_down_25 out_down_25
+  if $name > 1e29
+    echo "error: measure $name failed"
+    let failed = failed + 1
+  end
+end
+if failed > 0
+  quit 1
+end
+
+* FIGURES
+let window_mv = (trip_up - trip_down) * 1e3
+let trip_up_mv = trip_up * 1e3
+let trip_down_mv = trip_down * 1e3
+let delay_up_5_us = (out_up_5 - in_up_5) * 1e6
+let delay_down_5_us = (out_down_5 - in_down_5) * 1e6
+let delay_up_25_us = (out_up_25 - in_up_25) * 1e6
+let delay_down_25_us = (out_down_25 - in_down_25) * 1e6
+echo "window_mv = $&window_mv"
+echo "trip_up_mv = $&trip_up_mv"
+echo "trip_down_mv = $&trip_down_mv"
+echo "delay_up_5_us = $&delay_up_5_us"
+echo "delay_down_5_us = $&delay_down_5_us"
+echo "delay_up_25_us = $&delay_up_25_us"
+echo "delay_down_25_us = $&delay_down_25_us"
+.endc
+
+.end

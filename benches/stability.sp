@@ -1,0 +1,120 @@
+preamp loop stability with the head and the comparator attached
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vdd_logic}
+
+* REFERENCE CURRENT
+Iref vdda iref 10u
+Rref vdda iref 50meg
+Cref iref 0 2p
+
+* HEAD
+Vemf emf inn dc 0 ac 0
+Rhead emf head_mid 250
+Lhead head_mid inp 5m
+
+* CHANNEL FRONT END
+Xbias vdda 0 iref vref ipre icmp ladp ladn ils start bias
+Xpre vdda 0 inp inn vref out ipre preamp
+Xcmp vdda 0 out vref ladp ladn icmp start cmp_out comparator
+Xls vddl 0 cmp_out ils ls_out level_shifter
+.nodeset v(cmp_out)=0
+
+* STARTING POINT
+* The null loop holds nA currents behind an 80 pF node, and Newton iteration from zero often
+* fails on it. These guesses put the first iteration near the quiet operating point.
+.nodeset v(vref)={0.36*vdd} v(out)={0.36*vdd} v(xpre.plus)={0.36*vdd} v(xpre.minus)={0.36*vdd}
+.nodeset v(xpre.hold)={vdd - 1.65}
+
+* LOOP INJECTION
+* A current source across the output resistor acts as a voltage source in series with it, so the
+* loop is broken for AC only and keeps its operating point.
+Iseries xpre.amp_out out dc 0 ac 0
+Ishunt 0 out dc 0 ac 0
+
+.control
+save out vref xpre.amp_out
+
+* RESISTANCE OF THE BREAK
+op
+let drop = v(out) - v(xpre.amp_out)
+set zero_plot = "$curplot"
+alter Iseries dc = 10u
+op
+let rout = (v(out) - v(xpre.amp_out) - {$zero_plot}.drop)/10u
+set rout_plot = "$curplot"
+alter Iseries dc = 0
+if rout < 10
+  echo "error: output resistor not found"
+  quit 1
+end
+
+* MAIN LOOP, TIAN
+alter Iseries acmag = 1
+ac dec 50 100 1g
+let out_series = v(out)
+set series_plot = "$curplot"
+alter Iseries acmag = 0
+alter Ishunt acmag = 1
+ac dec 50 100 1g
+alter Ishunt acmag = 0
+let tv = ({$rout_plot}.rout - {$series_plot}.out_series)/{$series_plot}.out_series
+let iy = (v(out) - v(xpre.amp_out))/{$rout_plot}.rout
+let ti = iy/(1 - iy)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_mag = mag(loop)
+let loop_phase = cph(loop)*180/pi
+
+* The head resonance can make the loop gain cross unity more than once, so every crossing is
+* checked and the smallest margin is kept.
+let points = length(loop_mag)
+let index = 0
+let crossings = 0
+let phase_margin_deg = 1000
+let worst_frequency = 0
+while index < points - 1
+  let above = loop_mag[index] - 1
+  let next = loop_mag[index + 1] - 1
+  if above*next <= 0
+    let shifted = 180 + loop_phase[index]
+    let margin = shifted - 360*floor((shifted + 180)/360)
+    let crossings = crossings + 1
+    if margin < phase_margin_deg
+      let phase_margin_deg = margin
+      let worst_frequency = frequency[index]
+    end
+  end
+  let index = index + 1
+end
+if crossings < 1
+  echo "error: main loop has no unity crossing"
+  quit 1
+end
+let worst_frequency = real(worst_frequency)
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "main loop: $&crossings unity crossings, least margin at $&worst_frequency Hz"
+
+* OFFSET NULL LOOP, FROM THE HEAD RESPONSE
+* The null loop L turns the flat gain G into G/(1 + L), so L = G/H - 1. G is taken at 1 kHz,
+* where L is below 1% and the main loop adds no phase.
+alter Vemf acmag = 1
+ac dec 50 10m 1k
+let response = v(out) - v(vref)
+let flat = mag(response[length(response) - 1])
+let null_loop = flat/response - 1
+let null_mag = mag(null_loop)
+let null_phase = cph(null_loop)*180/pi
+let null_crossing = -1
+meas ac null_crossing when null_mag=1 fall=1 > /dev/null
+if null_crossing < 0
+  echo "error: null loop has no unity crossing"
+  quit 1
+end
+meas ac null_phase_at find null_phase at=$&null_crossing > /dev/null
+let null_loop_phase_margin_deg = 180 + null_phase_at
+echo "null_loop_phase_margin_deg = $&null_loop_phase_margin_deg"
+echo "null loop crossover: $&null_crossing Hz"
+.endc
+
+.end

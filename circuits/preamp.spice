@@ -1,0 +1,267 @@
+.subckt preamp VDDA VSS INP INN VREF OUT IBIAS
+
+* BIAS
+XMbias IBIAS IBIAS VDDA VDDA sg13_hv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u ; diode for the 10 uA from IPRE
+XMtail tail IBIAS VDDA VDDA sg13_hv_pmos w=48u l=2u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u ; 20 uA, twice the diode
+XMload amp_out IBIAS VDDA VDDA sg13_hv_pmos w=96u l=2u ng=16 as=20p ad=18.2p ps=115u pd=102u ; 40 uA second stage, no wider to keep its drain junction small
+XMsmall small IBIAS VDDA VDDA sg13_hv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 0.6 uA for the null loop
+XMsmall_diode small small VSS VSS sg13_hv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.2u pd=28.6u ; 12 units of 2/4
+XCbias IBIAS VDDA cap_cmim w=36u l=36u ; 2 pF decap to VDDA
+XCsmall small VSS cap_cmim w=26u l=26u ; 1 pF decap to VSS
+
+* INPUT STAGE
+XM1 mirror minus tail tail sg13_hv_pmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u ; area for offset, near weak inversion
+XM2 stage1 plus tail tail sg13_hv_pmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u ; matched to XM1
+XM3 mirror mirror VSS VSS sg13_hv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; long for matching
+XM4 stage1 mirror VSS VSS sg13_hv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; matched to XM3
+
+* SECOND STAGE
+XM6 amp_out stage1 VSS VSS sg13_hv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u ; four times XM3 for zero systematic offset
+XRzero stage1 miller VSS rppd w=1u l=14.3u ; moves the right-half-plane zero
+XCmiller miller amp_out cap_cmim w=33.5u l=33.5u ; 1.7 pF, bottom plate on the driven node
+XCoutput amp_out VSS cap_cmim w=36u l=36u ; 2 pF, absorbs the VDDA edges coupled through XMload
+XRout amp_out OUT VSS rppd w=1u l=1u ; break point of the stability testbench
+
+* HEAD SNUBBER
+* Above about 1 MHz the head inductance opens the R1 path and the feedback factor rises towards
+* one, which gives a second unity crossing near 5 MHz with little margin. The damped capacitor
+* across the pins shorts the head there and keeps the noise gain near 31.
+XCsnubber INP snubber cap_cmim w=72.5u l=72.5u ; 8 pF
+XRsnubber1 snubber snubber_1 VSS rppd w=1u l=14.3u
+XRsnubber2 snubber_1 snubber_2 VSS rppd w=1u l=14.3u
+XRsnubber3 snubber_2 snubber_3 VSS rppd w=1u l=14.3u
+XRsnubber4 snubber_3 snubber_4 VSS rppd w=1u l=14.3u
+XRsnubber5 snubber_4 snubber_5 VSS rppd w=1u l=14.3u
+XRsnubber6 snubber_5 INN VSS rppd w=1u l=14.3u
+
+* GAIN RESISTORS
+XRin_plus1 INP in_plus_1 VSS rppd w=1u l=14.3u
+XRin_plus2 in_plus_1 in_plus_2 VSS rppd w=1u l=14.3u
+XRin_plus3 in_plus_2 plus VSS rppd w=1u l=14.3u
+XRin_minus1 INN in_minus_1 VSS rppd w=1u l=14.3u
+XRin_minus2 in_minus_1 in_minus_2 VSS rppd w=1u l=14.3u
+XRin_minus3 in_minus_2 minus VSS rppd w=1u l=14.3u
+XRfb_plus1 plus fb_plus_1 VSS rppd w=1u l=14.3u
+XRfb_plus2 fb_plus_1 fb_plus_2 VSS rppd w=1u l=14.3u
+XRfb_plus3 fb_plus_2 fb_plus_3 VSS rppd w=1u l=14.3u
+XRfb_plus4 fb_plus_3 fb_plus_4 VSS rppd w=1u l=14.3u
+XRfb_plus5 fb_plus_4 fb_plus_5 VSS rppd w=1u l=14.3u
+XRfb_plus6 fb_plus_5 fb_plus_6 VSS rppd w=1u l=14.3u
+XRfb_plus7 fb_plus_6 fb_plus_7 VSS rppd w=1u l=14.3u
+XRfb_plus8 fb_plus_7 fb_plus_8 VSS rppd w=1u l=14.3u
+XRfb_plus9 fb_plus_8 fb_plus_9 VSS rppd w=1u l=14.3u
+XRfb_plus10 fb_plus_9 fb_plus_10 VSS rppd w=1u l=14.3u
+XRfb_plus11 fb_plus_10 fb_plus_11 VSS rppd w=1u l=14.3u
+XRfb_plus12 fb_plus_11 fb_plus_12 VSS rppd w=1u l=14.3u
+XRfb_plus13 fb_plus_12 fb_plus_13 VSS rppd w=1u l=14.3u
+XRfb_plus14 fb_plus_13 fb_plus_14 VSS rppd w=1u l=14.3u
+XRfb_plus15 fb_plus_14 fb_plus_15 VSS rppd w=1u l=14.3u
+XRfb_plus16 fb_plus_15 fb_plus_16 VSS rppd w=1u l=14.3u
+XRfb_plus17 fb_plus_16 fb_plus_17 VSS rppd w=1u l=14.3u
+XRfb_plus18 fb_plus_17 fb_plus_18 VSS rppd w=1u l=14.3u
+XRfb_plus19 fb_plus_18 fb_plus_19 VSS rppd w=1u l=14.3u
+XRfb_plus20 fb_plus_19 fb_plus_20 VSS rppd w=1u l=14.3u
+XRfb_plus21 fb_plus_20 fb_plus_21 VSS rppd w=1u l=14.3u
+XRfb_plus22 fb_plus_21 fb_plus_22 VSS rppd w=1u l=14.3u
+XRfb_plus23 fb_plus_22 fb_plus_23 VSS rppd w=1u l=14.3u
+XRfb_plus24 fb_plus_23 fb_plus_24 VSS rppd w=1u l=14.3u
+XRfb_plus25 fb_plus_24 fb_plus_25 VSS rppd w=1u l=14.3u
+XRfb_plus26 fb_plus_25 fb_plus_26 VSS rppd w=1u l=14.3u
+XRfb_plus27 fb_plus_26 fb_plus_27 VSS rppd w=1u l=14.3u
+XRfb_plus28 fb_plus_27 fb_plus_28 VSS rppd w=1u l=14.3u
+XRfb_plus29 fb_plus_28 fb_plus_29 VSS rppd w=1u l=14.3u
+XRfb_plus30 fb_plus_29 fb_plus_30 VSS rppd w=1u l=14.3u
+XRfb_plus31 fb_plus_30 fb_plus_31 VSS rppd w=1u l=14.3u
+XRfb_plus32 fb_plus_31 fb_plus_32 VSS rppd w=1u l=14.3u
+XRfb_plus33 fb_plus_32 fb_plus_33 VSS rppd w=1u l=14.3u
+XRfb_plus34 fb_plus_33 fb_plus_34 VSS rppd w=1u l=14.3u
+XRfb_plus35 fb_plus_34 fb_plus_35 VSS rppd w=1u l=14.3u
+XRfb_plus36 fb_plus_35 fb_plus_36 VSS rppd w=1u l=14.3u
+XRfb_plus37 fb_plus_36 fb_plus_37 VSS rppd w=1u l=14.3u
+XRfb_plus38 fb_plus_37 fb_plus_38 VSS rppd w=1u l=14.3u
+XRfb_plus39 fb_plus_38 fb_plus_39 VSS rppd w=1u l=14.3u
+XRfb_plus40 fb_plus_39 fb_plus_40 VSS rppd w=1u l=14.3u
+XRfb_plus41 fb_plus_40 fb_plus_41 VSS rppd w=1u l=14.3u
+XRfb_plus42 fb_plus_41 fb_plus_42 VSS rppd w=1u l=14.3u
+XRfb_plus43 fb_plus_42 fb_plus_43 VSS rppd w=1u l=14.3u
+XRfb_plus44 fb_plus_43 fb_plus_44 VSS rppd w=1u l=14.3u
+XRfb_plus45 fb_plus_44 fb_plus_45 VSS rppd w=1u l=14.3u
+XRfb_plus46 fb_plus_45 fb_plus_46 VSS rppd w=1u l=14.3u
+XRfb_plus47 fb_plus_46 fb_plus_47 VSS rppd w=1u l=14.3u
+XRfb_plus48 fb_plus_47 fb_plus_48 VSS rppd w=1u l=14.3u
+XRfb_plus49 fb_plus_48 fb_plus_49 VSS rppd w=1u l=14.3u
+XRfb_plus50 fb_plus_49 fb_plus_50 VSS rppd w=1u l=14.3u
+XRfb_plus51 fb_plus_50 fb_plus_51 VSS rppd w=1u l=14.3u
+XRfb_plus52 fb_plus_51 fb_plus_52 VSS rppd w=1u l=14.3u
+XRfb_plus53 fb_plus_52 fb_plus_53 VSS rppd w=1u l=14.3u
+XRfb_plus54 fb_plus_53 fb_plus_54 VSS rppd w=1u l=14.3u
+XRfb_plus55 fb_plus_54 fb_plus_55 VSS rppd w=1u l=14.3u
+XRfb_plus56 fb_plus_55 fb_plus_56 VSS rppd w=1u l=14.3u
+XRfb_plus57 fb_plus_56 fb_plus_57 VSS rppd w=1u l=14.3u
+XRfb_plus58 fb_plus_57 fb_plus_58 VSS rppd w=1u l=14.3u
+XRfb_plus59 fb_plus_58 fb_plus_59 VSS rppd w=1u l=14.3u
+XRfb_plus60 fb_plus_59 fb_plus_60 VSS rppd w=1u l=14.3u
+XRfb_plus61 fb_plus_60 fb_plus_61 VSS rppd w=1u l=14.3u
+XRfb_plus62 fb_plus_61 fb_plus_62 VSS rppd w=1u l=14.3u
+XRfb_plus63 fb_plus_62 fb_plus_63 VSS rppd w=1u l=14.3u
+XRfb_plus64 fb_plus_63 fb_plus_64 VSS rppd w=1u l=14.3u
+XRfb_plus65 fb_plus_64 fb_plus_65 VSS rppd w=1u l=14.3u
+XRfb_plus66 fb_plus_65 fb_plus_66 VSS rppd w=1u l=14.3u
+XRfb_plus67 fb_plus_66 fb_plus_67 VSS rppd w=1u l=14.3u
+XRfb_plus68 fb_plus_67 fb_plus_68 VSS rppd w=1u l=14.3u
+XRfb_plus69 fb_plus_68 fb_plus_69 VSS rppd w=1u l=14.3u
+XRfb_plus70 fb_plus_69 fb_plus_70 VSS rppd w=1u l=14.3u
+XRfb_plus71 fb_plus_70 fb_plus_71 VSS rppd w=1u l=14.3u
+XRfb_plus72 fb_plus_71 fb_plus_72 VSS rppd w=1u l=14.3u
+XRfb_plus73 fb_plus_72 fb_plus_73 VSS rppd w=1u l=14.3u
+XRfb_plus74 fb_plus_73 fb_plus_74 VSS rppd w=1u l=14.3u
+XRfb_plus75 fb_plus_74 fb_plus_75 VSS rppd w=1u l=14.3u
+XRfb_plus76 fb_plus_75 fb_plus_76 VSS rppd w=1u l=14.3u
+XRfb_plus77 fb_plus_76 fb_plus_77 VSS rppd w=1u l=14.3u
+XRfb_plus78 fb_plus_77 fb_plus_78 VSS rppd w=1u l=14.3u
+XRfb_plus79 fb_plus_78 fb_plus_79 VSS rppd w=1u l=14.3u
+XRfb_plus80 fb_plus_79 fb_plus_80 VSS rppd w=1u l=14.3u
+XRfb_plus81 fb_plus_80 fb_plus_81 VSS rppd w=1u l=14.3u
+XRfb_plus82 fb_plus_81 fb_plus_82 VSS rppd w=1u l=14.3u
+XRfb_plus83 fb_plus_82 fb_plus_83 VSS rppd w=1u l=14.3u
+XRfb_plus84 fb_plus_83 fb_plus_84 VSS rppd w=1u l=14.3u
+XRfb_plus85 fb_plus_84 fb_plus_85 VSS rppd w=1u l=14.3u
+XRfb_plus86 fb_plus_85 fb_plus_86 VSS rppd w=1u l=14.3u
+XRfb_plus87 fb_plus_86 fb_plus_87 VSS rppd w=1u l=14.3u
+XRfb_plus88 fb_plus_87 fb_plus_88 VSS rppd w=1u l=14.3u
+XRfb_plus89 fb_plus_88 fb_plus_89 VSS rppd w=1u l=14.3u
+XRfb_plus90 fb_plus_89 fb_plus_90 VSS rppd w=1u l=14.3u
+XRfb_plus91 fb_plus_90 VREF VSS rppd w=1u l=14.3u
+XRfb_minus1 minus fb_minus_1 VSS rppd w=1u l=14.3u
+XRfb_minus2 fb_minus_1 fb_minus_2 VSS rppd w=1u l=14.3u
+XRfb_minus3 fb_minus_2 fb_minus_3 VSS rppd w=1u l=14.3u
+XRfb_minus4 fb_minus_3 fb_minus_4 VSS rppd w=1u l=14.3u
+XRfb_minus5 fb_minus_4 fb_minus_5 VSS rppd w=1u l=14.3u
+XRfb_minus6 fb_minus_5 fb_minus_6 VSS rppd w=1u l=14.3u
+XRfb_minus7 fb_minus_6 fb_minus_7 VSS rppd w=1u l=14.3u
+XRfb_minus8 fb_minus_7 fb_minus_8 VSS rppd w=1u l=14.3u
+XRfb_minus9 fb_minus_8 fb_minus_9 VSS rppd w=1u l=14.3u
+XRfb_minus10 fb_minus_9 fb_minus_10 VSS rppd w=1u l=14.3u
+XRfb_minus11 fb_minus_10 fb_minus_11 VSS rppd w=1u l=14.3u
+XRfb_minus12 fb_minus_11 fb_minus_12 VSS rppd w=1u l=14.3u
+XRfb_minus13 fb_minus_12 fb_minus_13 VSS rppd w=1u l=14.3u
+XRfb_minus14 fb_minus_13 fb_minus_14 VSS rppd w=1u l=14.3u
+XRfb_minus15 fb_minus_14 fb_minus_15 VSS rppd w=1u l=14.3u
+XRfb_minus16 fb_minus_15 fb_minus_16 VSS rppd w=1u l=14.3u
+XRfb_minus17 fb_minus_16 fb_minus_17 VSS rppd w=1u l=14.3u
+XRfb_minus18 fb_minus_17 fb_minus_18 VSS rppd w=1u l=14.3u
+XRfb_minus19 fb_minus_18 fb_minus_19 VSS rppd w=1u l=14.3u
+XRfb_minus20 fb_minus_19 fb_minus_20 VSS rppd w=1u l=14.3u
+XRfb_minus21 fb_minus_20 fb_minus_21 VSS rppd w=1u l=14.3u
+XRfb_minus22 fb_minus_21 fb_minus_22 VSS rppd w=1u l=14.3u
+XRfb_minus23 fb_minus_22 fb_minus_23 VSS rppd w=1u l=14.3u
+XRfb_minus24 fb_minus_23 fb_minus_24 VSS rppd w=1u l=14.3u
+XRfb_minus25 fb_minus_24 fb_minus_25 VSS rppd w=1u l=14.3u
+XRfb_minus26 fb_minus_25 fb_minus_26 VSS rppd w=1u l=14.3u
+XRfb_minus27 fb_minus_26 fb_minus_27 VSS rppd w=1u l=14.3u
+XRfb_minus28 fb_minus_27 fb_minus_28 VSS rppd w=1u l=14.3u
+XRfb_minus29 fb_minus_28 fb_minus_29 VSS rppd w=1u l=14.3u
+XRfb_minus30 fb_minus_29 fb_minus_30 VSS rppd w=1u l=14.3u
+XRfb_minus31 fb_minus_30 fb_minus_31 VSS rppd w=1u l=14.3u
+XRfb_minus32 fb_minus_31 fb_minus_32 VSS rppd w=1u l=14.3u
+XRfb_minus33 fb_minus_32 fb_minus_33 VSS rppd w=1u l=14.3u
+XRfb_minus34 fb_minus_33 fb_minus_34 VSS rppd w=1u l=14.3u
+XRfb_minus35 fb_minus_34 fb_minus_35 VSS rppd w=1u l=14.3u
+XRfb_minus36 fb_minus_35 fb_minus_36 VSS rppd w=1u l=14.3u
+XRfb_minus37 fb_minus_36 fb_minus_37 VSS rppd w=1u l=14.3u
+XRfb_minus38 fb_minus_37 fb_minus_38 VSS rppd w=1u l=14.3u
+XRfb_minus39 fb_minus_38 fb_minus_39 VSS rppd w=1u l=14.3u
+XRfb_minus40 fb_minus_39 fb_minus_40 VSS rppd w=1u l=14.3u
+XRfb_minus41 fb_minus_40 fb_minus_41 VSS rppd w=1u l=14.3u
+XRfb_minus42 fb_minus_41 fb_minus_42 VSS rppd w=1u l=14.3u
+XRfb_minus43 fb_minus_42 fb_minus_43 VSS rppd w=1u l=14.3u
+XRfb_minus44 fb_minus_43 fb_minus_44 VSS rppd w=1u l=14.3u
+XRfb_minus45 fb_minus_44 fb_minus_45 VSS rppd w=1u l=14.3u
+XRfb_minus46 fb_minus_45 fb_minus_46 VSS rppd w=1u l=14.3u
+XRfb_minus47 fb_minus_46 fb_minus_47 VSS rppd w=1u l=14.3u
+XRfb_minus48 fb_minus_47 fb_minus_48 VSS rppd w=1u l=14.3u
+XRfb_minus49 fb_minus_48 fb_minus_49 VSS rppd w=1u l=14.3u
+XRfb_minus50 fb_minus_49 fb_minus_50 VSS rppd w=1u l=14.3u
+XRfb_minus51 fb_minus_50 fb_minus_51 VSS rppd w=1u l=14.3u
+XRfb_minus52 fb_minus_51 fb_minus_52 VSS rppd w=1u l=14.3u
+XRfb_minus53 fb_minus_52 fb_minus_53 VSS rppd w=1u l=14.3u
+XRfb_minus54 fb_minus_53 fb_minus_54 VSS rppd w=1u l=14.3u
+XRfb_minus55 fb_minus_54 fb_minus_55 VSS rppd w=1u l=14.3u
+XRfb_minus56 fb_minus_55 fb_minus_56 VSS rppd w=1u l=14.3u
+XRfb_minus57 fb_minus_56 fb_minus_57 VSS rppd w=1u l=14.3u
+XRfb_minus58 fb_minus_57 fb_minus_58 VSS rppd w=1u l=14.3u
+XRfb_minus59 fb_minus_58 fb_minus_59 VSS rppd w=1u l=14.3u
+XRfb_minus60 fb_minus_59 fb_minus_60 VSS rppd w=1u l=14.3u
+XRfb_minus61 fb_minus_60 fb_minus_61 VSS rppd w=1u l=14.3u
+XRfb_minus62 fb_minus_61 fb_minus_62 VSS rppd w=1u l=14.3u
+XRfb_minus63 fb_minus_62 fb_minus_63 VSS rppd w=1u l=14.3u
+XRfb_minus64 fb_minus_63 fb_minus_64 VSS rppd w=1u l=14.3u
+XRfb_minus65 fb_minus_64 fb_minus_65 VSS rppd w=1u l=14.3u
+XRfb_minus66 fb_minus_65 fb_minus_66 VSS rppd w=1u l=14.3u
+XRfb_minus67 fb_minus_66 fb_minus_67 VSS rppd w=1u l=14.3u
+XRfb_minus68 fb_minus_67 fb_minus_68 VSS rppd w=1u l=14.3u
+XRfb_minus69 fb_minus_68 fb_minus_69 VSS rppd w=1u l=14.3u
+XRfb_minus70 fb_minus_69 fb_minus_70 VSS rppd w=1u l=14.3u
+XRfb_minus71 fb_minus_70 fb_minus_71 VSS rppd w=1u l=14.3u
+XRfb_minus72 fb_minus_71 fb_minus_72 VSS rppd w=1u l=14.3u
+XRfb_minus73 fb_minus_72 fb_minus_73 VSS rppd w=1u l=14.3u
+XRfb_minus74 fb_minus_73 fb_minus_74 VSS rppd w=1u l=14.3u
+XRfb_minus75 fb_minus_74 fb_minus_75 VSS rppd w=1u l=14.3u
+XRfb_minus76 fb_minus_75 fb_minus_76 VSS rppd w=1u l=14.3u
+XRfb_minus77 fb_minus_76 fb_minus_77 VSS rppd w=1u l=14.3u
+XRfb_minus78 fb_minus_77 fb_minus_78 VSS rppd w=1u l=14.3u
+XRfb_minus79 fb_minus_78 fb_minus_79 VSS rppd w=1u l=14.3u
+XRfb_minus80 fb_minus_79 fb_minus_80 VSS rppd w=1u l=14.3u
+XRfb_minus81 fb_minus_80 fb_minus_81 VSS rppd w=1u l=14.3u
+XRfb_minus82 fb_minus_81 fb_minus_82 VSS rppd w=1u l=14.3u
+XRfb_minus83 fb_minus_82 fb_minus_83 VSS rppd w=1u l=14.3u
+XRfb_minus84 fb_minus_83 fb_minus_84 VSS rppd w=1u l=14.3u
+XRfb_minus85 fb_minus_84 fb_minus_85 VSS rppd w=1u l=14.3u
+XRfb_minus86 fb_minus_85 fb_minus_86 VSS rppd w=1u l=14.3u
+XRfb_minus87 fb_minus_86 fb_minus_87 VSS rppd w=1u l=14.3u
+XRfb_minus88 fb_minus_87 fb_minus_88 VSS rppd w=1u l=14.3u
+XRfb_minus89 fb_minus_88 fb_minus_89 VSS rppd w=1u l=14.3u
+XRfb_minus90 fb_minus_89 fb_minus_90 VSS rppd w=1u l=14.3u
+XRfb_minus91 fb_minus_90 OUT VSS rppd w=1u l=14.3u
+
+* OFFSET NULL INTEGRATOR
+XMnull1 null_mirror OUT null_tail VSS sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u ; large for 1 mV sigma
+XMnull2 hold VREF null_tail VSS sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u ; matched to XMnull1
+XMnull3 null_mirror null_mirror VDDA VDDA sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; large for 1 mV sigma
+XMnull4 hold null_mirror VDDA VDDA sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; matched to XMnull3
+XCnull_mirror null_mirror VDDA cap_cmim w=26u l=26u ; 1 pF decap to VDDA
+* Ten long units in series take about 1/1000 of the diode current, a 0.6 nA tail, which sets
+* the integrator transconductance near 8 nS and the null loop corner near 10 Hz.
+XMnull_tail1 null_tail small null_tail_1 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail2 null_tail_1 small null_tail_2 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail3 null_tail_2 small null_tail_3 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail4 null_tail_3 small null_tail_4 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail5 null_tail_4 small null_tail_5 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail6 null_tail_5 small null_tail_6 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail7 null_tail_6 small null_tail_7 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail8 null_tail_7 small null_tail_8 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail9 null_tail_8 small null_tail_9 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail10 null_tail_9 small VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XChold1 hold VDDA cap_cmim w=115u l=115u ; 4 x 20 pF to VDDA, so the trim gate follows the rail
+XChold2 hold VDDA cap_cmim w=115u l=115u
+XChold3 hold VDDA cap_cmim w=115u l=115u
+XChold4 hold VDDA cap_cmim w=115u l=115u
+
+* CORRECTION
+XMtrim1 plus hold trim VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long and narrow to keep the null loop gain low
+XMtrim2 trim hold VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtrim_sink plus small VSS VSS sg13_hv_nmos w=96u l=16u ng=24 as=19.4p ad=18.2p ps=114u pd=105u ; fixed 0.6 uA, long so it does not load the plus node
+
+* WIRES
+Cw_out OUT VSS 40f ; wire estimate
+Cw_amp_out amp_out VSS 15f ; wire estimate
+Cw_stage1 stage1 VSS 15f ; wire estimate
+Cw_plus plus VSS 15f ; wire estimate
+Cw_minus minus VSS 15f ; wire estimate
+Cw_tail tail VSS 10f ; wire estimate
+Cw_ibias IBIAS VSS 20f ; wire estimate
+Cw_hold hold VSS 10f ; wire estimate
+Cw_inp INP VSS 10f ; wire estimate
+Cw_inn INN VSS 10f ; wire estimate
+
+.ends preamp

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first transistor cut. Each row below is a failing case that the reviewers showed, what was done about it, and the test or run that covers it. State says what the current design shows. Rows 1 to 7 come from the review of the plan, rows 8 to 12 from the second review of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 1
+     - T0 taken from the last zero. A zero after a one measures about 44 us because of intersymbol interference, so the next one's mid-cell edge at about 31 us misses a limit of 31 us and the pattern 1-0-1 is misread at typical.
+     - high
+     - T0 is the mean of the last four whole cells, ones included, boundary to boundary. The decode record's data 10110010 holds 1-0-1.
+     - rows decode_typical and decode; testbench cases isi_6us and the Lorentzian records
+     - met at tt on transistors; other corners in signoff/pending until run
+   * - 2
+     - Thirty-one times the op-amp's offset lands on a shallow flank (5.5 mV/us), so each mV at the comparator moves every interval by about 0.35 us and most dies would misread cards.
+     - high
+     - Offset-null loop in the preamplifier (gm-C integrator, corner 7 to 11 Hz). The decoder subtracts a polarity share measured on the sync zeros.
+     - rows offset, decode_mismatch and null_loop_phase_margin; the offset bench prints null_correction_mv
+     - offset sigma 0.03 mV in 40 samples; decode_mismatch met
+   * - 3
+     - The comparator's idle state is undefined, so framing and operating points vary, and a synchroniser reset to 0 while RX is high adds a transition.
+     - medium
+     - START holds OUT low until the bias has settled. The benches hold the comparator's state through the operating point (.ic, because gmin stepping drops a .nodeset). The synchroniser follows RX through reset.
+     - startup bench (release_errors); testbench cases rx_high_at_reset and lost_first_edge; rows ripple and decode
+     - met
+   * - 4
+     - ripple_applied sits on its limit, because a 100 mV square behind any source impedance gives less than 100 mV at the pin.
+     - high
+     - The source is 5% larger than ripple_mv and sits behind 2 Ohm and 2 nH. The bench prints the peak-to-peak at the pin.
+     - rows ripple, ripple_applied and ripple_200mv
+     - 107 mV at the pin at tt
+   * - 5
+     - The bandwidth budget left out Lh inside the loop, so f3dB is about 185 kHz at tt for a GBW of 8 MHz, not 240 kHz.
+     - medium
+     - Budget recomputed with Lh in the loop. A snubber across the head pins also removes a second unity crossing that Lh causes near 5 MHz.
+     - rows bandwidth and phase_margin
+     - 250 to 325 kHz and 82 to 108 degrees over the four corners
+   * - 6
+     - The model cannot reach 1 us from the figures the benches printed, because nothing gave where the window sits, the comparator's delay at real slopes, or the preamplifier's output offset.
+     - medium
+     - The hysteresis bench prints both trip points from VREF and the delays at 5 and 25 mV/us. The gain bench prints the output offset.
+     - row model_agreement
+     - figures printed; the model is not built (signoff/pending)
+   * - 7
+     - LADN has less room than planned. At ss_cold the ladder bottom sits at 0.39 V and reaches about 0.25 V at negative peaks, where a stacked cascode drops out. A gain bench that reads OUT against ground sees VREF move and reads about 33.7.
+     - medium
+     - LADN is one long NMOS (80/8 um) in moderate inversion that holds 99% of its current at 0.25 V. The gain bench measures OUT against VREF.
+     - rows startup_current and hysteresis; the decode bench prints ladn_min_mv
+     - 510 mV least at tt
+   * - 8
+     - A stray transition before a card corrupts T0. At power-up OUT can sit past Href for as long as the null loop takes to settle, so the comparator goes high and the decoder counts one transition, whose saturated interval then enters the mean of the card's first cells.
+     - high
+     - Until CARD_PRESENT rises, an interval that differs from the one before by more than 30%, or a saturated count, restarts acquisition from the two transitions around the newer interval.
+     - testbench cases stray_edge_saturated, stray_edges_near_card, stray_edges_far_apart, stray_edges_2ms and the aborted swipes
+     - fixed in the decoder
+   * - 9
+     - The ripple run covered only the low comparator state. The record leaves OUT high, where the channel waits at Lref, and supply edges reaching -30 mV would make an edge that a low start never shows.
+     - high
+     - The ripple bench runs two copies of the channel, one held low and one held high through the operating point. The post script checks each copy's starting state and prints the sum of their edges as ripple.edges.
+     - rows ripple and ripple_200mv
+     - 0 edges from either state at tt
+   * - 10
+     - No run decoded a card while the supply was disturbed. Ripple on VREF and OUT can move an edge by up to 2 us, which misreads the last one of 11101 with a three-cell mean.
+     - high
+     - A project row runs the decode bench with the 100 mV ripple on VDDA at every corner, on a record whose data 11101001 holds 11101.
+     - row decode_ripple (bench decode_ripple)
+     - met at tt, 0 bit errors
+   * - 11
+     - Rows that must hold on the extracted core can all pass on schematics. A 50 fF coupling from the comparator output to the op-amp's inverting input would kick OUT by about 60 mV and could make the comparator chatter.
+     - high
+     - A configuration of kind analog for the drawn preamplifier and comparator, whose extracted netlist the decode, gain, hysteresis and ripple benches then load. The core is not drawn yet.
+     - not built
+     - open, in signoff/pending
+   * - 12
+     - No bench checked that START releases the comparator. START could stay high, or fall at half the rail on a slow ramp before VREF and the ladder work.
+     - high
+     - START comes from a rail detector (about 2.4 V at tt) and a 14 us delay after the bias runs. settle_us runs until the ladder current and VREF have settled and START has fallen for good, and the bench fails when START never falls. release_errors counts a START that falls before the ladder current is within 5% or before VREF tracks its share of the rail within 10 mV.
+     - rows startup and startup_release
+     - met at the four corners and both ramps
