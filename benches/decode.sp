@@ -18,7 +18,10 @@ Rref vrefsup iref 100meg
 * HEAD
 Xrecord emf 0 head_record
 Ehead inp hr emf 0 {head_mv * 1m}
-Rhead hr hl 250
+* A negative 20 mV pulse before reset is released leaves the comparator low whichever state the
+* operating point found.
+Vkick hr kick PWL(0 0 2u 0 3u -20m 6u -20m 7u 0)
+Rhead kick hl 250
 Lhead hl inn 5m
 
 * CHANNEL
@@ -26,8 +29,6 @@ Xchan vdda vddl 0 iref inp inn rx channel
 * Starting guesses for the null loop, whose nA currents behind 80 pF defeat Newton from zero
 .nodeset v(xchan.vref)={0.36*vdd} v(xchan.out)={0.36*vdd} v(xchan.xpre.plus)={0.36*vdd} v(xchan.xpre.minus)={0.36*vdd}
 .nodeset v(xchan.xpre.hold)={vdd - 1.65}
-* Held low through the operating point by .ic, which a .nodeset does not do reliably.
-.ic v(xchan.cmp)=0
 
 * CLOCK AND RESET
 * 500 kHz with 5 ns edges through 200 Ohm, as from a clock buffer

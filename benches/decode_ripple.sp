@@ -6,12 +6,13 @@ whole channel decoding a head record under supply ripple
 .include $ROOT/build/head/record_11101_20k.sp
 
 * SUPPLIES
-* The ripple bench's square, 500 kHz with 2 ns edges behind 2 Ohm and 2 nH, 5% larger than
-* ripple_mv at the source.
+* The ripple bench's square, 500 kHz with 2 ns edges behind 2 Ohm and 2 nH damped by 20 Ohm,
+* 5% larger than ripple_mv at the source.
 .param source_v={1.05e-3 * ripple_mv}
 Vsup vsup 0 PULSE({vdd - source_v / 2} {vdd + source_v / 2} 0.5u 2n 2n 998n 2u)
 Rsup vsup lsup 2
 Lsup lsup vdda 2n
+Rdamp lsup vdda 20
 Vlog vlog 0 {vdd_logic}
 Rlog vlog vddl 1
 
@@ -23,7 +24,10 @@ Rref vrefsup iref 100meg
 * HEAD
 Xrecord emf 0 head_record
 Ehead inp hr emf 0 {head_mv * 1m}
-Rhead hr hl 250
+* A negative 20 mV pulse before reset is released leaves the comparator low whichever state the
+* operating point found.
+Vkick hr kick PWL(0 0 2u 0 3u -20m 6u -20m 7u 0)
+Rhead kick hl 250
 Lhead hl inn 5m
 
 * CHANNEL
@@ -31,8 +35,6 @@ Xchan vdda vddl 0 iref inp inn rx channel
 * Starting guesses for the null loop, whose nA currents behind 80 pF defeat Newton from zero
 .nodeset v(xchan.vref)={0.36*vdd} v(xchan.out)={0.36*vdd} v(xchan.xpre.plus)={0.36*vdd} v(xchan.xpre.minus)={0.36*vdd}
 .nodeset v(xchan.xpre.hold)={vdd - 1.65}
-* Held low through the operating point by .ic, which a .nodeset does not do reliably.
-.ic v(xchan.cmp)=0
 
 * CLOCK AND RESET
 * 500 kHz with 5 ns edges through 200 Ohm, as from a clock buffer

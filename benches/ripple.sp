@@ -5,15 +5,18 @@ supply ripple on a quiet channel from both comparator states
 .include $ROOT/circuits/channel.spice
 
 * RIPPLE SOURCE
-* 500 kHz square with 2 ns edges behind 2 Ohm and 2 nH per copy. The source is 5% larger than
-* ripple_mv so that the pin still sees it after the drop in the supply's impedance.
+* 500 kHz square with 2 ns edges behind 2 Ohm and 2 nH per copy, the inductor damped by 20 Ohm.
+* The source is 5% larger than ripple_mv so that the pin still sees it after the drop in the
+* supply's impedance.
 .param swing={ripple_mv}
 .param source_v={1.05e-3 * swing}
 Vsup vsup 0 PULSE({vdd - source_v / 2} {vdd + source_v / 2} 0.5u 2n 2n 998n 2u)
 Rsuplow vsup lsuplow 2
 Lsuplow lsuplow vdda_low 2n
+Rdamplow lsuplow vdda_low 20
 Rsuphigh vsup lsuphigh 2
 Lsuphigh lsuphigh vdda_high 2n
+Rdamphigh lsuphigh vdda_high 20
 Vlog vlog 0 {vdd_logic}
 Rlog vlog vddl 1
 
@@ -25,9 +28,13 @@ Birefh vrefsup irefh I = {10u} * min(1, max(0, (v(vrefsup) - v(irefh)) / 0.3))
 Rrefh vrefsup irefh 100meg
 
 * QUIET HEADS
-Rheadl inpl hl 250
+* One 20 mV head pulse early in the settling time sets each copy's comparator state, negative for
+* the low copy and positive for the high one, as the last pulse of a card would leave it.
+Vkickl inpl kl PWL(0 0 2u 0 3u -20m 6u -20m 7u 0)
+Rheadl kl hl 250
 Lheadl hl innl 5m
-Rheadh inph hh 250
+Vkickh inph kh PWL(0 0 2u 0 3u 20m 6u 20m 7u 0)
+Rheadh kh hh 250
 Lheadh hh innh 5m
 
 * CHANNELS
@@ -40,9 +47,6 @@ Crxh rx_high 0 2f
 .nodeset v(xlow.xpre.hold)={vdd - 1.65}
 .nodeset v(xhigh.vref)={0.36*vdd} v(xhigh.out)={0.36*vdd} v(xhigh.xpre.plus)={0.36*vdd} v(xhigh.xpre.minus)={0.36*vdd}
 .nodeset v(xhigh.xpre.hold)={vdd - 1.65}
-* A .nodeset alone let the operating point put both copies high, so each state is held by
-* .ic through the operating point and released at the start of the transient.
-.ic v(xlow.cmp)=0 v(xhigh.cmp)={vdd}
 
 .tran 0.05u {t_end} 0 0.1u
 

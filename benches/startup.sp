@@ -5,6 +5,7 @@ bias start-up on a ramped analog rail
 * SUPPLIES
 Vsup vsup 0 PWL(0 0 1u 0 {1u + ramp_us*1u} {vdd})
 Rsup vsup vdda 1
+Csup vdda 0 100p
 Vlog vddl 0 {vdd_logic}
 
 * BENCH REFERENCE

@@ -37,20 +37,19 @@ XMPCB PCAS PCAS VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u
 XCPCAS VDDA PCAS cap_cmim w=18u l=18u                                                        ; 0.5 pF
 
 * RAIL DETECTOR
-* RAIL carries (VDDA - Vsg - Vgs)/RS, which passes the 2 uA sink once VDDA is above about 2.4 V
-* (2.7 V at ss_cold, 2.2 V at ff_hot). The diode in the branch keeps it off until IREF has its
-* headroom, and the PCAS cascodes keep GOOD from rising before the bias runs.
-XMPRD RAIL RAIL VDDA VDDA sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRS1 RAIL RS1 VSS rppd w=0.5u l=210u                                                          ; 4 x 110 kOhm
-XRS2 RS1 RS2 VSS rppd w=0.5u l=210u
-XRS3 RS2 RS3 VSS rppd w=0.5u l=210u
-XRS4 RS3 RSD VSS rppd w=0.5u l=210u
+* RAIL carries the current of a weak PMOS diode, an NMOS diode and RS from the rail, which passes
+* the 2 uA sink once VDDA is above about 2.6 V (2.8 V at ss, 2.4 V at ff_hot). The weak diode keeps
+* that current in the nA range while IREF is still short of headroom on a slow ramp, and the PCAS
+* cascodes keep GOOD from rising before the bias runs.
+XMPRD RAIL RAIL VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; weak, Vsg about 1.4 V at 2 uA
+XRS1 RAIL RS1 VSS rppd w=0.5u l=210u                                                          ; 2 x 110 kOhm
+XRS2 RS1 RSD VSS rppd w=0.5u l=210u
 XMNRD RSD RSD VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMPRM PGOOD RAIL VDDA VDDA sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMPRM PGOOD RAIL VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPRMC GOOD PCAS PGOOD VDDA sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMNGD GOOD NG VSS VSS sg13_hv_nmos w=16u l=8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u     ; 2 uA threshold current
 XCGOOD GOOD VSS cap_cmim w=15u l=15u                                                         ; starts GOOD low on a rising rail
-XMPHY1 HYST RAIL VDDA VDDA sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; half of RAIL once released
+XMPHY1 HYST RAIL VDDA VDDA sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half of RAIL once released
 XMPHY2 PHYST START HYST VDDA sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPHY3 GOOD PCAS PHYST VDDA sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMNGI GOODB GOOD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -28,7 +28,7 @@ The plan was reviewed twice before and during the first transistor cut. Each row
    * - 3
      - The comparator's idle state is undefined, so framing and operating points vary, and a synchroniser reset to 0 while RX is high adds a transition.
      - medium
-     - START holds OUT low until the bias has settled. The benches hold the comparator's state through the operating point (.ic, because gmin stepping drops a .nodeset). The synchroniser follows RX through reset.
+     - START holds OUT low until the bias has settled. The benches set the comparator's state with a 20 mV head pulse before the measurement starts, because gmin stepping drops a .nodeset. The synchroniser follows RX through reset.
      - startup bench (release_errors); testbench cases rx_high_at_reset and lost_first_edge; rows ripple and decode
      - met
    * - 4
@@ -64,7 +64,7 @@ The plan was reviewed twice before and during the first transistor cut. Each row
    * - 9
      - The ripple run covered only the low comparator state. The record leaves OUT high, where the channel waits at Lref, and supply edges reaching -30 mV would make an edge that a low start never shows.
      - high
-     - The ripple bench runs two copies of the channel, one held low and one held high through the operating point. The post script checks each copy's starting state and prints the sum of their edges as ripple.edges.
+     - The ripple bench runs two copies of the channel, one set low and one set high by a head pulse during the settling time. The post script checks each copy's starting state and prints the sum of their edges as ripple.edges.
      - rows ripple and ripple_200mv
      - 0 edges from either state at tt
    * - 10
@@ -82,6 +82,6 @@ The plan was reviewed twice before and during the first transistor cut. Each row
    * - 12
      - No bench checked that START releases the comparator. START could stay high, or fall at half the rail on a slow ramp before VREF and the ladder work.
      - high
-     - START comes from a rail detector (about 2.4 V at tt) and a 14 us delay after the bias runs. settle_us runs until the ladder current and VREF have settled and START has fallen for good, and the bench fails when START never falls. release_errors counts a START that falls before the ladder current is within 5% or before VREF tracks its share of the rail within 10 mV.
+     - START comes from a rail detector (2.4 V at ff_hot, 2.6 V at tt, 2.8 V at ss_cold) and a 14 us delay after the bias runs. settle_us runs until the ladder current and VREF have settled and START has fallen for good, and the bench fails when START never falls. release_errors counts a START that falls before the ladder current is within 5% or before VREF tracks its share of the rail within 20 mV, at any time once the rail is above 1 V.
      - rows startup and startup_release
      - met at the four corners and both ramps

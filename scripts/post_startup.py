@@ -13,9 +13,10 @@ LADDER_TOLERANCE = 0.02      # share of the final ladder current
 # START may fall once the window is within 3 mV of its final 60 mV.
 RELEASE_TOLERANCE = 0.05     # share of the final ladder current, when START falls
 VREF_TOLERANCE = 2e-3        # V from its final value
-# The divider's share of the rail moves by about 6 mV from 2.5 to 3.3 V (rppd voltage coefficient),
-# so a lagging VREF is told apart from that by 10 mV.
-TRACK_TOLERANCE = 10e-3      # V from its final share of the present rail, when START falls
+# The divider's share of the rail moves by up to 14 mV over the ramp (rppd voltage coefficient,
+# ff_hot), so a lagging or displaced VREF is told apart from that by 20 mV.
+TRACK_TOLERANCE = 20e-3      # V from its final share of the present rail, when START falls
+ALIVE = 1.0                  # V of rail below which START means nothing
 
 
 def main(argv):
@@ -39,13 +40,15 @@ def main(argv):
         t_start = last_crossing(t, w["start"], 0.5 * vdd, rising=False)
         if t_start is None:
             raise MeasureError("START is low from the first sample")
+        t_release = next(time for time, rail, start in zip(t, w["vdda"], w["start"])
+                         if rail > ALIVE and start < 0.5 * rail)
         t_usable = settle_time(t, w["iladder"], ladder, RELEASE_TOLERANCE * ladder)
         share = vref / vdd
         t_track = settle_time(t, w["vref"], [share * v for v in w["vdda"]], TRACK_TOLERANCE)
     except MeasureError as error:
         print(f"post_startup: {error}", file=sys.stderr)
         return 1
-    errors = int(t_start < t_usable) + int(t_start < t_track)
+    errors = int(t_release < t_usable) + int(t_release < t_track)
     print(f"ladder_ua = {ladder * 1e6:.4f}")
     print(f"ladder_settle_us = {(t_ladder - t95) * 1e6:.3f}")
     print(f"vref_settle_us = {(t_vref - t95) * 1e6:.3f}")

@@ -5,7 +5,11 @@ Failures met while building the first transistor cut of the channel, each with i
 ## Bias
 
 - **Operating point never converged.** The first bias generated its cascode gate lines in a loop through the PMOS reference, and that loop can rest at zero current. Gmin and source stepping failed at every corner, and ngspice fell back to a transient operating point that ended with the START timer half charged, so START was still high when the benches began. The NMOS reference became a stack of two diodes, so IREF itself is the cascode gate line and every branch takes its current straight from IREF. The operating point now converges by gmin stepping at all four corners, and no start-up injector is needed.
-- **START fell at 1.4 V on the 1 ms ramp** (startup, tt). The rail detector compares a resistor current against a 2 uA copy of IREF, and at low rail the bench reference has no headroom yet, so the copy was weaker than the resistor current. A diode now sits in the resistor branch, which keeps that current off until IREF has its headroom, and the detector's pull-ups go through PCAS cascodes, which only conduct once the bias runs.
+- **START fell early on the slow ramp.** The rail detector compares a resistor current from the rail against a 2 uA copy of IREF. At low rail the bench reference has no headroom yet, so the copy is weaker than the resistor current and GOOD rose too soon. Three versions were run on the start-up bench with the 1 ms ramp:
+  - a PMOS diode and RS alone: START fell at 1.4 V at tt;
+  - one NMOS diode added to the branch: START was right at tt but fell for about 100 us near 1.2 to 1.6 V at ss_hot and ff_hot, before rising again (release_errors 2 at both);
+  - two NMOS diodes: the glitch went, but the threshold rose to about 2.8 V at ss_cold, and the ripple bench's operating point no longer converged there, because the detector sat near its trip point on a 2.95 V rail;
+  - a weak PMOS diode (1/4 um) with one NMOS diode and 220 kOhm: the branch carries only nA while IREF is short of headroom, and START falls at about 2.4 V (ff_hot) to 2.8 V (ss_cold), after the ladder and VREF are usable at every corner and ramp.
 - **A long NMOS leaker held GOOD low.** A 0.5/60 um device meant as a weak pull-down carried about 4 uA at full gate drive and swamped the 2 uA comparison. It was replaced by a cmim from GOOD to VSS, which starts the node low on a rising rail.
 - **START released before the ladder settled at ff_hot** (startup, ff_hot, 1 ms ramp). The detector trips at about 2.1 V there, where the ladder current is within 3% of its final value but not 2%. We judge the channel usable once the window is within 3 mV of its final 60 mV, so the release check uses 5% of the ladder current, while settle_us still uses 2%.
 
@@ -36,5 +40,6 @@ Failures met while building the first transistor cut of the channel, each with i
 
 ## Benches
 
-- **A .nodeset did not hold the comparator's state.** The bias needs gmin stepping, which drops nodesets, and both copies of the channel in the ripple bench came up high. The ripple and decode benches hold the comparator output with .ic through the operating point and release it at the start of the transient.
+- **A .nodeset did not hold the comparator's state.** The bias needs gmin stepping, which drops nodesets, and both copies of the channel in the ripple bench came up high. Holding the output with .ic made the operating point fail at ss_cold, and the transient fallback left both copies low. The benches now set the state the way a card does: a 20 mV head pulse in the first microseconds, negative for a low start and positive for a high one, and the ripple bench's post script checks the state at the start of its window.
+- **Timestep too small at the supply inductor.** The comparator's current step into 2 nH stopped the ripple run at ss_cold. The bench inductors are damped by 20 Ohm, as a package lead is, and the start-up bench has 100 pF at the supply pin.
 - **Parameters in the control block.** ngspice does not expand {param} inside .control, so the start-up bench's .tran line and every measure that needs a corner value sit in the netlist.
