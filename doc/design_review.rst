@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor cut. Each row below is a failing case that the reviewers showed, what was done about it, and the test or run that covers it. State says what the current design shows. Rows 1 to 7 come from the review of the plan, rows 8 to 12 from the second review of the plan and the specification.
+The plan was reviewed twice before and during the first transistor cut. Each row below is a failing case that the reviewers showed, what was done about it, and the test or run that covers it. State says what the sign-off run of the current design shows, on schematics. Rows 1 to 7 come from the review of the plan, rows 8 to 12 from the second review of the plan and the specification.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed twice before and during the first transistor cut. Each row
      - high
      - T0 is the mean of the last four whole cells, ones included, boundary to boundary. The decode record's data 10110010 holds 1-0-1.
      - rows decode_typical and decode; testbench cases isi_6us and the Lorentzian records
-     - met at tt on transistors; other corners in signoff/pending until run
+     - 0 bit errors at all four corners
    * - 2
      - Thirty-one times the op-amp's offset lands on a shallow flank (5.5 mV/us), so each mV at the comparator moves every interval by about 0.35 us and most dies would misread cards.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed twice before and during the first transistor cut. Each row
      - high
      - The source is 5% larger than ripple_mv and sits behind 2 Ohm and 2 nH. The bench prints the peak-to-peak at the pin.
      - rows ripple, ripple_applied and ripple_200mv
-     - 107 mV at the pin at tt
+     - 105.5 mV at the pin, all four corners
    * - 5
      - The bandwidth budget left out Lh inside the loop, so f3dB is about 185 kHz at tt for a GBW of 8 MHz, not 240 kHz.
      - medium
@@ -54,7 +54,7 @@ The plan was reviewed twice before and during the first transistor cut. Each row
      - medium
      - LADN is one long NMOS (80/8 um) in moderate inversion that holds 99% of its current at 0.25 V. The gain bench measures OUT against VREF.
      - rows startup_current and hysteresis; the decode bench prints ladn_min_mv
-     - 510 mV least at tt
+     - 509 mV least at tt, 340 mV at ss_hot
    * - 8
      - A stray transition before a card corrupts T0. At power-up OUT can sit past Href for as long as the null loop takes to settle, so the comparator goes high and the decoder counts one transition, whose saturated interval then enters the mean of the card's first cells.
      - high
@@ -66,13 +66,13 @@ The plan was reviewed twice before and during the first transistor cut. Each row
      - high
      - The ripple bench runs two copies of the channel, one set low and one set high by a head pulse during the settling time. The post script checks each copy's starting state and prints the sum of their edges as ripple.edges.
      - rows ripple and ripple_200mv
-     - 0 edges from either state at tt
+     - 0 edges from either state at all four corners, also at 200 mV
    * - 10
      - No run decoded a card while the supply was disturbed. Ripple on VREF and OUT can move an edge by up to 2 us, which misreads the last one of 11101 with a three-cell mean.
      - high
      - A project row runs the decode bench with the 100 mV ripple on VDDA at every corner, on a record whose data 11101001 holds 11101.
      - row decode_ripple (bench decode_ripple)
-     - met at tt, 0 bit errors
+     - 0 bit errors at all four corners
    * - 11
      - Rows that must hold on the extracted core can all pass on schematics. A 50 fF coupling from the comparator output to the op-amp's inverting input would kick OUT by about 60 mV and could make the comparator chatter.
      - high

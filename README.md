@@ -17,7 +17,34 @@ The comparator's window comes from a 10R, R/2, R/2, 10R rppd ladder. The classic
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) on schematics with junction areas and estimated wire capacitances. No layout is extracted yet. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named.
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| decode_typical | 0 bit errors at tt | 0 | decode |
+| decode | 0 bit errors at every corner | 0 at all four | decode |
+| decode_mismatch | 0 in 10 mismatch samples at tt | 0 in every sample | decode |
+| decode_10mv (stretch) | 0 at 10 mV peak | 0 at all four | decode |
+| supply_current | < 450 uA at tt | 146.1 uA (143 to 150 uA over corners) | decode |
+| gain | 28.5 to 31.5 V/V | 29.88 to 29.92 | gain |
+| bandwidth | >= 150 kHz | 250 to 325 kHz | gain |
+| offset | sigma < 1.5 mV, 40 samples | 0.028 mV | offset |
+| phase_margin | >= 60 deg | 81.8 to 108.0 deg | stability |
+| null_loop_phase_margin | >= 60 deg | 89.8 to 89.9 deg | stability |
+| hysteresis | 40 to 80 mV | 55.8 to 67.5 mV | hysteresis |
+| hysteresis_mismatch | 40 to 80 mV, 20 samples | 60.4 to 61.6 mV | hysteresis |
+| ripple | 0 edges in 200 us, from either comparator state | 0 | ripple |
+| ripple_applied | >= 100 mV p-p at the pin | 105.5 mV | ripple |
+| ripple_200mv (stretch) | 0 edges at 200 mV | 0 at all four | ripple |
+| startup | <= 100 us, 10 us and 1 ms ramps | 12.4 to 51.5 us | startup |
+| startup_current | 9 to 11 uA | 9.89 to 10.03 uA | startup |
+| model_agreement | <= 2% of T0 | not built | none |
+| logic_failures, logic_bits | 0 failures, >= 1000 bits | logic bench not built | none |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns, >= 0 ns | flow not built | none |
+| decode_ripple (project row) | 0 bit errors with 100 mV ripple, every corner | 0 at all four | decode_ripple |
+| startup_release (project row) | START falls only once the ladder and VREF are usable | 0 errors, both ramps, all four | startup |
+
+The decode bench simulates 800 us of the whole channel with the decoder in d_cosim and takes about 83 s of CPU time for one run at tt (two runs timed with `signoff sim signoff/channel.toml decode --corner tt --samples 0 -j 1`: 166 s of user time). The least voltage across LADN during the record is 509 mV at tt and 340 mV at ss_hot. The self-checking decoder testbench passes 1545 bits in Icarus and in Verilator (`make test`), with three listed misses at a 40 mV window under a 2%-a-bit speed walk. What is not met or not built is listed in signoff/pending, so the sign-off ends SIGNOFF OPEN.
 
 ## Set-up and use
 

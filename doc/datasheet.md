@@ -39,6 +39,25 @@ The decoder has the ports below.
 
 ## Performance
 
-PERFORMANCE_TABLE
+Figures from the sign-off run in CI, on schematics, over tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The bench that printed each figure is named.
+
+| Parameter | tt | Over corners | Bench |
+|---|---|---|---|
+| Gain from the head EMF (V/V) | 29.91 | 29.88 to 29.92 | gain |
+| -3 dB bandwidth (kHz) | 296 | 250 to 325 | gain |
+| Output offset, OUT - VREF (mV) | -0.31 | -0.64 to -0.22 | gain |
+| Input-referred offset sigma, 40 samples (mV) | 0.028 | | offset |
+| Phase margin, head and comparator attached (deg) | 89.9 | 81.8 to 108.0 | stability |
+| Null-loop phase margin (deg) | 89.9 | 89.8 to 89.9 | stability |
+| Hysteresis window (mV) | 60.9 | 55.8 to 67.5 | hysteresis |
+| Trip points from VREF (mV) | +30.5, -30.4 | | hysteresis |
+| Comparator delay at 5 mV/us, up and down (us) | 0.21, 0.22 | | hysteresis |
+| Comparator delay at 25 mV/us, up and down (us) | 0.16, 0.13 | | hysteresis |
+| Analog supply current over the record (uA) | 146.1 | 142.8 to 149.8 | decode |
+| Least voltage across LADN (mV) | 509 | 340 to 665 | decode |
+| Bias settling after 95% of the rail (us) | 13.7 (10 us ramp) | 12.4 to 51.5 | startup |
+| Ladder current (uA) | 9.97 | 9.89 to 10.03 | startup |
+| Comparator edges with 100 mV ripple, from either state | 0 | 0 | ripple |
+
 
 Note that the null loop settles slowly after power-up. Its hold node slews at about 7.5 V/s, so a large initial error takes up to about 0.2 s to remove (an estimate, not simulated). During that time the comparator can sit high and give one stray transition, which the decoder drops.
