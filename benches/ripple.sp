@@ -1,6 +1,5 @@
 supply ripple on a quiet channel from both comparator states
 .param ripple_mv=100
-.param t_settle=20u
 .param t_end=220u
 .include $ROOT/circuits/channel.spice
 
