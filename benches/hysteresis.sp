@@ -6,8 +6,8 @@ VDDL vddl 0 {vdd_logic}
 IREF vdda iref 10u
 
 * BLOCKS
-XBIAS vdda 0 iref vref ipre icmp ladp ladn ils start bias
-XCMP vdda 0 in vref ladp ladn icmp start out comparator
+XBIAS vdda 0 iref vref ipre icmp ladp ladn ils start acq bias
+XCMP vdda 0 in vref ladp ladn icmp acq out comparator
 XLS vddl 0 out ils shifted level_shifter
 
 * LOADS

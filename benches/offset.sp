@@ -15,9 +15,9 @@ Rhead emf head_mid 250
 Lhead head_mid inp 5m
 
 * CHANNEL FRONT END
-Xbias vdda 0 iref vref ipre icmp ladp ladn ils start bias
-Xpre vdda 0 inp inn vref out ipre preamp
-Xcmp vdda 0 out vref ladp ladn icmp start cmp_out comparator
+Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq bias
+Xpre vdda 0 inp inn vref out ipre acq preamp
+Xcmp vdda 0 out vref ladp ladn icmp acq cmp_out comparator
 Xls vddl 0 cmp_out ils ls_out level_shifter
 .nodeset v(cmp_out)=0
 

@@ -15,9 +15,11 @@ Rhead emf head_mid 250
 Lhead head_mid inp 5m
 
 * CHANNEL FRONT END
-Xbias vdda 0 iref vref ipre icmp ladp ladn ils start bias
-Xpre vdda 0 inp inn vref out ipre preamp
-Xcmp vdda 0 out vref ladp ladn icmp start cmp_out comparator
+Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq bias
+Xpre vdda 0 inp inn vref out ipre acq_pre preamp
+* The null loop's mode is set by the bench: slow as in operation, then fast as at power-up.
+Vacq acq_pre 0 dc 0
+Xcmp vdda 0 out vref ladp ladn icmp acq cmp_out comparator
 Xls vddl 0 cmp_out ils ls_out level_shifter
 .nodeset v(cmp_out)=0
 
@@ -34,7 +36,7 @@ Iseries xpre.amp_out out dc 0 ac 0
 Ishunt 0 out dc 0 ac 0
 
 .control
-save out vref xpre.amp_out
+save out vref xpre.amp_out vdda
 
 * RESISTANCE OF THE BREAK
 op
@@ -96,12 +98,13 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "main loop: $&crossings unity crossings, least margin at $&worst_frequency Hz"
 
 * OFFSET NULL LOOP, FROM THE HEAD RESPONSE
-* The null loop L turns the flat gain G into G/(1 + L), so L = G/H - 1. G is taken at 1 kHz,
-* where L is below 1% and the main loop adds no phase.
+* The null loop L turns the flat gain G into G/(1 + L), so L = G/H - 1. G is taken at 1 kHz in the
+* slow mode, where L is below 1% and the main loop adds no phase, and serves both modes.
 alter Vemf acmag = 1
 ac dec 50 10m 1k
 let response = v(out) - v(vref)
 let flat = mag(response[length(response) - 1])
+set slow_plot = "$curplot"
 let null_loop = flat/response - 1
 let null_mag = mag(null_loop)
 let null_phase = cph(null_loop)*180/pi
@@ -113,8 +116,35 @@ if null_crossing < 0
 end
 meas ac null_phase_at find null_phase at=$&null_crossing > /dev/null
 let null_loop_phase_margin_deg = 180 + null_phase_at
+let null_loop_crossover_hz = null_crossing
 echo "null_loop_phase_margin_deg = $&null_loop_phase_margin_deg"
-echo "null loop crossover: $&null_crossing Hz"
+echo "null_loop_crossover_hz = $&null_loop_crossover_hz"
+
+* FAST MODE
+op
+let acq_high = v(vdda)
+alter Vacq dc = $&acq_high
+ac dec 50 10m 1meg
+let response = v(out) - v(vref)
+let fast_loop = {$slow_plot}.flat/response - 1
+let fast_mag = mag(fast_loop)
+let fast_phase = cph(fast_loop)*180/pi
+let fast_crossing = -1
+meas ac fast_crossing when fast_mag=1 fall=1 > /dev/null
+if fast_crossing < 0
+  echo "error: fast null loop has no unity crossing"
+  quit 1
+end
+let crossing_floor = 10*{$slow_plot}.null_crossing
+if fast_crossing < crossing_floor
+  echo "error: the fast mode did not raise the null loop's crossover"
+  quit 1
+end
+meas ac fast_phase_at find fast_phase at=$&fast_crossing > /dev/null
+let null_loop_fast_phase_margin_deg = 180 + fast_phase_at
+let null_loop_fast_crossover_hz = fast_crossing
+echo "null_loop_fast_phase_margin_deg = $&null_loop_fast_phase_margin_deg"
+echo "null_loop_fast_crossover_hz = $&null_loop_fast_crossover_hz"
 .endc
 
 .end

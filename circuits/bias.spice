@@ -1,4 +1,4 @@
-.subckt bias VDDA VSS IREF VREF IPRE ICMP LADP LADN ILS START
+.subckt bias VDDA VSS IREF VREF IPRE ICMP LADP LADN ILS START ACQ
 
 * NMOS REFERENCE
 * Stacked diodes, so IREF itself is the cascode gate line and no branch can rest at zero current.
@@ -63,6 +63,20 @@ XCTD TIMER VSS cap_cmim w=36.5u l=36.5u
 XMNSI START TIMER VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPSI START TIMER VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* ACQUISITION TIMER
+* TACQ is charged to the rail while TIMER is low and then discharged by about 6.7 nA, so ACQ
+* stays high for about 500 us after START falls. That is the null loop's fast acquisition, and
+* the comparator is held for the same time.
+XMPAP TACQ TIMER VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNAQ1 TACQ NG NAQ1 VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; three in series, 1/900 of XMNREF
+XMNAQ2 NAQ1 NG NAQ2 VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNAQ3 NAQ2 NG VSS VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCAQ TACQ VSS cap_cmim w=36.5u l=36.5u                                                        ; 2 pF
+XMNAI1 ACQB TACQ VSS VSS sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; long, TACQ passes slowly
+XMPAI1 ACQB TACQ VDDA VDDA sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNAI2 ACQ ACQB VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPAI2 ACQ ACQB VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * VREF DIVIDER
 * 16 over 9 equal units sets 0.36 of the rail, and the 75 kOhm Thevenin with 35 pF puts the pole near 60 kHz.
 XRT1 VDDA RT1 VSS rppd w=1u l=50u
@@ -104,5 +118,6 @@ CWVREF VREF VSS 60f
 CWLADP LADP VSS 30f
 CWLADN LADN VSS 30f
 CWSTART START VSS 20f
+CWACQ ACQ VSS 20f
 
 .ends bias

@@ -1,8 +1,8 @@
 .subckt channel VDDA VDDL VSS IREF INP INN RX
 
-XBIAS VDDA VSS IREF VREF IPRE ICMP LADP LADN ILS START bias
-XPRE VDDA VSS INP INN VREF OUT IPRE preamp
-XCMP VDDA VSS OUT VREF LADP LADN ICMP START CMP comparator
+XBIAS VDDA VSS IREF VREF IPRE ICMP LADP LADN ILS START ACQ bias
+XPRE VDDA VSS INP INN VREF OUT IPRE ACQ preamp
+XCMP VDDA VSS OUT VREF LADP LADN ICMP ACQ CMP comparator
 XLS VDDL VSS CMP ILS DEC level_shifter
 XRX RX DEC VDDL VSS sg13g2_inv_1
 
@@ -15,6 +15,6 @@ CWDEC DEC VSS 10f
 CWRX RX VSS 10f
 CWIPRE IPRE VSS 15f
 CWICMP ICMP VSS 15f
-CWSTART START VSS 15f
+CWACQ ACQ VSS 15f
 
 .ends channel

@@ -1,4 +1,4 @@
-.subckt comparator VDDA VSS IN VREF LADP LADN IBIAS START OUT
+.subckt comparator VDDA VSS IN VREF LADP LADN IBIAS HOLD OUT
 
 * BIAS
 XMPB IBIAS IBIAS VDDA VDDA sg13_hv_pmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u   ; long L for mirror accuracy
@@ -20,9 +20,9 @@ XMP4 P4 IBIAS VDDA VDDA sg13_hv_pmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.4u pd
 XMP5 OUT X2 P4 VDDA sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN5 OUT X2 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* START HOLD
-XMN9 X1 START VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN10 OUT START VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds OUT without bias current
+* HOLD
+XMN9 X1 HOLD VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN10 OUT HOLD VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds OUT without bias current
 
 * TAP SELECT
 * The switches are driven through a Schmitt trigger, not from OUT directly. Between about

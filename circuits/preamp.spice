@@ -1,4 +1,4 @@
-.subckt preamp VDDA VSS INP INN VREF OUT IBIAS
+.subckt preamp VDDA VSS INP INN VREF OUT IBIAS ACQ
 
 * BIAS
 XMbias IBIAS IBIAS VDDA VDDA sg13_hv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u ; diode for the 10 uA from IPRE
@@ -229,7 +229,7 @@ XMnull1 null_mirror OUT null_tail VSS sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=
 XMnull2 hold VREF null_tail VSS sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u ; matched to XMnull1
 XMnull3 null_mirror null_mirror VDDA VDDA sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; large for 1 mV sigma
 XMnull4 hold null_mirror VDDA VDDA sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; matched to XMnull3
-XCnull_mirror null_mirror VDDA cap_cmim w=26u l=26u ; 1 pF decap to VDDA
+XCnull_mirror null_mirror VDDA cap_cmim w=13u l=13u ; 0.25 pF decap to VDDA
 * Ten long units in series take about 1/1000 of the diode current, a 0.6 nA tail, which sets
 * the integrator transconductance near 8 nS and the null loop corner near 10 Hz.
 XMnull_tail1 null_tail small null_tail_1 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -242,10 +242,43 @@ XMnull_tail7 null_tail_6 small null_tail_7 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p
 XMnull_tail8 null_tail_7 small null_tail_8 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMnull_tail9 null_tail_8 small null_tail_9 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMnull_tail10 null_tail_9 small VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XChold1 hold VDDA cap_cmim w=115u l=115u ; 4 x 20 pF to VDDA, so the trim gate follows the rail
-XChold2 hold VDDA cap_cmim w=115u l=115u
-XChold3 hold VDDA cap_cmim w=115u l=115u
-XChold4 hold VDDA cap_cmim w=115u l=115u
+* The hold capacitor sits on a replica of the correction stack, not on VDDA. It starts with no
+* charge at power-up, so hold starts on the replica's gate voltage and the loop only has the
+* op-amp's own offset left to remove. The replica follows VDDA, so the trim gate still does.
+XChold1 hold rep cap_cmim w=115u l=115u ; 4 x 20 pF
+XChold2 hold rep cap_cmim w=115u l=115u
+XChold3 hold rep cap_cmim w=115u l=115u
+XChold4 hold rep cap_cmim w=115u l=115u
+
+* HOLD REFERENCE
+* Ten times the trim's current at its current density, so rep is 50 kOhm. At the replica's own
+* 500 kOhm the hold capacitor saw a resistor in series, and the fast loop's gain levelled off near
+* one above 4 kHz instead of falling.
+XMrep1 rep rep rep_mid VDDA sg13_hv_pmos w=10u l=10u ng=2 as=2.9p ad=1.7p ps=15.8u pd=10.68u ; ten times XMtrim1
+XMrep2 rep_mid rep VDDA VDDA sg13_hv_pmos w=10u l=10u ng=2 as=2.9p ad=1.7p ps=15.8u pd=10.68u ; ten times XMtrim2
+XMrep_sink rep small VSS VSS sg13_hv_nmos w=240u l=4u ng=120 as=52.3p ad=52.1p ps=469u pd=468u ; ten times the diode, 6.25 uA
+XCrep rep VDDA cap_cmim w=26u l=26u ; 1 pF, carries the rail's edges past the replica
+
+* FAST ACQUISITION
+* While ACQ is high a bump circuit adds up to about 200 nA to the integrator's tail, which raises
+* the null loop's corner to a few kHz. The bump falls to half at about 150 mV from VREF and to a
+* tenth at 250 mV, so a card passing at power-up is integrated only near its zero crossings,
+* where the pulses' areas cancel, and not on its peaks.
+XMbump1 bump_left OUT bump_tail VSS sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong inversion sets the bump's width
+XMbump2 bump_right VREF bump_tail VSS sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbump_tail bump_tail small bump_enable VSS sg13_hv_nmos w=16u l=4u ng=8 as=3.44p ad=3.04p ps=23.4u pd=19.04u ; 8 units of 2/4, 0.42 uA
+XMbump_switch bump_enable fade VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The fast current fades out over about 30 us, starting about 120 us after ACQ falls. Cut at once, it moved the
+* integrator's tail by 150 mV in a few us and kicked OUT by 10 mV through the pair's gates.
+XMfade_up VDDA ACQ fade VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfade_down fade small VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/96 of the diode, 6.5 nA
+XCfade fade VSS cap_cmim w=18u l=18u ; 0.5 pF
+XMbump3 bump_left bump_left VDDA VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMbump4 bump_right bump_right VDDA VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMbump5 bump_mid bump_left VDDA VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; series pair carries I1*I2/(I1+I2)
+XMbump6 bump_out bump_right bump_mid VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMbump7 bump_out bump_out VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfast null_tail bump_out VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the bump
 
 * CORRECTION
 XMtrim1 plus hold trim VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long and narrow to keep the null loop gain low
