@@ -3,7 +3,7 @@ BENCH ?= decode
 CORNER ?= tt
 CONFIG := signoff/channel.toml
 
-RECORDS := build/head/record_20k.sp build/head/record_11101_20k.sp
+RECORDS := build/head/record_20k.sp build/head/record_11101_20k.sp build/head/record_powerup_20k.sp
 VVP := build/decode_cosim.vvp
 
 .PHONY: all records vvp bench signoff test clean
@@ -12,12 +12,17 @@ all: records vvp
 
 records: $(RECORDS)
 
+# The decode benches power the channel up first, so the records start after its acquisition.
 build/head/record_20k.sp: scripts/head_record.py
-	$(PYTHON) scripts/head_record.py --rate 20e3 --out $@
+	$(PYTHON) scripts/head_record.py --rate 20e3 --start-us 650 --out $@
 
 # Data 11101001 holds 1-1-1-0-1, whose last one is the first to fail when ripple moves edges.
 build/head/record_11101_20k.sp: scripts/head_record.py
-	$(PYTHON) scripts/head_record.py --rate 20e3 --bits 00001110100100 --out $@
+	$(PYTHON) scripts/head_record.py --rate 20e3 --bits 00001110100100 --start-us 650 --out $@
+
+# The rail of decode_powerup.sp reaches 95% at 10.5 us, so the first reversal falls 1 ms after it.
+build/head/record_powerup_20k.sp: scripts/head_record.py
+	$(PYTHON) scripts/head_record.py --rate 20e3 --start-us 1010.5 --out $@
 
 vvp: $(VVP)
 
@@ -31,6 +36,23 @@ bench: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Each block's shortest benches at the crossings of the ranges, four runs at a time, outside CI.
+# Writes doc/corner_crossings.md and fails if any row is not met.
+.PHONY: crossings
+crossings:
+	$(PYTHON) scripts/corner_crossings.py --jobs 4
+
+# A card already passing the head at power-up, outside CI: 30 leading zeros from 5 us, the data
+# and two zeros, then a quiet head.
+POWERUP_CARD := build/head/record_powerup_card_20k.sp
+
+$(POWERUP_CARD): scripts/head_record.py
+	$(PYTHON) scripts/head_record.py --rate 20e3 --bits 0000000000000000000000000000001011001000 --start-us 5 --tail-us 500 --out $@
+
+.PHONY: powerup-card
+powerup-card: $(POWERUP_CARD)
+	signoff sim sweeps/sweeps.toml powerup_card --corner tt --out build/sweeps/powerup_card
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,47 +1,45 @@
 whole channel decoding a head record under supply ripple
 .param head_mv=20
 .param ripple_mv=100
-.param t_end=800u
+.param t_end=1450u
 .include $ROOT/circuits/channel.spice
 .include $ROOT/build/head/record_11101_20k.sp
 
 * SUPPLIES
-* The ripple bench's square, 500 kHz with 2 ns edges behind 2 Ohm and 2 nH damped by 20 Ohm,
-* 5% larger than ripple_mv at the source.
+* The rails ramp in 10 us and the channel starts from its own power-up, as in the decode bench.
+* The ripple bench's square, 500 kHz with 2 ns edges behind 2 Ohm and 2 nH damped by 20 Ohm and
+* 5% larger than ripple_mv at the source, rides on the analog rail from 300 us, so the end of the
+* acquisition and the release run under it too.
 .param source_v={1.05e-3 * ripple_mv}
-Vsup vsup 0 PULSE({vdd - source_v / 2} {vdd + source_v / 2} 0.5u 2n 2n 998n 2u)
+Vramp vramp 0 PWL(0 0 1u 0 11u {vdd} 300u {vdd} 300.002u {vdd - source_v / 2})
+Vripple vsup vramp PULSE(0 {source_v} 300u 2n 2n 998n 2u)
 Rsup vsup lsup 2
 Lsup lsup vdda 2n
 Rdamp lsup vdda 20
-Vlog vlog 0 {vdd_logic}
+Vlog vlog 0 PWL(0 0 1u 0 11u {vdd_logic})
 Rlog vlog vddl 1
 
 * BENCH REFERENCE
-Vrefsup vrefsup 0 {vdd}
+Vrefsup vrefsup 0 PWL(0 0 1u 0 11u {vdd})
 Biref vrefsup iref I = {10u} * min(1, max(0, (v(vrefsup) - v(iref)) / 0.3))
 Rref vrefsup iref 100meg
 
 * HEAD
 Xrecord emf 0 head_record
 Ehead inp hr emf 0 {head_mv * 1m}
-* A negative 20 mV pulse before reset is released leaves the comparator low whichever state the
-* operating point found.
-Vkick hr kick PWL(0 0 2u 0 3u -20m 6u -20m 7u 0)
-Rhead kick hl 250
+Rhead hr hl 250
 Lhead hl inn 5m
 
 * CHANNEL
 Xchan vdda vddl 0 iref inp inn rx channel
-* Starting guesses for the null loop, whose nA currents behind 80 pF defeat Newton from zero
-.nodeset v(xchan.vref)={0.36*vdd} v(xchan.out)={0.36*vdd} v(xchan.xpre.plus)={0.36*vdd} v(xchan.xpre.minus)={0.36*vdd}
-.nodeset v(xchan.xpre.hold)={vdd - 1.65}
 
 * CLOCK AND RESET
-* 500 kHz with 5 ns edges through 200 Ohm, as from a clock buffer
-Vclk clks 0 PULSE(0 {vdd_logic} 1u 5n 5n 995n 2u)
+* 500 kHz with 5 ns edges through 200 Ohm, as from a clock buffer. The clock starts once the
+* channel is ready, because its edges set the time step and the power-up would take most of the run.
+Vclk clks 0 PULSE(0 {vdd_logic} 560u 5n 5n 995n 2u)
 Rclk clks clka 200
 Cclk clka 0 5f
-Vrst rsts 0 PWL(0 0 10u 0 10.005u {vdd_logic})
+Vrst rsts 0 PWL(0 0 580u 0 580.005u {vdd_logic})
 Rrst rsts rsta 200
 Crst rsta 0 5f
 Crx rx 0 2f
@@ -52,15 +50,15 @@ abridge [clka rsta rx] [clk rst_n rxd] tologic
 adecoder [clk rst_n rxd] [card data strobe] decoder
 .model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/decode_cosim.vvp"]
 
-.tran 0.1u {t_end} 0 0.2u
+.tran 0.1u {t_end} 0 0.2u uic
 
 .control
 set num_threads=1
-save i(vsup) v(xchan.ladn) v(vdda)
+save i(vramp) v(xchan.ladn) v(vdda)
 run
-meas tran idd_avg avg i(vsup) from=20u to=780u
-meas tran ladn_min min v(xchan.ladn) from=20u to=780u
-meas tran pp_vdda pp v(vdda) from=20u to=780u
+meas tran idd_avg avg i(vramp) from=620u to=1400u
+meas tran ladn_min min v(xchan.ladn) from=620u to=1400u
+meas tran pp_vdda pp v(vdda) from=620u to=1400u
 let idd_ua = -idd_avg * 1e6
 let ripple_applied_mv = pp_vdda * 1000
 let ladn_min_mv = ladn_min * 1000

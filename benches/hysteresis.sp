@@ -6,7 +6,7 @@ VDDL vddl 0 {vdd_logic}
 IREF vdda iref 10u
 
 * BLOCKS
-XBIAS vdda 0 iref vref ipre icmp ladp ladn ils start acq bias
+XBIAS vdda 0 iref vref ipre icmp ladp ladn ils start acq fast bias
 XCMP vdda 0 in vref ladp ladn icmp acq out comparator
 XLS vddl 0 out ils shifted level_shifter
 
@@ -26,6 +26,10 @@ VTRI drive vref PWL(0 -80m 5u -80m 165u 80m 325u -80m
 RIN drive in 1k
 
 .nodeset v(out)=0
+* The start-up circuit settled: without these, gmin stepping failed at some crossings of supply
+* and temperature and ngspice fell back to a transient that left START high.
+.nodeset v(start)=0 v(acq)=0 v(xbias.good)={vdd} v(xbias.goodb)=0 v(xbias.timer)={vdd}
+.nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd}
 
 .control
 set num_threads=1

@@ -15,10 +15,10 @@ Rhead emf head_mid 250
 Lhead head_mid inp 5m
 
 * CHANNEL FRONT END
-Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq bias
-Xpre vdda 0 inp inn vref out ipre acq_pre preamp
+Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq fast bias
+Xpre vdda 0 inp inn vref out ipre fast_pre preamp
 * The null loop's mode is set by the bench: slow as in operation, then fast as at power-up.
-Vacq acq_pre 0 dc 0
+Vfast fast_pre 0 dc 0
 Xcmp vdda 0 out vref ladp ladn icmp acq cmp_out comparator
 Xls vddl 0 cmp_out ils ls_out level_shifter
 .nodeset v(cmp_out)=0
@@ -27,7 +27,11 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 * The null loop holds nA currents behind an 80 pF node, and Newton iteration from zero often
 * fails on it. These guesses put the first iteration near the quiet operating point.
 .nodeset v(vref)={0.36*vdd} v(out)={0.36*vdd} v(xpre.plus)={0.36*vdd} v(xpre.minus)={0.36*vdd}
-.nodeset v(xpre.hold)={vdd - 1.65}
+.nodeset v(xpre.hold)={vdd - 1.65} v(xpre.fade)=0
+* The start-up circuit settled: without these, gmin stepping failed at some crossings of supply
+* and temperature and ngspice fell back to a transient that left START high.
+.nodeset v(start)=0 v(acq)=0 v(xbias.good)={vdd} v(xbias.goodb)=0 v(xbias.timer)={vdd}
+.nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd}
 
 * LOOP INJECTION
 * A current source across the output resistor acts as a voltage source in series with it, so the
@@ -36,10 +40,16 @@ Iseries xpre.amp_out out dc 0 ac 0
 Ishunt 0 out dc 0 ac 0
 
 .control
-save out vref xpre.amp_out vdda
+save out vref xpre.amp_out vdda acq start
 
 * RESISTANCE OF THE BREAK
 op
+* A failed operating point falls back to a short transient that leaves the bias starting, with
+* the comparator held and the null loop in its fast mode.
+if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
+  echo "error: the operating point has not settled the bias"
+  quit 1
+end
 let drop = v(out) - v(xpre.amp_out)
 set zero_plot = "$curplot"
 alter Iseries dc = 10u
@@ -122,8 +132,8 @@ echo "null_loop_crossover_hz = $&null_loop_crossover_hz"
 
 * FAST MODE
 op
-let acq_high = v(vdda)
-alter Vacq dc = $&acq_high
+let fast_high = v(vdda)
+alter Vfast dc = $&fast_high
 ac dec 50 10m 1meg
 let response = v(out) - v(vref)
 let fast_loop = {$slow_plot}.flat/response - 1

@@ -1,4 +1,4 @@
-.subckt bias VDDA VSS IREF VREF IPRE ICMP LADP LADN ILS START ACQ
+.subckt bias VDDA VSS IREF VREF IPRE ICMP LADP LADN ILS START ACQ FAST
 
 * NMOS REFERENCE
 * Stacked diodes, so IREF itself is the cascode gate line and no branch can rest at zero current.
@@ -64,10 +64,11 @@ XMNSI START TIMER VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMPSI START TIMER VDDA VDDA sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ACQUISITION TIMER
-* TACQ is charged to the rail while TIMER is low and then discharged by about 6.7 nA, so ACQ
-* stays high for about 500 us after START falls. That is the null loop's fast acquisition, and
-* the comparator is held for the same time.
-XMPAP TACQ TIMER VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* TACQ is charged to the rail while START is high and then discharged by about 7.7 nA, so ACQ
+* stays high for about 430 us after START falls. The comparator is held while ACQ is high.
+XMNSB STARTB START VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPSB STARTB START VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPAP TACQ STARTB VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNAQ1 TACQ NG NAQ1 VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; three in series, 1/900 of XMNREF
 XMNAQ2 NAQ1 NG NAQ2 VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNAQ3 NAQ2 NG VSS VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -76,6 +77,15 @@ XMNAI1 ACQB TACQ VSS VSS sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMPAI1 ACQB TACQ VDDA VDDA sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNAI2 ACQ ACQB VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPAI2 ACQ ACQB VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* FAST MODE
+* FAST is ACQ once START has fallen. TACQ can only be high while START is, so no operating point
+* has FAST high. With the null loop's fast mode reachable from a DC solution, ngspice's gmin
+* stepping failed on most mismatch samples of the whole channel.
+XMNF1 FAST START VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNF2 FAST ACQB VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPF1 PFAST START VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPF2 FAST ACQB PFAST VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VREF DIVIDER
 * 16 over 9 equal units sets 0.36 of the rail, and the 75 kOhm Thevenin with 35 pF puts the pole near 60 kHz.
@@ -119,5 +129,6 @@ CWLADP LADP VSS 30f
 CWLADN LADN VSS 30f
 CWSTART START VSS 20f
 CWACQ ACQ VSS 20f
+CWFAST FAST VSS 20f
 
 .ends bias

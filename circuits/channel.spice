@@ -1,7 +1,7 @@
 .subckt channel VDDA VDDL VSS IREF INP INN RX
 
-XBIAS VDDA VSS IREF VREF IPRE ICMP LADP LADN ILS START ACQ bias
-XPRE VDDA VSS INP INN VREF OUT IPRE ACQ preamp
+XBIAS VDDA VSS IREF VREF IPRE ICMP LADP LADN ILS START ACQ FAST bias
+XPRE VDDA VSS INP INN VREF OUT IPRE FAST preamp
 XCMP VDDA VSS OUT VREF LADP LADN ICMP ACQ CMP comparator
 XLS VDDL VSS CMP ILS DEC level_shifter
 XRX RX DEC VDDL VSS sg13g2_inv_1
@@ -16,5 +16,6 @@ CWRX RX VSS 10f
 CWIPRE IPRE VSS 15f
 CWICMP ICMP VSS 15f
 CWACQ ACQ VSS 15f
+CWFAST FAST VSS 15f
 
 .ends channel

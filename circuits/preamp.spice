@@ -1,4 +1,4 @@
-.subckt preamp VDDA VSS INP INN VREF OUT IBIAS ACQ
+.subckt preamp VDDA VSS INP INN VREF OUT IBIAS FAST
 
 * BIAS
 XMbias IBIAS IBIAS VDDA VDDA sg13_hv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u ; diode for the 10 uA from IPRE
@@ -254,23 +254,24 @@ XChold4 hold rep cap_cmim w=115u l=115u
 * Ten times the trim's current at its current density, so rep is 50 kOhm. At the replica's own
 * 500 kOhm the hold capacitor saw a resistor in series, and the fast loop's gain levelled off near
 * one above 4 kHz instead of falling.
-XMrep1 rep rep rep_mid VDDA sg13_hv_pmos w=10u l=10u ng=2 as=2.9p ad=1.7p ps=15.8u pd=10.68u ; ten times XMtrim1
-XMrep2 rep_mid rep VDDA VDDA sg13_hv_pmos w=10u l=10u ng=2 as=2.9p ad=1.7p ps=15.8u pd=10.68u ; ten times XMtrim2
-XMrep_sink rep small VSS VSS sg13_hv_nmos w=240u l=4u ng=120 as=52.3p ad=52.1p ps=469u pd=468u ; ten times the diode, 6.25 uA
+XMrep1 rep rep rep_mid VDDA sg13_hv_pmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=24.8u pd=24.8u ; ten copies of XMtrim1
+XMrep2 rep_mid rep VDDA VDDA sg13_hv_pmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=24.8u pd=24.8u ; ten copies of XMtrim2
+XMrep_sink rep small VSS VSS sg13_hv_nmos w=240u l=4u ng=120 as=52.3p ad=52.1p ps=469u pd=468u ; ten copies of XMtrim_sink, 6.25 uA
 XCrep rep VDDA cap_cmim w=26u l=26u ; 1 pF, carries the rail's edges past the replica
 
 * FAST ACQUISITION
-* While ACQ is high a bump circuit adds up to about 200 nA to the integrator's tail, which raises
+* While FAST is high a bump circuit adds up to about 200 nA to the integrator's tail, which raises
 * the null loop's corner to a few kHz. The bump falls to half at about 150 mV from VREF and to a
 * tenth at 250 mV, so a card passing at power-up is integrated only near its zero crossings,
 * where the pulses' areas cancel, and not on its peaks.
 XMbump1 bump_left OUT bump_tail VSS sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong inversion sets the bump's width
 XMbump2 bump_right VREF bump_tail VSS sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbump_tail bump_tail small bump_enable VSS sg13_hv_nmos w=16u l=4u ng=8 as=3.44p ad=3.04p ps=23.4u pd=19.04u ; 8 units of 2/4, 0.42 uA
-XMbump_switch bump_enable fade VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* The fast current fades out over about 30 us, starting about 120 us after ACQ falls. Cut at once, it moved the
-* integrator's tail by 150 mV in a few us and kicked OUT by 10 mV through the pair's gates.
-XMfade_up VDDA ACQ fade VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbump_tail bump_tail fade VSS VSS sg13_hv_nmos w=16u l=4u ng=8 as=3.44p ad=3.04p ps=23.4u pd=19.04u ; 8 units of 2/4, 0.42 uA
+* The tail's gate takes the diode voltage through a switch while FAST is high and then fades out
+* over about 30 us on its own capacitor. Cut at once, the tail current moved the integrator's
+* common source by 150 mV in a few us and kicked OUT by 10 mV through the pair's gates. A switch
+* in series with the tail instead left floating nodes that stopped the operating point at ss_cold.
+XMfade_pass fade FAST small VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfade_down fade small VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/96 of the diode, 6.5 nA
 XCfade fade VSS cap_cmim w=18u l=18u ; 0.5 pF
 XMbump3 bump_left bump_left VDDA VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -283,7 +284,7 @@ XMfast null_tail bump_out VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.
 * CORRECTION
 XMtrim1 plus hold trim VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long and narrow to keep the null loop gain low
 XMtrim2 trim hold VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtrim_sink plus small VSS VSS sg13_hv_nmos w=96u l=16u ng=24 as=19.4p ad=18.2p ps=114u pd=105u ; fixed 0.6 uA, long so it does not load the plus node
+XMtrim_sink plus small VSS VSS sg13_hv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.2u pd=28.6u ; fixed 0.6 uA, a copy of the diode
 
 * WIRES
 Cw_out OUT VSS 40f ; wire estimate

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor cut. Each row below is a failing case that the reviewers showed, what was done about it, and the test or run that covers it. State says what the sign-off run of the current design shows, on schematics. Rows 1 to 7 come from the review of the plan, rows 8 to 12 from the second review of the plan and the specification.
+The plan was reviewed before any circuit existed, the first transistor cut was reviewed with a run of the whole channel at power-up, and the plan for its repair was reviewed again. A second review of the plan and the specification came in between. Each row below is a failing case that the reviewers showed, what was done about it, and the test or run that covers it. State says what the sign-off run of the current design shows, on schematics. Rows 1 to 7 come from the review of the plan, rows 8 to 13 from the review of the first cut and of its repair, and rows 14 to 18 from the second review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -56,30 +56,66 @@ The plan was reviewed twice before and during the first transistor cut. Each row
      - rows startup_current and hysteresis; the decode bench prints ladn_min_mv
      - 509 mV least at tt, 340 mV at ss_hot
    * - 8
+     - The channel is deaf for about 0.3 s after power-up. The null loop's hold capacitor starts at the rail and slews at nA, so OUT sits about 300 mV below VREF for 100 ms while START has already released the comparator, and a card read then gives twice the edges.
+     - high
+     - The hold capacitor sits on a replica of the correction stack and starts on its operating voltage. A fast mode (about 2 kHz) acquires the op-amp's offset, and the comparator is held by its own signal, ACQ, for about 430 us after START. The operating corner stays at 7 to 11 Hz.
+     - rows ready, ready_mismatch, release_edges, decode_powerup, null_loop_corner and null_loop_fast_phase_margin
+     - STATE_8
+   * - 9
+     - Holding START until the loop has acquired breaks the locked start-up row. A fast mode sized for 1 ms would move START's fall 0.6 to 0.9 ms after the rail reaches 95%.
+     - high
+     - START keeps its meaning and timing. The acquisition timer starts when START falls and drives ACQ, which holds the comparator, and FAST, which sets the null loop's fast mode.
+     - rows startup and ready
+     - STATE_9
+   * - 10
+     - The power-up rows never see the op-amp's offset, because corner runs have no mismatch. The worst of 40 samples leaves about 50 mV at OUT, which the slow loop alone removes in tens of ms.
+     - high
+     - The ready row also runs in 10 mismatch samples. The fast mode removes the offset, and a smaller hold capacitor was not used.
+     - row ready_mismatch
+     - STATE_10
+   * - 11
+     - A card already passing at power-up. A linear fast loop integrates the pulses and freezes with tens of mV on OUT, which the slow loop needs 30 to 90 ms to remove.
+     - medium
+     - The fast mode's extra tail current passes through a bump circuit that falls to half at about 150 mV from VREF, so the pulses' peaks are ignored and only their zero crossings, where the areas cancel, are integrated.
+     - a recorded run at tt (make powerup-card), stated in the datasheet
+     - STATE_11
+   * - 12
+     - ready_us goes negative on the 1 ms ramp, because the channel can be ready before the rail reaches 95%, and a negative figure fails a lone maximum.
+     - medium
+     - ready_us is clamped at zero. The signed time is printed as ready_signed_us with no row, and the run lasts 1.3 ms after the rail reaches 95%.
+     - row ready at both ramps
+     - STATE_12
+   * - 13
+     - "Stays within 5 mV" cannot be judged in a few ms, because OUT approaches the slow loop's settled point with a time constant near 19 ms. A hold-node leak of 40 pA would settle OUT 5 mV off and still pass.
+     - medium
+     - The band is centred on the slow loop's own settled value, the operating point of the same deck. A project row holds that output offset within 3 mV at every corner.
+     - rows ready and output_offset
+     - STATE_13
+   * - 14
      - A stray transition before a card corrupts T0. At power-up OUT can sit past Href for as long as the null loop takes to settle, so the comparator goes high and the decoder counts one transition, whose saturated interval then enters the mean of the card's first cells.
      - high
      - Until CARD_PRESENT rises, an interval that differs from the one before by more than 30%, or a saturated count, restarts acquisition from the two transitions around the newer interval.
      - testbench cases stray_edge_saturated, stray_edges_near_card, stray_edges_far_apart, stray_edges_2ms and the aborted swipes
      - fixed in the decoder
-   * - 9
+   * - 15
      - The ripple run covered only the low comparator state. The record leaves OUT high, where the channel waits at Lref, and supply edges reaching -30 mV would make an edge that a low start never shows.
      - high
      - The ripple bench runs two copies of the channel, one set low and one set high by a head pulse during the settling time. The post script checks each copy's starting state and prints the sum of their edges as ripple.edges.
      - rows ripple and ripple_200mv
      - 0 edges from either state at all four corners, also at 200 mV
-   * - 10
+   * - 16
      - No run decoded a card while the supply was disturbed. Ripple on VREF and OUT can move an edge by up to 2 us, which misreads the last one of 11101 with a three-cell mean.
      - high
      - A project row runs the decode bench with the 100 mV ripple on VDDA at every corner, on a record whose data 11101001 holds 11101.
      - row decode_ripple (bench decode_ripple)
      - 0 bit errors at all four corners
-   * - 11
+   * - 17
      - Rows that must hold on the extracted core can all pass on schematics. A 50 fF coupling from the comparator output to the op-amp's inverting input would kick OUT by about 60 mV and could make the comparator chatter.
      - high
      - A configuration of kind analog for the drawn preamplifier and comparator, whose extracted netlist the decode, gain, hysteresis and ripple benches then load. The core is not drawn yet.
      - not built
      - open, in signoff/pending
-   * - 12
+   * - 18
      - No bench checked that START releases the comparator. START could stay high, or fall at half the rail on a slow ramp before VREF and the ladder work.
      - high
      - START comes from a rail detector (2.4 V at ff_hot, 2.6 V at tt, 2.8 V at ss_cold) and a 14 us delay after the bias runs. settle_us runs until the ladder current and VREF have settled and START has fallen for good, and the bench fails when START never falls. release_errors counts a START that falls before the ladder current is within 5% or before VREF tracks its share of the rail within 20 mV, at any time once the rail is above 1 V.

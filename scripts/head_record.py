@@ -10,6 +10,7 @@ from pathlib import Path
 SYNC_ZEROS = "0000"
 DATA = "10110010"
 TRAILING_ZEROS = "00"
+LEAD_CELLS = 4
 
 
 def transitions(bits, rate, start_s):
@@ -46,14 +47,18 @@ def build(bits, amplitude, rate, pw50_cells, start_s, tail_s, step_s):
     pw50 = pw50_cells * cell
     pulses = transitions(bits, rate, start_s)
     stop = start_s + len(bits) * cell + tail_s
+    # The source is zero until LEAD_CELLS before the first reversal, and the pulse tails fade in over
+    # the first half of that lead-in, so the head starts quiet and without a step. A long quiet
+    # lead-in then costs one PWL point, not one each step_s.
+    begin = max(0.0, start_s - LEAD_CELLS * cell)
+    fade = (start_s - begin) / 2.0
+    first = int(math.ceil(begin / step_s - 1e-9))
     count = int(round(stop / step_s))
-    # Fade the pulse tails in over the first half of the quiet lead-in so that the operating point sees a
-    # quiet head and the source starts without a step.
-    fade = start_s / 2.0
-    samples = []
-    for k in range(count + 1):
+    samples = [(0.0, 0.0)] if first > 0 else []
+    for k in range(first, count + 1):
         t = k * step_s
-        weight = 0.5 * (1.0 - math.cos(math.pi * t / fade)) if t < fade else 1.0
+        age = t - begin
+        weight = 0.5 * (1.0 - math.cos(math.pi * age / fade)) if age < fade else 1.0
         samples.append((t, weight * emf(t, pulses, amplitude, pw50)))
     description = {
         "bits": bits,

@@ -10,7 +10,7 @@ from measure import MeasureError, count_edges, read_wrdata  # noqa: E402
 
 # Each copy of the channel is named by the state its comparator starts in.
 STATES = {"low": 0, "high": 1}
-SETTLE_S = 20e-6
+WINDOW_S = 570e-6   # start of the 200 us window, after the ripple has run for 20 us
 
 
 def main(argv):
@@ -18,10 +18,10 @@ def main(argv):
     total = 0
     try:
         columns = read_wrdata(run / "ripple.txt", ["vdda_low", "rx_low", "vdda_high", "rx_high", "vddl"])
-        window = [i for i, t in enumerate(columns["time"]) if t >= SETTLE_S]
+        window = [i for i, t in enumerate(columns["time"]) if t >= WINDOW_S]
         if not window:
-            raise MeasureError("the run ends before the settling time")
-        vddl = min(columns["vddl"])
+            raise MeasureError("the run ends before the window")
+        vddl = min(columns["vddl"][i] for i in window)
         times = [columns["time"][i] for i in window]
         for name, expected in STATES.items():
             rx = [columns[f"rx_{name}"][i] for i in window]

@@ -76,6 +76,19 @@ def test_record_starts_quiet():
     assert abs(v[1]) < 1e-4
 
 
+def test_long_lead_in_is_one_point_and_fades_in_before_the_record():
+    t, v, d = waveform(start_s=650e-6)
+    assert t[0] == 0.0 and v[0] == 0.0
+    # quiet until four cells before the first reversal, then a fade over two cells
+    assert t[1] == pytest.approx(450e-6)
+    assert abs(v[1]) < 1e-12
+    full = head_record.emf(560e-6, d["pulses_s"], 1.0, d["pw50_s"])
+    assert v[np.argmin(abs(t - 560e-6))] == pytest.approx(full, rel=1e-9)
+    half = head_record.emf(500e-6, d["pulses_s"], 1.0, d["pw50_s"])
+    assert v[np.argmin(abs(t - 500e-6))] == pytest.approx(0.5 * half, rel=1e-9)
+    assert np.all(np.diff(t) > 0)
+
+
 @pytest.mark.parametrize("overrides", [dict(bits="01x0"), dict(bits=""), dict(amplitude=0.0),
                                        dict(rate=-20e3), dict(step_s=float("nan"))])
 def test_bad_arguments_fail(overrides):

@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Baseline of OUT - VREF when the comparator is released during a card, and its return after the card."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, count_edges, first_crossing, read_wrdata  # noqa: E402
+from post_startup import (READY_BAND, RX_HIGH, RX_LOW, band_entry, last_fall,  # noqa: E402
+                          read_operating_point)
+
+# Two zero cells hold one pulse of each sign, so OUT - VREF averaged over them is the baseline.
+# Windows keep two cells clear of the ends of the zeros, where another pulse's tail is under 1 mV.
+MARGIN_CELLS = 2
+FADE_S = 200e-6
+
+
+def read_card(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no record description {path}")
+    try:
+        record = json.loads(path.read_text())
+        bits = record["bits"]
+        cell = float(record["cell_s"])
+        start = float(record["start_s"])
+        pulses = [float(t) for t in record["pulses_s"]]
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: unreadable record ({error})") from None
+    if not pulses or cell <= 0:
+        raise MeasureError(f"{path}: no reversals")
+    zeros = len(bits) - len(bits.lstrip("0"))
+    return cell, start, start + zeros * cell, max(pulses), pulses
+
+
+def mean_between(times, values, start, stop):
+    """Time-weighted mean of a waveform between two times inside the run."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError("the averaging window lies outside the run")
+    total = 0.0
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        a, b = max(t0, start), min(t1, stop)
+        if b <= a:
+            continue
+        va = v0 + (v1 - v0) * (a - t0) / (t1 - t0)
+        vb = v0 + (v1 - v0) * (b - t0) / (t1 - t0)
+        total += 0.5 * (va + vb) * (b - a)
+    return total / (stop - start)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: post_powerup_card.py RECORD.json", file=sys.stderr)
+        return 2
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        cell, zeros_start, zeros_end, last, pulses = read_card(argv[1])
+        settled, full_rail = read_operating_point(run / "powerup_card_op.txt")
+        w = read_wrdata(run / "powerup_card.txt", ["vdda", "offset", "acq", "rx", "vddl"])
+        t = w["time"]
+        t95 = first_crossing(t, w["vdda"], 0.95 * full_rail)
+        if t95 is None:
+            raise MeasureError("the rail never reaches 95%")
+        t_acq = last_fall(t, w["acq"], w["vdda"], "ACQ")
+
+        # RELEASE
+        # One window ends as ACQ falls and the other starts once the fast mode has faded out.
+        before = (t_acq - 2 * cell, t_acq)
+        faded = (t_acq + FADE_S, t_acq + FADE_S + 2 * cell)
+        for window in (before, faded):
+            if window[0] < zeros_start + MARGIN_CELLS * cell or window[1] > zeros_end - MARGIN_CELLS * cell:
+                raise MeasureError("the release does not fall among the card's leading zeros")
+        at_release = mean_between(t, w["offset"], *before) - settled
+        after_fade = mean_between(t, w["offset"], *faded) - settled
+
+        # QUIET HEAD
+        quiet = last + MARGIN_CELLS * cell
+        if quiet >= t[-1]:
+            raise MeasureError("the run ends before the card has passed")
+        residuals = [v - settled for time, v in zip(t, w["offset"]) if time >= quiet]
+        after_card = max(residuals, key=abs)
+        t_band = band_entry(t, w["offset"], settled, READY_BAND)
+
+        # EDGES
+        vddl = min(w["vddl"])
+        if vddl <= 0:
+            raise MeasureError("no logic rail")
+        released = [k for k, time in enumerate(t) if time >= t_acq]
+        edges, state = count_edges([t[k] for k in released], [w["rx"][k] for k in released],
+                                   RX_LOW * vddl, RX_HIGH * vddl)
+        if state != 0:
+            raise MeasureError("RX is high when the comparator is released")
+        late = [k for k in released if t[k] >= quiet]
+        quiet_edges, _ = count_edges([t[k] for k in late], [w["rx"][k] for k in late],
+                                     RX_LOW * vddl, RX_HIGH * vddl)
+    except MeasureError as error:
+        print(f"post_powerup_card: {error}", file=sys.stderr)
+        return 1
+    print(f"settled_offset_mv = {settled * 1e3:.4f}")
+    print(f"acq_fall_us = {(t_acq - t95) * 1e6:.3f}")
+    print(f"release_residual_mv = {at_release * 1e3:.3f}")
+    print(f"faded_residual_mv = {after_fade * 1e3:.3f}")
+    print(f"card_residual_mv = {after_card * 1e3:.3f}")
+    print(f"quiet_head_us = {(t_band - last) * 1e6:.1f}")
+    print(f"card_reversals = {sum(1 for time in pulses if time > t_acq)}")
+    print(f"card_edges = {edges}")
+    print(f"quiet_edges = {quiet_edges}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first transistor cut of the channel, each with its cause and the fix that went in. Figures name the bench and corner that showed them.
+Failures met while building the channel, each with its cause and the fix that went in. Figures name the bench and corner that showed them. Scratch runs are decks run by hand at one corner with the kit's models, outside the sign-off configuration.
 
 ## Bias
 
@@ -11,6 +11,7 @@ Failures met while building the first transistor cut of the channel, each with i
   - two NMOS diodes: the glitch went, but the threshold rose to about 2.8 V at ss_cold, and the ripple bench's operating point no longer converged there, because the detector sat near its trip point on a 2.95 V rail;
   - a weak PMOS diode (1/4 um) with one NMOS diode and 220 kOhm: the branch carries only nA while IREF is short of headroom, and START falls at about 2.4 V (ff_hot) to 2.8 V (ss_cold), after the ladder and VREF are usable at every corner and ramp.
 - **A long NMOS leaker held GOOD low.** A 0.5/60 um device meant as a weak pull-down carried about 4 uA at full gate drive and swamped the 2 uA comparison. It was replaced by a cmim from GOOD to VSS, which starts the node low on a rising rail.
+- **The acquisition timer ran 730 us.** Five long devices in series gave about 4.6 nA, not the 6.7 nA their ratio suggests, and ACQ fell 730 us after START (scratch run, tt). Three give 7.7 nA and 430 to 460 us over the corners.
 - **START released before the ladder settled at ff_hot** (startup, ff_hot, 1 ms ramp). The detector trips at about 2.1 V there, where the ladder current is within 3% of its final value but not 2%. We judge the channel usable once the window is within 3 mV of its final 60 mV, so the release check uses 5% of the ladder current, while settle_us still uses 2%.
 
 ## Preamplifier
@@ -18,10 +19,25 @@ Failures met while building the first transistor cut of the channel, each with i
 - **Second unity crossing near 5 MHz.** With Lh in the loop, the loop gain rose again above 1 MHz, because Lh opens the R1 path and the feedback factor tends to one, and the op-amp is only stable at a noise gain of 31. It crossed unity near 5.5 MHz with 19 degrees. An 8 pF and 22.5 kOhm snubber across INP and INN leaves one crossing, and it raised f3dB too.
 - **Phase margin read at the first crossing only.** That measure hid the failure above. The stability bench now checks every crossing and keeps the smallest margin.
 - **Operating point failed with a gate resistor in the null loop.** A 330 Ohm break resistor beside the integrator's hold node, whose only DC conductance is about 1e-11 S, gave 'Pivot not found'. It was removed, and the null loop's margin is taken from its closed-loop response instead, which agreed with the voltage-injection result (8.31 Hz against 8.30 Hz).
-- **Silent transient fallback in mismatch runs.** In 9 of the first 40 offset samples the operating point failed and the transient fallback left the null loop unsettled (readings near -11 mV). Nodesets on VREF, OUT, both op-amp inputs and the hold node gave 0 failures in 40. The decode and ripple benches carry the same nodesets.
+- **Silent transient fallback in mismatch runs.** In 9 of the first 40 offset samples the operating point failed and the transient fallback left the null loop unsettled (readings near -11 mV). Nodesets on VREF, OUT, both op-amp inputs and the hold node gave 0 failures in 40. The benches that take an operating point carry the same nodesets.
 - **Short mirror in the integrator.** An L = 2 um mirror gave -3.1 mV of systematic output offset at ff_hot, because its two devices see different drain voltages. L = 10 um gives -0.64 mV.
 - **Op-amp offset sigma of 1.16 mV.** The NMOS load dominated. An 8/8 um load brings it to 0.95 mV.
 - **Ripple spikes on OUT.** The PMOS load's drain junction and gate overlap coupled VDDA edges onto the output. A smaller load and a 2 pF output capacitor took the worst case from 19.6 to 8.3 mV p-p, which is still over the 5 mV budget (scratch run at tt). The ripple bench shows no comparator edge with it.
+
+- **Deaf for about 0.3 s after power-up.** The null loop's hold capacitor sat on VDDA, so at power-up the trim gate started at the rail and the integrator slewed it down at 7.5 V/s. The capacitor now sits on a replica of the correction stack (ten copies of its devices at the same current density), so it starts with no charge on the replica's gate voltage, within about 8 mV of the settled hold voltage at tt. While FAST is high a bump circuit adds up to 200 nA to the integrator's tail, which moves the loop's crossover from 8 Hz to about 2 kHz (startup bench, tt: OUT - VREF within 5 mV of its operating point 20 us after the rail reaches 95%).
+- **A replica of one copy left a zero at 4 kHz.** Its 500 kOhm output resistance sat in series with the 80 pF hold capacitor, and in the fast mode the loop gain levelled off near 0.8 above 4 kHz instead of falling (stability bench, tt, a phase margin of 143 degrees that hid it). Ten copies bring it to 50 kOhm.
+- **The first ten-copy replica sat 94 mV from the hold voltage.** It used 10 um fingers and an L = 4 um sink against the trim's 1 um devices and L = 16 um sink (scratch run, tt). The replica is now ten copies of the trim's own devices, and the trim's sink became a copy of the 2/4 um diode.
+- **A charge step at the end of the fast mode.** When the fast current stopped, the integrator mirror's diode moved by about 250 mV and dumped its 1 pF decoupling capacitor into the hold node, which moved OUT by 2.3 mV with the slow loop left to remove it (scratch run, tt). The capacitor is now 0.25 pF, and the step is about 1 mV.
+- **A 10 mV kick when the fast current was cut at once.** The integrator's common source rose by 150 mV in a few us and coupled into OUT through the pair's gates, which on OUT's side see only 2 pF (scratch run, tt, -13.7 mV for 5 us). The tail's gate now fades out on 0.5 pF over about 30 us.
+- **A series switch in the bump's tail stopped the operating point at ss_cold.** With the switch off, the bump's nodes carried no current at all. The tail's gate is now switched instead.
+
+## Whole-channel operating point
+
+- **Gmin stepping failed on most mismatch samples.** Once the fast mode could be reached from a DC solution, the whole channel's operating point failed on 9 of 10 mismatch samples at tt and ngspice fell back to a 10 us transient that left START and the comparator's hold high (scratch runs of the decode deck). FAST is now ACQ once START has fallen, and TACQ can only be charged while START is high, so no DC solution has the fast mode on. That brought 13 of the 14 runs back.
+- **The supply's 1 Ohm stopped gmin stepping.** With the rail behind 1 Ohm, seed 2 of the start-up bench still failed. Without it, all 20 mismatch runs and all eight corner runs converged. The start-up bench's rail has no series resistance, and its operating point takes the bench reference without its compliance clamp.
+- **The bias alone failed at ff, 3.6 V and -40 C.** The hysteresis bench (bias and comparator, before this work too) and the gain bench missed the settled bias at four crossings. Starting guesses for the start-up nodes (GOOD, TIMER, START, TACQ, ACQ) fixed every one. The benches that take an operating point now check that START and ACQ are low in it and fail otherwise.
+- **A longer transient fallback was tried and dropped.** ngspice's `optran` with a 10 us ramp and 800 us of transient left the bias settled, but the gain bench's AC analysis on that state gave 36 kHz of bandwidth at ff, 3.6 V, -40 C.
+- **Whole-channel transient benches start from power-up.** The decode, decode_ripple and ripple benches ramp the rails in 10 us with `uic` and play the record or the ripple after the acquisition, so they never rest on the whole channel's operating point. The decoder's clock starts at 560 us, because its edges set the time step. The head record's PWL is zero until four cells before the first reversal, which took the decode run from 290 s to 233 s (tt, loaded machine).
 
 ## Comparator
 
@@ -40,6 +56,6 @@ Failures met while building the first transistor cut of the channel, each with i
 
 ## Benches
 
-- **A .nodeset did not hold the comparator's state.** The bias needs gmin stepping, which drops nodesets, and both copies of the channel in the ripple bench came up high. Holding the output with .ic made the operating point fail at ss_cold, and the transient fallback left both copies low. The benches now set the state the way a card does: a 20 mV head pulse in the first microseconds, negative for a low start and positive for a high one, and the ripple bench's post script checks the state at the start of its window.
-- **Timestep too small at the supply inductor.** The comparator's current step into 2 nH stopped the ripple run at ss_cold. The bench inductors are damped by 20 Ohm, as a package lead is, and the start-up bench has 100 pF at the supply pin.
+- **A .nodeset did not hold the comparator's state.** The bias needs gmin stepping, which drops nodesets, and both copies of the channel in the ripple bench came up high. Holding the output with .ic made the operating point fail at ss_cold, and the transient fallback left both copies low. The benches now set the state the way a card does: a 20 mV head pulse, negative for a low start and positive for a high one (at 520 us, after the comparator's release, since the benches start from power-up), and the ripple bench's post script checks the state at the start of its window.
+- **Timestep too small at the supply inductor.** The comparator's current step into 2 nH stopped the ripple run at ss_cold. The bench inductors are damped by 20 Ohm, as a package lead is.
 - **Parameters in the control block.** ngspice does not expand {param} inside .control, so the start-up bench's .tran line and every measure that needs a corner value sit in the netlist.
