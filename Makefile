@@ -3,7 +3,7 @@ BENCH ?= decode
 CORNER ?= tt
 CONFIG := signoff/channel.toml
 
-RECORDS := build/head/record_20k.sp build/head/record_11101_20k.sp build/head/record_powerup_20k.sp
+RECORDS := build/head/record_20k.sp build/head/record_11101_20k.sp
 VVP := build/decode_cosim.vvp
 
 .PHONY: all records vvp bench signoff test clean
@@ -12,17 +12,14 @@ all: records vvp
 
 records: $(RECORDS)
 
-# The decode benches power the channel up first, so the records start after its acquisition.
+# The decode benches power the channel up first. Their rail reaches 95% at 10.5 us, so the first
+# reversal falls 1 ms after it.
 build/head/record_20k.sp: scripts/head_record.py
-	$(PYTHON) scripts/head_record.py --rate 20e3 --start-us 650 --out $@
+	$(PYTHON) scripts/head_record.py --rate 20e3 --start-us 1010.5 --out $@
 
 # Data 11101001 holds 1-1-1-0-1, whose last one is the first to fail when ripple moves edges.
 build/head/record_11101_20k.sp: scripts/head_record.py
-	$(PYTHON) scripts/head_record.py --rate 20e3 --bits 00001110100100 --start-us 650 --out $@
-
-# The rail of decode_powerup.sp reaches 95% at 10.5 us, so the first reversal falls 1 ms after it.
-build/head/record_powerup_20k.sp: scripts/head_record.py
-	$(PYTHON) scripts/head_record.py --rate 20e3 --start-us 1010.5 --out $@
+	$(PYTHON) scripts/head_record.py --rate 20e3 --bits 00001110100100 --start-us 1010.5 --out $@
 
 vvp: $(VVP)
 

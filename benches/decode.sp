@@ -1,13 +1,14 @@
 whole channel decoding a head record
 .param head_mv=20
-.param t_end=1450u
+.param t_end=1770u
 .include $ROOT/circuits/channel.spice
 .include $ROOT/build/head/record_20k.sp
 
 * SUPPLIES
-* The rails ramp in 10 us and the channel starts from its own power-up. Newton iteration does not
-* reliably find the whole channel's settled state, and a failed operating point falls back to a
-* transient that leaves the bias half started. The record starts after the acquisition.
+* The rails ramp in 10 us from 1 us, reach 95% at 10.5 us, and the channel starts from its own
+* power-up with no guesses for the null loop. Newton iteration does not reliably find the whole
+* channel's settled state, and a failed operating point falls back to a transient that leaves the
+* bias half started. The record's first reversal comes 1 ms after the rail reaches 95%.
 Vsup vsup 0 PWL(0 0 1u 0 11u {vdd})
 Rsup vsup vdda 1
 Vlog vlog 0 PWL(0 0 1u 0 11u {vdd_logic})
@@ -29,12 +30,12 @@ Lhead hl inn 5m
 Xchan vdda vddl 0 iref inp inn rx channel
 
 * CLOCK AND RESET
-* 500 kHz with 5 ns edges through 200 Ohm, as from a clock buffer. The clock starts once the
-* channel is ready, because its edges set the time step and the power-up would take most of the run.
-Vclk clks 0 PULSE(0 {vdd_logic} 560u 5n 5n 995n 2u)
+* 500 kHz with 5 ns edges through 200 Ohm, as from a clock buffer. The clock starts 50 us before
+* the record, because its edges set the time step and the power-up would take most of the run.
+Vclk clks 0 PULSE(0 {vdd_logic} 960u 5n 5n 995n 2u)
 Rclk clks clka 200
 Cclk clka 0 5f
-Vrst rsts 0 PWL(0 0 580u 0 580.005u {vdd_logic})
+Vrst rsts 0 PWL(0 0 980u 0 980.005u {vdd_logic})
 Rrst rsts rsta 200
 Crst rsta 0 5f
 Crx rx 0 2f
@@ -51,8 +52,8 @@ adecoder [clk rst_n rxd] [card data strobe] decoder
 set num_threads=1
 save i(vsup) v(xchan.ladn)
 run
-meas tran idd_avg avg i(vsup) from=620u to=1400u
-meas tran ladn_min min v(xchan.ladn) from=620u to=1400u
+meas tran idd_avg avg i(vsup) from=1000u to=1760u
+meas tran ladn_min min v(xchan.ladn) from=1000u to=1760u
 let idd_ua = -idd_avg * 1e6
 let ladn_min_mv = ladn_min * 1000
 print idd_ua ladn_min_mv

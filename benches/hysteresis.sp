@@ -19,10 +19,16 @@ CRX rx 0 2f   ; decoder input and wire
 * INPUT
 * The operating point of the bias needs gmin stepping, which drops the nodeset, so the input
 * starts below the window where OUT low is the only solution. A slow triangle gives the trip
-* points, then come ramps of 5 and 25 mV/us, all referred to VREF.
-VTRI drive vref PWL(0 -80m 5u -80m 165u 80m 325u -80m
-+ 357u 80m 362u 80m 394u -80m 399u -80m
-+ 405.4u 80m 410.4u 80m 416.8u -80m 422u -80m)
+* points in a first run, and ramps of 5 and 25 mV/us give the delays in a second one, all
+* referred to VREF. The ramps need a 10 ns step and the triangle does not, so the two runs
+* take a third of the time of one.
+.param phase=1
+.if (phase == 1)
+VTRI drive vref PWL(0 -80m 5u -80m 165u 80m 325u -80m)
+.else
+VTRI drive vref PWL(0 -80m 5u -80m 37u 80m 42u 80m 74u -80m 79u -80m
++ 85.4u 80m 90.4u 80m 96.8u -80m 102u -80m)
+.endif
 RIN drive in 1k
 
 .nodeset v(out)=0
@@ -34,20 +40,28 @@ RIN drive in 1k
 .control
 set num_threads=1
 save in vref out vdda
-tran 1n 422u 0 10n
-
-let vd = v(in) - v(vref)
-let half = v(vdda)[0] / 2
-
-* Measure results go to /dev/null so that only the figures below are printed.
 
 * TRIP POINTS
+tran 1n 325u 0 100n
+let vd = v(in) - v(vref)
+let half = v(vdda)[0] / 2
+let out_start = v(out)[0]
 let trip_up = 1e30
 let trip_down = 1e30
+* Measure results go to /dev/null so that only the figures below are printed.
 meas tran trip_up find vd when v(out)=$&half rise=1 > /dev/null
 meas tran trip_down find vd when v(out)=$&half fall=1 > /dev/null
+set trip_plot = "$curplot"
 
 * RAMP CROSSINGS
+alterparam phase=2
+reset
+tran 1n 102u 0 10n
+let vd = v(in) - v(vref)
+let half = v(vdda)[0] / 2
+let up = {$trip_plot}.trip_up
+let triangle_start = {$trip_plot}.out_start
+let down = {$trip_plot}.trip_down
 let in_up_5 = 1e30
 let out_up_5 = 1e30
 let in_down_5 = 1e30
@@ -56,18 +70,20 @@ let in_up_25 = 1e30
 let out_up_25 = 1e30
 let in_down_25 = 1e30
 let out_down_25 = 1e30
-meas tran in_up_5 when vd=$&trip_up rise=1 td=325u > /dev/null
-meas tran out_up_5 when v(out)=$&half rise=1 td=325u > /dev/null
-meas tran in_down_5 when vd=$&trip_down fall=1 td=362u > /dev/null
-meas tran out_down_5 when v(out)=$&half fall=1 td=362u > /dev/null
-meas tran in_up_25 when vd=$&trip_up rise=1 td=399u > /dev/null
-meas tran out_up_25 when v(out)=$&half rise=1 td=399u > /dev/null
-meas tran in_down_25 when vd=$&trip_down fall=1 td=410.4u > /dev/null
-meas tran out_down_25 when v(out)=$&half fall=1 td=410.4u > /dev/null
+meas tran in_up_5 when vd=$&up rise=1 td=5u > /dev/null
+meas tran out_up_5 when v(out)=$&half rise=1 td=5u > /dev/null
+meas tran in_down_5 when vd=$&down fall=1 td=42u > /dev/null
+meas tran out_down_5 when v(out)=$&half fall=1 td=42u > /dev/null
+meas tran in_up_25 when vd=$&up rise=1 td=79u > /dev/null
+meas tran out_up_25 when v(out)=$&half rise=1 td=79u > /dev/null
+meas tran in_down_25 when vd=$&down fall=1 td=90.4u > /dev/null
+meas tran out_down_25 when v(out)=$&half fall=1 td=90.4u > /dev/null
+let trip_up = up
+let trip_down = down
 
 * FAILED MEASURES
 let failed = 0
-if v(out)[0] > half
+if triangle_start > half | v(out)[0] > half
   echo "error: OUT did not start low"
   let failed = failed + 1
 end

@@ -1,13 +1,17 @@
 preamp input-referred offset with the null loop running
 
 * SUPPLIES
-Vdda vdda 0 {vdd}
+* The rail ramps in 10 us and the front end starts from its own power-up. On some mismatch
+* samples Newton iteration misses the settled operating point from every set of starting guesses,
+* while the same circuit settles in the transient. The figures are taken 1 ms after the ramp,
+* once the acquisition has ended and its fast mode has faded.
+Vdda vdda 0 PWL(0 0 1u 0 11u {vdd})
 Vddl vddl 0 {vdd_logic}
 
 * REFERENCE CURRENT
-Iref vdda iref 10u
-Rref vdda iref 50meg
-Cref iref 0 2p
+* 10 uA from the rail with 0.3 V of compliance and 100 MOhm of output resistance
+Biref vdda iref I = {10u} * min(1, max(0, (v(vdda) - v(iref)) / 0.3))
+Rref vdda iref 100meg
 
 * QUIET HEAD
 Vemf emf inn 0
@@ -19,32 +23,29 @@ Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq fast bias
 Xpre vdda 0 inp inn vref out ipre fast preamp
 Xcmp vdda 0 out vref ladp ladn icmp acq cmp_out comparator
 Xls vddl 0 cmp_out ils ls_out level_shifter
-.nodeset v(cmp_out)=0
 
-* STARTING POINT
-* The null loop holds nA currents behind an 80 pF node, and Newton iteration from zero often
-* fails on it. These guesses put the first iteration near the quiet operating point.
-.nodeset v(vref)={0.36*vdd} v(out)={0.36*vdd} v(xpre.plus)={0.36*vdd} v(xpre.minus)={0.36*vdd}
-.nodeset v(xpre.hold)={vdd - 1.65} v(xpre.fade)=0
-* The start-up circuit settled: without these, gmin stepping failed at some crossings of supply
-* and temperature and ngspice fell back to a transient that left START high.
-.nodeset v(start)=0 v(acq)=0 v(xbias.good)={vdd} v(xbias.goodb)=0 v(xbias.timer)={vdd}
-.nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd}
+* With the default truncation error some mismatch samples stopped with too small a time step
+* when START fell.
+.option trtol=1
 
 .control
-save out vref xpre.plus xpre.minus start acq vdda
-tran 100n 20u
-* A failed operating point falls back to a short transient that leaves the bias starting.
-if vdda[0] < 1 | start[0] > 0.5*vdda[0] | acq[0] > 0.5*vdda[0]
-  echo "error: the operating point has not settled the bias"
+set num_threads=1
+save out vref xpre.plus xpre.minus start acq fast vdda
+tran 0.2u 1.01m 0 2u uic
+
+* The bias must have started and the acquisition ended.
+let last = length(vdda) - 1
+if vdda[last] < 2.9 | start[last] > 0.1*vdda[last] | acq[last] > 0.1*vdda[last] | fast[last] > 0.1*vdda[last]
+  echo "error: the front end has not settled by the end of the run"
   quit 1
 end
+
 let offset_out = v(out) - v(vref)
 let input_diff = v(xpre.plus) - v(xpre.minus)
 let offset_avg = 1e9
 let diff_avg = 1e9
-meas tran offset_avg avg offset_out from=10u to=20u > /dev/null
-meas tran diff_avg avg input_diff from=10u to=20u > /dev/null
+meas tran offset_avg avg offset_out from=0.91m to=1.01m > /dev/null
+meas tran diff_avg avg input_diff from=0.91m to=1.01m > /dev/null
 if abs(offset_avg) > 1
   echo "error: offset measure failed"
   quit 1

@@ -1,56 +1,0 @@
-whole channel decoding a head record from power-up
-.param head_mv=20
-.param t_end=1770u
-.include $ROOT/circuits/channel.spice
-.include $ROOT/build/head/record_powerup_20k.sp
-
-* SUPPLIES
-* The analog rail ramps in 10 us from 1 us and reaches 95% at 10.5 us.
-Vsup vsup 0 PWL(0 0 1u 0 11u {vdd})
-Rsup vsup vdda 1
-Vlog vlog 0 {vdd_logic}
-Rlog vlog vddl 1
-
-* BENCH REFERENCE
-* 10 uA from the rail with 0.3 V of compliance and 100 MOhm of output resistance.
-Biref vdda iref I = {10u} * min(1, max(0, (v(vdda) - v(iref)) / 0.3))
-Rref vdda iref 100meg
-
-* HEAD
-Xrecord emf 0 head_record
-Ehead inp hr emf 0 {head_mv * 1m}
-Rhead hr hl 250
-Lhead hl inn 5m
-
-* CHANNEL
-Xchan vdda vddl 0 iref inp inn rx channel
-
-* CLOCK AND RESET
-* 500 kHz with 5 ns edges through 200 Ohm, as from a clock buffer
-Vclk clks 0 PULSE(0 {vdd_logic} 1u 5n 5n 995n 2u)
-Rclk clks clka 200
-Cclk clka 0 5f
-Vrst rsts 0 PWL(0 0 20u 0 20.005u {vdd_logic})
-Rrst rsts rsta 200
-Crst rsta 0 5f
-Crx rx 0 2f
-
-* DECODER
-abridge [clka rsta rx] [clk rst_n rxd] tologic
-.model tologic adc_bridge in_low={0.3 * vdd_logic} in_high={0.7 * vdd_logic}
-adecoder [clk rst_n rxd] [card data strobe] decoder
-.model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/decode_cosim.vvp"]
-
-.tran 0.1u {t_end} 0 0.2u uic
-
-.control
-set num_threads=1
-save i(vsup) v(xchan.ladn)
-run
-meas tran idd_avg avg i(vsup) from=1000u to=1760u
-meas tran ladn_min min v(xchan.ladn) from=1000u to=1760u
-let idd_ua = -idd_avg * 1e6
-let ladn_min_mv = ladn_min * 1000
-print idd_ua ladn_min_mv
-.endc
-.end
