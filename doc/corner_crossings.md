@@ -24,7 +24,7 @@ A crossing made with `--at` moves one key of its corner, so the other rail stays
 
 ## Results
 
-119 of 129 rows are met, and 10 gave no value.
+129 of 129 rows are met, and 0 gave no value.
 
 | Crossing | Bench | Row | Figure | Worst | Limit | Verdict |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ A crossing made with `--at` moves one key of its corner, so the other rail stays
 | ss_cold | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
 | ss_cold | startup | ready | startup.ready_us | 449.8 us (ramp_us=10) | at most 1000 | met |
 | ss_cold | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
-| ss_cold | hysteresis | hysteresis | hysteresis.window_mv | 66.02 mV | at least 40, at most 80 | met |
+| ss_cold | hysteresis | hysteresis | hysteresis.window_mv | 66.016 mV | at least 40, at most 80 | met |
 | ss_cold | stability | phase_margin | stability.phase_margin_deg | 95.488 deg | at least 60 | met |
 | ss_cold | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.998 deg | at least 60 | met |
 | ss_cold | stability | null_loop_corner | stability.null_loop_crossover_hz | 9.877 Hz | at most 20 | met |
@@ -48,7 +48,7 @@ A crossing made with `--at` moves one key of its corner, so the other rail stays
 | ff_hot_3v0 | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
 | ff_hot_3v0 | startup | ready | startup.ready_us | 350.05 us (ramp_us=10) | at most 1000 | met |
 | ff_hot_3v0 | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
-| ff_hot_3v0 | hysteresis | hysteresis | hysteresis.window_mv | 55.547 mV | at least 40, at most 80 | met |
+| ff_hot_3v0 | hysteresis | hysteresis | hysteresis.window_mv | 55.082 mV | at least 40, at most 80 | met |
 | ff_hot_3v0 | stability | phase_margin | stability.phase_margin_deg | 84.099 deg | at least 60 | met |
 | ff_hot_3v0 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.045 deg | at least 60 | met |
 | ff_hot_3v0 | stability | null_loop_corner | stability.null_loop_crossover_hz | 7.8738 Hz | at most 20 | met |
@@ -58,12 +58,12 @@ A crossing made with `--at` moves one key of its corner, so the other rail stays
 | ff_hot_3v0 | gain | output_offset | gain.offset_mv | -0.50393 mV | at least -3, at most 3 | met |
 | ff_hot_3v0 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ff_hot_3v0 | level_shifter | level_shifter_low | level_shifter.low_mv | 0.0012977 mV | at most 100 | met |
-| ff_cold_3v6 | startup | startup | startup.settle_us |  | at most 100 | **not met** (not measured) |
-| ff_cold_3v6 | startup | startup_current | startup.ladder_ua |  | at least 9, at most 11 | **not met** (not measured) |
-| ff_cold_3v6 | startup | startup_release | startup.release_errors |  | at most 0 | **not met** (not measured) |
-| ff_cold_3v6 | startup | ready | startup.ready_us |  | at most 1000 | **not met** (not measured) |
-| ff_cold_3v6 | startup | release_edges | startup.release_edges |  | at most 0 | **not met** (not measured) |
-| ff_cold_3v6 | hysteresis | hysteresis | hysteresis.window_mv | 54.6 mV | at least 40, at most 80 | met |
+| ff_cold_3v6 | startup | startup | startup.settle_us | 50.608 us (ramp_us=1000) | at most 100 | met |
+| ff_cold_3v6 | startup | startup_current | startup.ladder_ua | 10.027 uA (ramp_us=1000) | at least 9, at most 11 | met |
+| ff_cold_3v6 | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
+| ff_cold_3v6 | startup | ready | startup.ready_us | 461.26 us (ramp_us=10) | at most 1000 | met |
+| ff_cold_3v6 | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
+| ff_cold_3v6 | hysteresis | hysteresis | hysteresis.window_mv | 54.588 mV | at least 40, at most 80 | met |
 | ff_cold_3v6 | stability | phase_margin | stability.phase_margin_deg | 71.245 deg | at least 60 | met |
 | ff_cold_3v6 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.004 deg | at least 60 | met |
 | ff_cold_3v6 | stability | null_loop_corner | stability.null_loop_crossover_hz | 11.166 Hz | at most 20 | met |
@@ -78,7 +78,7 @@ A crossing made with `--at` moves one key of its corner, so the other rail stays
 | ss_hot_3v6 | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
 | ss_hot_3v6 | startup | ready | startup.ready_us | 505.62 us (ramp_us=10) | at most 1000 | met |
 | ss_hot_3v6 | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
-| ss_hot_3v6 | hysteresis | hysteresis | hysteresis.window_mv | 67.735 mV | at least 40, at most 80 | met |
+| ss_hot_3v6 | hysteresis | hysteresis | hysteresis.window_mv | 67.118 mV | at least 40, at most 80 | met |
 | ss_hot_3v6 | stability | phase_margin | stability.phase_margin_deg | 107.25 deg | at least 60 | met |
 | ss_hot_3v6 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.01 deg | at least 60 | met |
 | ss_hot_3v6 | stability | null_loop_corner | stability.null_loop_crossover_hz | 6.8098 Hz | at most 20 | met |
@@ -93,7 +93,7 @@ A crossing made with `--at` moves one key of its corner, so the other rail stays
 | ss_bcs_cold | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
 | ss_bcs_cold | startup | ready | startup.ready_us | 370.1 us (ramp_us=10) | at most 1000 | met |
 | ss_bcs_cold | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
-| ss_bcs_cold | hysteresis | hysteresis | hysteresis.window_mv | 54.37 mV | at least 40, at most 80 | met |
+| ss_bcs_cold | hysteresis | hysteresis | hysteresis.window_mv | 54.369 mV | at least 40, at most 80 | met |
 | ss_bcs_cold | stability | phase_margin | stability.phase_margin_deg | 73.496 deg | at least 60 | met |
 | ss_bcs_cold | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.006 deg | at least 60 | met |
 | ss_bcs_cold | stability | null_loop_corner | stability.null_loop_crossover_hz | 9.9317 Hz | at most 20 | met |
@@ -118,11 +118,11 @@ A crossing made with `--at` moves one key of its corner, so the other rail stays
 | ss_bcs_hot | gain | output_offset | gain.offset_mv | -0.47637 mV | at least -3, at most 3 | met |
 | ss_bcs_hot | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ss_bcs_hot | level_shifter | level_shifter_low | level_shifter.low_mv | 6.21e-05 mV | at most 100 | met |
-| ff_wcs_cold | startup | startup | startup.settle_us |  | at most 100 | **not met** (not measured) |
-| ff_wcs_cold | startup | startup_current | startup.ladder_ua |  | at least 9, at most 11 | **not met** (not measured) |
-| ff_wcs_cold | startup | startup_release | startup.release_errors |  | at most 0 | **not met** (not measured) |
-| ff_wcs_cold | startup | ready | startup.ready_us |  | at most 1000 | **not met** (not measured) |
-| ff_wcs_cold | startup | release_edges | startup.release_edges |  | at most 0 | **not met** (not measured) |
+| ff_wcs_cold | startup | startup | startup.settle_us | 50.77 us (ramp_us=1000) | at most 100 | met |
+| ff_wcs_cold | startup | startup_current | startup.ladder_ua | 9.9349 uA (ramp_us=10) | at least 9, at most 11 | met |
+| ff_wcs_cold | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
+| ff_wcs_cold | startup | ready | startup.ready_us | 460.06 us (ramp_us=10) | at most 1000 | met |
+| ff_wcs_cold | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
 | ff_wcs_cold | hysteresis | hysteresis | hysteresis.window_mv | 66.05 mV | at least 40, at most 80 | met |
 | ff_wcs_cold | stability | phase_margin | stability.phase_margin_deg | 92.962 deg | at least 60 | met |
 | ff_wcs_cold | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.995 deg | at least 60 | met |
@@ -138,7 +138,7 @@ A crossing made with `--at` moves one key of its corner, so the other rail stays
 | ff_wcs_hot | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
 | ff_wcs_hot | startup | ready | startup.ready_us | 425.35 us (ramp_us=10) | at most 1000 | met |
 | ff_wcs_hot | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
-| ff_wcs_hot | hysteresis | hysteresis | hysteresis.window_mv | 67.465 mV | at least 40, at most 80 | met |
+| ff_wcs_hot | hysteresis | hysteresis | hysteresis.window_mv | 66.888 mV | at least 40, at most 80 | met |
 | ff_wcs_hot | stability | phase_margin | stability.phase_margin_deg | 108 deg | at least 60 | met |
 | ff_wcs_hot | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.029 deg | at least 60 | met |
 | ff_wcs_hot | stability | null_loop_corner | stability.null_loop_crossover_hz | 7.8414 Hz | at most 20 | met |
@@ -148,19 +148,12 @@ A crossing made with `--at` moves one key of its corner, so the other rail stays
 | ff_wcs_hot | gain | output_offset | gain.offset_mv | -0.50519 mV | at least -3, at most 3 | met |
 | ff_wcs_hot | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ff_wcs_hot | level_shifter | level_shifter_low | level_shifter.low_mv | 0.0006715 mV | at most 100 | met |
-| ss_cold_vddl_1v32 | hysteresis | hysteresis | hysteresis.window_mv | 66.018 mV | at least 40, at most 80 | met |
+| ss_cold_vddl_1v32 | hysteresis | hysteresis | hysteresis.window_mv | 66.015 mV | at least 40, at most 80 | met |
 | ss_cold_vddl_1v32 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ss_cold_vddl_1v32 | level_shifter | level_shifter_low | level_shifter.low_mv | 4.7979e-05 mV | at most 100 | met |
 | ss_hot_vddl_1v32 | hysteresis | hysteresis | hysteresis.window_mv | 67.467 mV | at least 40, at most 80 | met |
 | ss_hot_vddl_1v32 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ss_hot_vddl_1v32 | level_shifter | level_shifter_low | level_shifter.low_mv | 0.00012602 mV | at most 100 | met |
-| ff_hot_vddl_1v08 | hysteresis | hysteresis | hysteresis.window_mv | 55.761 mV | at least 40, at most 80 | met |
+| ff_hot_vddl_1v08 | hysteresis | hysteresis | hysteresis.window_mv | 55.76 mV | at least 40, at most 80 | met |
 | ff_hot_vddl_1v08 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ff_hot_vddl_1v08 | level_shifter | level_shifter_low | level_shifter.low_mv | 0.00073032 mV | at most 100 | met |
-
-## Rows not met
-
-Each reason is signoff's own line for the row, or the reason why the run gave no table.
-
-- ff_cold_3v6, startup (startup, startup_current, startup_release, ready, release_edges): 2 of 2 runs gave no value: at ff_hot ramp_us=10 temp=-40.0, the post of bench startup exited with 1: post_startup: the operating point has no rail (0 V); see build/crossings/ff_cold_3v6/startup/spec/startup/ff_hot_ramp_us_10_temp_-40.0/post.log
-- ff_wcs_cold, startup (startup, startup_current, startup_release, ready, release_edges): 2 of 2 runs gave no value: at ff_wcs_cold ramp_us=10, the post of bench startup exited with 1: post_startup: the operating point has no rail (0 V); see build/crossings/ff_wcs_cold/startup/spec/startup/ff_wcs_cold_ramp_us_10/post.log
