@@ -1,6 +1,6 @@
 whole channel decoding a head record
 .param head_mv=20
-.param t_end=1770u
+.param t_end=1740u
 .include $ROOT/circuits/channel.spice
 .include $ROOT/build/head/record_20k.sp
 
@@ -52,8 +52,8 @@ adecoder [clk rst_n rxd] [card data strobe] decoder
 set num_threads=1
 save i(vsup) v(xchan.ladn)
 run
-meas tran idd_avg avg i(vsup) from=1000u to=1760u
-meas tran ladn_min min v(xchan.ladn) from=1000u to=1760u
+meas tran idd_avg avg i(vsup) from=1000u to=1730u
+meas tran ladn_min min v(xchan.ladn) from=1000u to=1730u
 let idd_ua = -idd_avg * 1e6
 let ladn_min_mv = ladn_min * 1000
 print idd_ua ladn_min_mv

@@ -1,18 +1,18 @@
 whole channel decoding a head record under supply ripple
 .param head_mv=20
 .param ripple_mv=100
-.param t_end=1770u
+.param t_end=1740u
 .include $ROOT/circuits/channel.spice
 .include $ROOT/build/head/record_11101_20k.sp
 
 * SUPPLIES
 * The rails ramp in 10 us and the channel starts from its own power-up, as in the decode bench.
 * The ripple bench's square, 500 kHz with 2 ns edges behind 2 Ohm and 2 nH damped by 20 Ohm and
-* 5% larger than ripple_mv at the source, rides on the analog rail from 920 us, after the
-* acquisition, because its edges set the time step.
+* 5% larger than ripple_mv at the source, rides on the analog rail from 980 us, 30 us before
+* the record, because its edges set the time step.
 .param source_v={1.05e-3 * ripple_mv}
-Vramp vramp 0 PWL(0 0 1u 0 11u {vdd} 920u {vdd} 920.002u {vdd - source_v / 2})
-Vripple vsup vramp PULSE(0 {source_v} 920u 2n 2n 998n 2u)
+Vramp vramp 0 PWL(0 0 1u 0 11u {vdd} 980u {vdd} 980.002u {vdd - source_v / 2})
+Vripple vsup vramp PULSE(0 {source_v} 980u 2n 2n 998n 2u)
 Rsup vsup lsup 2
 Lsup lsup vdda 2n
 Rdamp lsup vdda 20
@@ -56,9 +56,9 @@ adecoder [clk rst_n rxd] [card data strobe] decoder
 set num_threads=1
 save i(vramp) v(xchan.ladn) v(vdda)
 run
-meas tran idd_avg avg i(vramp) from=1000u to=1760u
-meas tran ladn_min min v(xchan.ladn) from=1000u to=1760u
-meas tran pp_vdda pp v(vdda) from=1000u to=1760u
+meas tran idd_avg avg i(vramp) from=1000u to=1730u
+meas tran ladn_min min v(xchan.ladn) from=1000u to=1730u
+meas tran pp_vdda pp v(vdda) from=1000u to=1730u
 let idd_ua = -idd_avg * 1e6
 let ripple_applied_mv = pp_vdda * 1000
 let ladn_min_mv = ladn_min * 1000

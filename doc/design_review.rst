@@ -28,8 +28,8 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
    * - 3
      - The comparator's idle state is undefined, so framing and operating points vary, and a synchroniser reset to 0 while RX is high adds a transition.
      - medium
-     - START holds OUT low until the bias has settled. The benches set the comparator's state with a 20 mV head pulse before the measurement starts, because gmin stepping drops a .nodeset. The synchroniser follows RX through reset.
-     - startup bench (release_errors); testbench cases rx_high_at_reset and lost_first_edge; rows ripple and decode
+     - ACQ holds OUT low from power-up until the null loop has acquired, so a quiet channel comes out of power-up low. The channel benches start from power-up, and the ripple bench sets each copy's state with a 20 mV head pulse after the release. The synchroniser follows RX through reset.
+     - startup bench (release_errors, release_edges); testbench cases rx_high_at_reset and lost_first_edge; rows ripple and decode
      - met
    * - 4
      - ripple_applied sits on its limit, because a 100 mV square behind any source impedance gives less than 100 mV at the pin.
@@ -94,9 +94,9 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
    * - 14
      - A stray transition before a card corrupts T0. At power-up OUT can sit past Href for as long as the null loop takes to settle, so the comparator goes high and the decoder counts one transition, whose saturated interval then enters the mean of the card's first cells.
      - high
-     - Until CARD_PRESENT rises, an interval that differs from the one before by more than 30%, or a saturated count, restarts acquisition from the two transitions around the newer interval.
-     - testbench cases stray_edge_saturated, stray_edges_near_card, stray_edges_far_apart, stray_edges_2ms and the aborted swipes
-     - fixed in the decoder
+     - Until CARD_PRESENT rises, an interval that differs from the one before by more than 30%, or a saturated count, restarts acquisition from the two transitions around the newer interval. The channel no longer makes that edge either, because the comparator is held until the null loop has acquired (row 8).
+     - testbench cases stray_edge_saturated, stray_edges_near_card, stray_edges_far_apart, stray_edges_2ms and the aborted swipes; row release_edges
+     - fixed in the decoder; release_edges STATE_14
    * - 15
      - The ripple run covered only the low comparator state. The record leaves OUT high, where the channel waits at Lref, and supply edges reaching -30 mV would make an edge that a low start never shows.
      - high

@@ -37,7 +37,9 @@ Failures met while building the channel, each with its cause and the fix that we
 - **The supply's 1 Ohm stopped gmin stepping.** With the rail behind 1 Ohm, seed 2 of the start-up bench still failed. Without it, all 20 mismatch runs and all eight corner runs converged. The start-up bench's rail has no series resistance, and its operating point takes the bench reference without its compliance clamp.
 - **The bias alone failed at ff, 3.6 V and -40 C.** The hysteresis bench (bias and comparator, before this work too) and the gain bench missed the settled bias at four crossings. Starting guesses for the start-up nodes (GOOD, TIMER, START, TACQ, ACQ) fixed every one. The benches that take an operating point now check that START and ACQ are low in it and fail otherwise.
 - **A longer transient fallback was tried and dropped.** ngspice's `optran` with a 10 us ramp and 800 us of transient left the bias settled, but the gain bench's AC analysis on that state gave 36 kHz of bandwidth at ff, 3.6 V, -40 C.
-- **Whole-channel transient benches start from power-up.** The decode, decode_ripple and ripple benches ramp the rails in 10 us with `uic` and play the record or the ripple after the acquisition, so they never rest on the whole channel's operating point. The decoder's clock starts at 560 us, because its edges set the time step. The head record's PWL is zero until four cells before the first reversal, which took the decode run from 290 s to 233 s (tt, loaded machine).
+- **Whole-channel transient benches start from power-up.** The decode, decode_ripple and ripple benches ramp the rails in 10 us with `uic` and play the record or the ripple after the acquisition, so they never rest on the whole channel's operating point. The record's first reversal comes 1 ms after the rail reaches 95%, which also makes the decode bench the card that arrives 1 ms after power-up. The head record's PWL is zero until four cells before the first reversal, and the decoder's clock starts 50 us before the record, because PWL corners and clock edges set the time step (decode run from 290 s to about 240 s at tt).
+- **The offset bench missed its operating point on one sample from every set of guesses.** Sample 7 of 40 settled normally in a transient, while gmin and source stepping failed from three sets of starting guesses and from guesses taken at the end of that transient. The offset bench now also starts from power-up and takes its figures 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT (0.03 mV at the input).
+- **CI time.** The power-up starts and the new rows took the sign-off run from about 11 to 36 minutes on 8 cores. The hysteresis bench now runs its slow triangle with a 100 ns step and only the ramps with 10 ns, which cut it to about a third and moved the window by 0.01 mV at tt.
 
 ## Comparator
 
