@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, the first transistor cut was reviewed with a run of the whole channel at power-up, and the plan for its repair was reviewed again. A second review of the plan and the specification came in between. Each row below is a failing case that the reviewers showed, what was done about it, and the test or run that covers it. State says what the sign-off run of the current design shows, on schematics. Rows 1 to 7 come from the review of the plan, rows 8 to 13 from the review of the first cut and of its repair, and rows 14 to 18 from the second review of the plan.
+The plan was reviewed before any circuit existed, the first transistor cut was reviewed with a run of the whole channel at power-up, and the plan for its repair was reviewed again. A second review of the plan and the specification came in between. Each row below is a failing case that the reviewers showed, what was done about it, and the test or run that covers it. State says what the sign-off run of `.ci/run` at commit 2534a4a shows, on schematics. Rows 1 to 7 come from the review of the plan, rows 8 to 13 from the review of the first cut and of its repair, and rows 14 to 18 from the second review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +22,9 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
    * - 2
      - Thirty-one times the op-amp's offset lands on a shallow flank (5.5 mV/us), so each mV at the comparator moves every interval by about 0.35 us and most dies would misread cards.
      - high
-     - Offset-null loop in the preamplifier (gm-C integrator, corner 7 to 11 Hz). The decoder subtracts a polarity share measured on the sync zeros.
+     - Offset-null loop in the preamplifier (gm-C integrator, corner 6.6 to 9.9 Hz in operation). The decoder subtracts a polarity share measured on the sync zeros.
      - rows offset, decode_mismatch and null_loop_phase_margin; the offset bench prints null_correction_mv
-     - offset sigma 0.03 mV in 40 samples; decode_mismatch met
+     - offset sigma 0.023 mV in 40 samples, against 0.76 mV for the op-amp alone; decode_mismatch met
    * - 3
      - The comparator's idle state is undefined, so framing and operating points vary, and a synchroniser reset to 0 while RX is high adds a transition.
      - medium
@@ -36,13 +36,13 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
      - high
      - The source is 5% larger than ripple_mv and sits behind 2 Ohm and 2 nH. The bench prints the peak-to-peak at the pin.
      - rows ripple, ripple_applied and ripple_200mv
-     - 105.5 mV at the pin, all four corners
+     - 105.7 mV at the pin, all four corners
    * - 5
      - The bandwidth budget left out Lh inside the loop, so f3dB is about 185 kHz at tt for a GBW of 8 MHz, not 240 kHz.
      - medium
      - Budget recomputed with Lh in the loop. A snubber across the head pins also removes a second unity crossing that Lh causes near 5 MHz.
      - rows bandwidth and phase_margin
-     - 250 to 325 kHz and 82 to 108 degrees over the four corners
+     - 255 to 334 kHz and 84.5 to 107.2 degrees over the four corners
    * - 6
      - The model cannot reach 1 us from the figures the benches printed, because nothing gave where the window sits, the comparator's delay at real slopes, or the preamplifier's output offset.
      - medium
@@ -60,43 +60,43 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
      - high
      - The hold capacitor sits on a replica of the correction stack and starts on its operating voltage. A fast mode (about 2 kHz) acquires the op-amp's offset, and the comparator is held by its own signal, ACQ, for about 430 us after START. The operating corner stays at 7 to 11 Hz.
      - rows ready, ready_mismatch, release_edges, decode_powerup, null_loop_corner and null_loop_fast_phase_margin
-     - STATE_8
+     - ready 0 to 450 us over the corners and ramps, release_edges 0, decode_powerup 0 bit errors, null loop 6.6 to 9.9 Hz in operation with 93.8 to 95.5 degrees in the fast mode
    * - 9
      - Holding START until the loop has acquired breaks the locked start-up row. A fast mode sized for 1 ms would move START's fall 0.6 to 0.9 ms after the rail reaches 95%.
      - high
      - START keeps its meaning and timing. The acquisition timer starts when START falls and drives ACQ, which holds the comparator, and FAST, which sets the null loop's fast mode.
      - rows startup and ready
-     - STATE_9
+     - startup 12.4 to 52.2 us; ACQ falls 418 to 450 us after the rail reaches 95% on the 10 us ramp
    * - 10
      - The power-up rows never see the op-amp's offset, because corner runs have no mismatch. The worst of 40 samples leaves about 50 mV at OUT, which the slow loop alone removes in tens of ms.
      - high
      - The ready row also runs in 10 mismatch samples. The fast mode removes the offset, and a smaller hold capacitor was not used.
      - row ready_mismatch
-     - STATE_10
+     - ready 128 to 446 us in 10 samples
    * - 11
      - A card already passing at power-up. A linear fast loop integrates the pulses and freezes with tens of mV on OUT, which the slow loop needs 30 to 90 ms to remove.
      - medium
      - The fast mode's extra tail current passes through a bump circuit that falls to half at about 150 mV from VREF, so the pulses' peaks are ignored and only their zero crossings, where the areas cancel, are integrated.
      - a recorded run at tt (make powerup-card), stated in the datasheet
-     - STATE_11
+     - 8 mV left on OUT after the fade, 7.3 ms of quiet head needed to come within 5 mV, every reversal gave an edge
    * - 12
      - ready_us goes negative on the 1 ms ramp, because the channel can be ready before the rail reaches 95%, and a negative figure fails a lone maximum.
      - medium
      - ready_us is clamped at zero. The signed time is printed as ready_signed_us with no row, and the run lasts 1.3 ms after the rail reaches 95%.
      - row ready at both ramps
-     - STATE_12
+     - ff_hot on the 1 ms ramp released 44 us before the rail reached 95%, so ready_us is 0
    * - 13
      - "Stays within 5 mV" cannot be judged in a few ms, because OUT approaches the slow loop's settled point with a time constant near 19 ms. A hold-node leak of 40 pA would settle OUT 5 mV off and still pass.
      - medium
      - The band is centred on the slow loop's own settled value, the operating point of the same deck. A project row holds that output offset within 3 mV at every corner.
      - rows ready and output_offset
-     - STATE_13
+     - output offset -0.52 to -0.21 mV; ready met
    * - 14
      - A stray transition before a card corrupts T0. At power-up OUT can sit past Href for as long as the null loop takes to settle, so the comparator goes high and the decoder counts one transition, whose saturated interval then enters the mean of the card's first cells.
      - high
      - Until CARD_PRESENT rises, an interval that differs from the one before by more than 30%, or a saturated count, restarts acquisition from the two transitions around the newer interval. The channel no longer makes that edge either, because the comparator is held until the null loop has acquired (row 8).
      - testbench cases stray_edge_saturated, stray_edges_near_card, stray_edges_far_apart, stray_edges_2ms and the aborted swipes; row release_edges
-     - fixed in the decoder; release_edges STATE_14
+     - fixed in the decoder; release_edges 0
    * - 15
      - The ripple run covered only the low comparator state. The record leaves OUT high, where the channel waits at Lref, and supply edges reaching -30 mV would make an edge that a low start never shows.
      - high

@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, count_edges, first_crossing, read_wrdata  # noqa: E402
-from post_startup import (READY_BAND, RX_HIGH, RX_LOW, band_entry, last_fall,  # noqa: E402
+from measure import MeasureError, first_crossing, read_wrdata  # noqa: E402
+from post_startup import (READY_BAND, band_entry, edges_after, last_fall,  # noqa: E402
                           read_operating_point)
 
 # Two zero cells hold one pulse of each sign, so OUT - VREF averaged over them is the baseline.
@@ -85,16 +85,8 @@ def main(argv):
 
         # EDGES
         vddl = min(w["vddl"])
-        if vddl <= 0:
-            raise MeasureError("no logic rail")
-        released = [k for k, time in enumerate(t) if time >= t_acq]
-        edges, state = count_edges([t[k] for k in released], [w["rx"][k] for k in released],
-                                   RX_LOW * vddl, RX_HIGH * vddl)
-        if state != 0:
-            raise MeasureError("RX is high when the comparator is released")
-        late = [k for k in released if t[k] >= quiet]
-        quiet_edges, _ = count_edges([t[k] for k in late], [w["rx"][k] for k in late],
-                                     RX_LOW * vddl, RX_HIGH * vddl)
+        edges = edges_after(t, w["rx"], vddl, t_acq)
+        quiet_edges = edges_after(t, w["rx"], vddl, quiet, low_at_start=False)
     except MeasureError as error:
         print(f"post_powerup_card: {error}", file=sys.stderr)
         return 1

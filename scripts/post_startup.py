@@ -87,6 +87,18 @@ def band_entry(times, values, centre, band):
     return times[k] + (times[k + 1] - times[k]) * (values[k] - edge) / (values[k] - values[k + 1])
 
 
+def edges_after(times, rx, vddl, start, low_at_start=True):
+    """Full RX swings from start to the end of the run."""
+    if vddl <= 0:
+        raise MeasureError("no logic rail")
+    kept = [k for k, time in enumerate(times) if time >= start]
+    edges, state = count_edges([times[k] for k in kept], [rx[k] for k in kept],
+                               RX_LOW * vddl, RX_HIGH * vddl)
+    if low_at_start and state != 0:
+        raise MeasureError("RX is high when the comparator is released")
+    return edges
+
+
 def main(argv):
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -122,14 +134,7 @@ def main(argv):
         # READINESS
         t_acq = last_fall(t, w["acq"], w["vdda"], "ACQ")
         t_band = band_entry(t, w["offset"], settled, READY_BAND)
-        vddl = min(w["vddl"])
-        if vddl <= 0:
-            raise MeasureError("no logic rail")
-        released = [k for k, time in enumerate(t) if time >= t_acq]
-        edges, state = count_edges([t[k] for k in released], [w["rx"][k] for k in released],
-                                   RX_LOW * vddl, RX_HIGH * vddl)
-        if state != 0:
-            raise MeasureError("RX is high when the comparator is released")
+        edges = edges_after(t, w["rx"], min(w["vddl"]), t_acq)
     except MeasureError as error:
         print(f"post_startup: {error}", file=sys.stderr)
         return 1

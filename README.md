@@ -11,13 +11,13 @@ The comparator's window comes from a 10R, R/2, R/2, 10R rppd ladder. The classic
                            └───▲────┘     └──▲──▲──▲───┘     └────▲─────┘     └──────────┘    └────▲────┘
                                │ VREF        │  │  │ LADP/LADN     │ ILS                            │ CLK 500 kHz
                            ┌───┴─────────────┴──┴──┴───────────────┴──┐
-                  IREF ───▶│ bias: cascoded mirrors, START, VREF      │
+                  IREF ───▶│ bias: mirrors, START, ACQ, FAST, VREF    │
                            └──────────────────────────────────────────┘
 ```
 
 ## Results
 
-All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) on schematics with junction areas and estimated wire capacitances. No layout is extracted yet. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named.
+All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) on schematics with junction areas and estimated wire capacitances. No layout is extracted yet. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. The channel benches start from a 10 us power-up of the rails and play the head record 1 ms after the rail reaches 95%.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
@@ -25,26 +25,35 @@ All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 | decode | 0 bit errors at every corner | 0 at all four | decode |
 | decode_mismatch | 0 in 10 mismatch samples at tt | 0 in every sample | decode |
 | decode_10mv (stretch) | 0 at 10 mV peak | 0 at all four | decode |
-| supply_current | < 450 uA at tt | 146.1 uA (143 to 150 uA over corners) | decode |
-| gain | 28.5 to 31.5 V/V | 29.88 to 29.92 | gain |
-| bandwidth | >= 150 kHz | 250 to 325 kHz | gain |
-| offset | sigma < 1.5 mV, 40 samples | 0.028 mV | offset |
-| phase_margin | >= 60 deg | 81.8 to 108.0 deg | stability |
-| null_loop_phase_margin | >= 60 deg | 89.8 to 89.9 deg | stability |
-| hysteresis | 40 to 80 mV | 55.8 to 67.5 mV | hysteresis |
-| hysteresis_mismatch | 40 to 80 mV, 20 samples | 60.4 to 61.6 mV | hysteresis |
+| supply_current | < 450 uA at tt | 152.8 uA (149.3 to 156.5 uA over corners) | decode |
+| gain | 28.5 to 31.5 V/V | 29.77 to 29.83 | gain |
+| bandwidth | >= 150 kHz | 255 to 334 kHz | gain |
+| offset | sigma < 1.5 mV, 40 samples | 0.023 mV with the null loop (the op-amp's own offset, which the loop removes: 0.76 mV sigma, 1.53 mV at worst) | offset |
+| phase_margin | >= 60 deg | 84.5 to 107.2 deg | stability |
+| null_loop_phase_margin | >= 60 deg | 90.0 deg | stability |
+| hysteresis | 40 to 80 mV | 55.8 to 66.9 mV | hysteresis |
+| hysteresis_mismatch | 40 to 80 mV, 20 samples | 60.1 to 61.5 mV | hysteresis |
 | ripple | 0 edges in 200 us, from either comparator state | 0 | ripple |
-| ripple_applied | >= 100 mV p-p at the pin | 105.5 mV | ripple |
+| ripple_applied | >= 100 mV p-p at the pin | 105.7 mV | ripple |
 | ripple_200mv (stretch) | 0 edges at 200 mV | 0 at all four | ripple |
-| startup | <= 100 us, 10 us and 1 ms ramps | 12.4 to 51.5 us | startup |
-| startup_current | 9 to 11 uA | 9.89 to 10.03 uA | startup |
+| startup | <= 100 us, 10 us and 1 ms ramps | 12.4 to 52.2 us | startup |
+| startup_current | 9 to 11 uA | 9.92 to 10.04 uA | startup |
 | model_agreement | <= 2% of T0 | not built | none |
 | logic_failures, logic_bits | 0 failures, >= 1000 bits | logic bench not built | none |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns, >= 0 ns | flow not built | none |
 | decode_ripple (project row) | 0 bit errors with 100 mV ripple, every corner | 0 at all four | decode_ripple |
 | startup_release (project row) | START falls only once the ladder and VREF are usable | 0 errors, both ramps, all four | startup |
+| ready, ready_mismatch (project rows) | <= 1000 us from 95% of the rail until released and within 5 mV, both ramps, every corner and 10 samples | 0 to 450 us, 128 to 446 us in mismatch | startup |
+| release_edges (project row) | no RX edge on a quiet head after the release | 0 | startup |
+| decode_powerup (project row) | 0 bit errors for a card 1 ms after 95% of the rail | 0 at all four | decode |
+| output_offset (project row) | OUT - VREF within 3 mV, null loop settled | -0.52 to -0.21 mV | gain |
+| null_loop_corner (project row) | <= 20 Hz in operation | 6.6 to 9.9 Hz | stability |
+| null_loop_fast_phase_margin (project row) | >= 60 deg in the fast mode at power-up | 93.8 to 95.5 deg | stability |
+| level_shifter_high, level_shifter_low (project rows) | >= 90% of VDDL, <= 100 mV | 100%, under 2 uV | level_shifter |
 
-The decode bench simulates 800 us of the whole channel with the decoder in d_cosim and takes about 83 s of CPU time for one run at tt (two runs timed with `signoff sim signoff/channel.toml decode --corner tt --samples 0 -j 1`: 166 s of user time). The least voltage across LADN during the record is 509 mV at tt and 340 mV at ss_hot. The self-checking decoder testbench passes 1545 bits in Icarus and in Verilator (`make test`), with three listed misses at a 40 mV window under a 2%-a-bit speed walk. What is not met or not built is listed in signoff/pending, so the sign-off ends SIGNOFF OPEN.
+What is not met or not built is listed in signoff/pending, so the sign-off ends SIGNOFF OPEN. `.ci/run` took 26.8 minutes (1606 s) on 8 cores in a clean clone with an empty HOME, at commit 2534a4a, and its sign-off run printed the figures above. One run of the decode bench at tt takes about 160 s of CPU time (`signoff sim signoff/channel.toml decode --corner tt --samples 0` on an idle machine, two runs, 317 s of user time). The longest runs are those of decode_ripple, which took up to 7.4 minutes each in the CI run. The self-checking decoder testbench passes 1545 bits in Icarus and in Verilator (`make test`), with three listed misses at a 40 mV window under a 2%-a-bit speed walk.
+
+Two runs are kept outside CI and recorded in the datasheet: the blocks' benches at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md, about 5 minutes), and a card already passing when the rail comes up (`make powerup-card`, about 4 minutes).
 
 ## Set-up and use
 
@@ -74,4 +83,5 @@ decode the head record on transistors at one corner (any bench of signoff/channe
 | scripts/ | the head-record generator and the measurements that the benches' post scripts make |
 | tb/, tests/ | the decoder's self-checking testbench and the pytest suite |
 | signoff/ | the configuration, the locked limits and the pending list |
+| sweeps/ | the configuration of the runs kept outside CI: the corner crossings and the card passing at power-up |
 | doc/ | datasheet, design review and design notes |

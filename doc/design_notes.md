@@ -39,7 +39,7 @@ Failures met while building the channel, each with its cause and the fix that we
 - **A longer transient fallback was tried and dropped.** ngspice's `optran` with a 10 us ramp and 800 us of transient left the bias settled, but the gain bench's AC analysis on that state gave 36 kHz of bandwidth at ff, 3.6 V, -40 C.
 - **Whole-channel transient benches start from power-up.** The decode, decode_ripple and ripple benches ramp the rails in 10 us with `uic` and play the record or the ripple after the acquisition, so they never rest on the whole channel's operating point. The record's first reversal comes 1 ms after the rail reaches 95%, which also makes the decode bench the card that arrives 1 ms after power-up. The head record's PWL is zero until four cells before the first reversal, and the decoder's clock starts 50 us before the record, because PWL corners and clock edges set the time step (decode run from 290 s to about 240 s at tt).
 - **The offset bench missed its operating point on one sample from every set of guesses.** Sample 7 of 40 settled normally in a transient, while gmin and source stepping failed from three sets of starting guesses and from guesses taken at the end of that transient. The offset bench now also starts from power-up and takes its figures 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT (0.03 mV at the input).
-- **CI time.** The power-up starts and the new rows took the sign-off run from about 11 to 36 minutes on 8 cores. The hysteresis bench now runs its slow triangle with a 100 ns step and only the ramps with 10 ns, which cut it to about a third and moved the window by 0.01 mV at tt.
+- **CI time.** The power-up starts and the new rows took the sign-off run from about 11 to 36 minutes on 8 cores. The decode_ripple bench, whose row comes last, ran alone at the end, so the tests now run beside the sign-off and the decode benches stop 30 us after the last strobe, which brought `.ci/run` to 26.8 minutes. The hysteresis bench now runs its slow triangle with a 100 ns step and only the ramps with 10 ns, which cut it to about a third and moved the window by 0.01 mV at tt.
 
 ## Comparator
 
