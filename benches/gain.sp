@@ -44,6 +44,7 @@ if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
   quit 1
 end
 let offset_mv = (v(out) - v(vref))*1000
+echo "offset_mv = $&offset_mv"
 
 * GAIN AND BANDWIDTH
 ac dec 50 1k 100meg
@@ -64,7 +65,6 @@ end
 let f3db_khz = f3db/1000
 echo "gain = $&gain"
 echo "f3db_khz = $&f3db_khz"
-echo "offset_mv = $&op1.offset_mv"
 .endc
 
 .end

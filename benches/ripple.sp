@@ -45,7 +45,7 @@ Xhigh vdda_high vddl 0 irefh inph innh rx_high channel
 Crxl rx_low 0 2f
 Crxh rx_high 0 2f
 
-.tran 0.05u {t_end} 0 0.2u uic
+.tran 0.05u {t_end} 0 0.1u uic
 
 .control
 set num_threads=1

@@ -38,17 +38,21 @@ def read_wrdata(path, names):
     return columns
 
 
-def mean_after(times, values, start):
-    """Time-weighted mean of a waveform from start to its end."""
+def mean_after(times, values, start, stop=None):
+    """Time-weighted mean of a waveform from start to stop, or to its end."""
+    stop = times[-1] if stop is None else stop
+    if stop > times[-1] or stop <= start:
+        raise MeasureError("the averaging window lies outside the run")
     total = 0.0
     span = 0.0
     for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
-        if t1 <= start:
+        a, b = max(t0, start), min(t1, stop)
+        if b <= a:
             continue
-        a = max(t0, start)
-        va = v0 + (v1 - v0) * (a - t0) / (t1 - t0) if t1 > t0 else v0
-        total += 0.5 * (va + v1) * (t1 - a)
-        span += t1 - a
+        va = v0 + (v1 - v0) * (a - t0) / (t1 - t0)
+        vb = v0 + (v1 - v0) * (b - t0) / (t1 - t0)
+        total += 0.5 * (va + vb) * (b - a)
+        span += b - a
     if span <= 0:
         raise MeasureError("no samples after the requested start")
     return total / span

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Baseline of OUT - VREF when the comparator is released during a card, and its return after the card."""
 
-import json
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, first_crossing, read_wrdata  # noqa: E402
+from measure import MeasureError, first_crossing, mean_after, read_record, read_wrdata  # noqa: E402
 from post_startup import (READY_BAND, band_entry, edges_after, last_fall,  # noqa: E402
                           read_operating_point)
 
@@ -18,36 +17,18 @@ FADE_S = 200e-6
 
 
 def read_card(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no record description {path}")
+    record = read_record(path)
     try:
-        record = json.loads(path.read_text())
-        bits = record["bits"]
         cell = float(record["cell_s"])
         start = float(record["start_s"])
-        pulses = [float(t) for t in record["pulses_s"]]
-    except (ValueError, KeyError, TypeError) as error:
+        pulses = [float(t) for t in record.get("pulses_s", [])]
+    except (ValueError, TypeError) as error:
         raise MeasureError(f"{path}: unreadable record ({error})") from None
     if not pulses or cell <= 0:
         raise MeasureError(f"{path}: no reversals")
+    bits = record["bits"]
     zeros = len(bits) - len(bits.lstrip("0"))
     return cell, start, start + zeros * cell, max(pulses), pulses
-
-
-def mean_between(times, values, start, stop):
-    """Time-weighted mean of a waveform between two times inside the run."""
-    if not times[0] <= start < stop <= times[-1]:
-        raise MeasureError("the averaging window lies outside the run")
-    total = 0.0
-    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
-        a, b = max(t0, start), min(t1, stop)
-        if b <= a:
-            continue
-        va = v0 + (v1 - v0) * (a - t0) / (t1 - t0)
-        vb = v0 + (v1 - v0) * (b - t0) / (t1 - t0)
-        total += 0.5 * (va + vb) * (b - a)
-    return total / (stop - start)
 
 
 def main(argv):
@@ -72,8 +53,8 @@ def main(argv):
         for window in (before, faded):
             if window[0] < zeros_start + MARGIN_CELLS * cell or window[1] > zeros_end - MARGIN_CELLS * cell:
                 raise MeasureError("the release does not fall among the card's leading zeros")
-        at_release = mean_between(t, w["offset"], *before) - settled
-        after_fade = mean_between(t, w["offset"], *faded) - settled
+        at_release = mean_after(t, w["offset"], *before) - settled
+        after_fade = mean_after(t, w["offset"], *faded) - settled
 
         # QUIET HEAD
         quiet = last + MARGIN_CELLS * cell

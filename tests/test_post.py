@@ -254,7 +254,8 @@ def card_run(folder, acq_fall=500e-6, length=5e-3):
     pulses = transitions(CARD_BITS, 20e3, 5e-6)
     last = pulses[-1]
     record = folder / "record.json"
-    record.write_text(json.dumps({"bits": CARD_BITS, "cell_s": 50e-6, "start_s": 5e-6, "pulses_s": pulses}))
+    record.write_text(json.dumps({"bits": CARD_BITS, "data_first": 30, "data_bits": 8, "cell_s": 50e-6,
+                                  "start_s": 5e-6, "pulses_s": pulses}))
     t = np.unique(np.concatenate([np.arange(0, last + 200e-6, 0.1e-6), np.arange(last, length, 5e-6)]))
     rail = np.clip((t - 20e-6) / 10e-6, 0, 1) * 3.3
     # alternating triangles 10 us wide, on a baseline of -12 mV that steps to -6 mV 100 us after
