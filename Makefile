@@ -6,9 +6,9 @@ CONFIG := signoff/channel.toml
 RECORDS := build/head/record_20k.sp build/head/record_11101_20k.sp
 VVP := build/decode_cosim.vvp
 
-.PHONY: all records vvp bench signoff test clean
+.PHONY: all records vvp layout bench signoff test clean
 
-all: records vvp
+all: records vvp layout
 
 records: $(RECORDS)
 
@@ -26,6 +26,21 @@ vvp: $(VVP)
 $(VVP): benches/decode_cosim.sv rtl/f2f_decoder.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ benches/decode_cosim.sv rtl/f2f_decoder.sv
+
+# LAYOUT
+# Magic draws each block from its script in build/gds/magic/CELL/, and gds_finish.py adds the layers
+# that Magic leaves out, writes the GDS that signoff reads and draws the PNG in doc/.
+LAYOUT_CELLS := preamp comparator
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl scripts/gds_finish.py
+	rm -rf build/gds/magic/$*
+	@mkdir -p build/gds/magic/$*
+	cd build/gds/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../../layout/$*.tcl < /dev/null > $*.log 2>&1 || (tail -20 $*.log; exit 1)
+	test -s build/gds/magic/$*/$*.gds
+	$(PYTHON) scripts/gds_finish.py build/gds/magic/$*/$*.gds $@ --png doc/$*.png
 
 # One bench at one corner while designing: make bench BENCH=gain CORNER=ss_hot
 bench: all

@@ -46,8 +46,10 @@ XMP8 REFIN SELH LREF VDDA sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd
 * TAP DECOUPLING
 * Every decision moves the gate charge of XMP2 from one tap to the other. Without these caps the
 * tap it lands on dips by about 25 mV for a few ns. With them the dip stays under 4 mV.
-XCH HREF VREF cap_cmim w=36u l=36u   ; 1.9 pF
-XCL LREF VREF cap_cmim w=36u l=36u
+XCH1 HREF VREF cap_cmim w=25.38u l=25.38u   ; 1.9 pF in two units
+XCH2 HREF VREF cap_cmim w=25.38u l=25.38u
+XCL1 LREF VREF cap_cmim w=25.38u l=25.38u
+XCL2 LREF VREF cap_cmim w=25.38u l=25.38u
 
 * LADDER
 * 42 equal units of 3 kOhm, 20 for each 10R and one for each R/2
@@ -93,18 +95,5 @@ XRB4 B4 B3 VSS rppd w=2u l=23u
 XRB3 B3 B2 VSS rppd w=2u l=23u
 XRB2 B2 B1 VSS rppd w=2u l=23u
 XRB1 B1 LADN VSS rppd w=2u l=23u
-
-* WIRE ESTIMATES
-CWIN IN VSS 5f
-CWREFIN REFIN VSS 5f
-CWTAIL TAIL VSS 5f
-CWX1 X1 VSS 5f
-CWX2 X2 VSS 5f
-CWOUT OUT VSS 5f
-CWSELH SELH VSS 5f
-CWSELL SELL VSS 5f
-CWHREF HREF VSS 5f
-CWLREF LREF VSS 5f
-CWIBIAS IBIAS VSS 5f
 
 .ends

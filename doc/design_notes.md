@@ -61,3 +61,10 @@ Failures met while building the channel, each with its cause and the fix that we
 - **A .nodeset did not hold the comparator's state.** The bias needs gmin stepping, which drops nodesets, and both copies of the channel in the ripple bench came up high. Holding the output with .ic made the operating point fail at ss_cold, and the transient fallback left both copies low. The benches now set the state the way a card does: a 20 mV head pulse, negative for a low start and positive for a high one (at 520 us, after the comparator's release, since the benches start from power-up), and the ripple bench's post script checks the state at the start of its window.
 - **Timestep too small at the supply inductor.** The comparator's current step into 2 nH stopped the ripple run at ss_cold. The bench inductors are damped by 20 Ohm, as a package lead is.
 - **Parameters in the control block.** ngspice does not expand {param} inside .control, so the start-up bench's .tran line and every measure that needs a corner value sit in the netlist.
+
+## Channel benches on the extracted core
+
+- The preamplifier and comparator are drawn (layout/), DRC clean and LVS matched, and `signoff run` on their own configurations passes at every corner. Magic extracts each finger of a multi-finger transistor as a device of its own, so the preamplifier's extraction holds 257 transistors against the schematic's 41 (120 of them in the replica's sink alone).
+- A 150 us slice of the decode deck took 10.7 s on schematics, 29.7 s on the extraction without its capacitors and 35.9 s with them. A whole decode run at tt took 1041 s beside three other runs, against 83 s for the schematic, which would put the sign-off far past 30 minutes.
+- With the parallel fingers merged into the kit's multi-finger form the hysteresis bench gave the same figures, but the gain bench's operating point no longer converged (gmin and source stepping failed, with or without nodesets on the preamplifier's inner nodes, and with rshunt), and a transient operating point left the null loop unsettled.
+- The channel rows therefore still run on schematics. The next step is fewer, wider fingers where matching allows (the replica's sink, the diode and trim sinks and the PMOS mirror) and a robust operating point for the gain and stability benches.
