@@ -112,9 +112,9 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
    * - 17
      - Rows that must hold on the extracted core can all pass on schematics. A 50 fF coupling from the comparator output to the op-amp's inverting input would kick OUT by about 60 mV and could make the comparator chatter.
      - high
-     - A configuration of kind analog for the drawn preamplifier and comparator, whose extracted netlist the decode, gain, hysteresis and ripple benches then load. The core is not drawn yet.
-     - not built
-     - open, in signoff/pending
+     - A configuration of kind analog for the drawn preamplifier and comparator, whose extracted netlist the decode, gain, hysteresis and ripple benches then load. The core is drawn and passes its own configurations, but the channel benches do not load the extraction yet (pending row channel_on_extraction).
+     - signoff/preamp.toml and signoff/comparator.toml (DRC, LVS, gain and window rows on the extraction, two planted faults)
+     - open, in signoff/pending; the extracted couplings into the op-amp's inputs are 0.24 fF or less, read from the extraction
    * - 18
      - No bench checked that START releases the comparator. START could stay high, or fall at half the rail on a slow ramp before VREF and the ladder work.
      - high

@@ -17,7 +17,7 @@ The comparator's window comes from a 10R, R/2, R/2, 10R rppd ladder. The classic
 
 ## Results
 
-All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) on schematics with junction areas and estimated wire capacitances. No layout is extracted yet. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. The channel benches start from a 10 us power-up of the rails and play the head record 1 ms after the rail reaches 95%.
+All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) on schematics with junction areas and estimated wire capacitances. The preamplifier and comparator are now drawn (layout/, doc/preamp.png and doc/comparator.png, from `make layout`) and pass DRC, LVS and their own rows on the extraction (`signoff run signoff/preamp.toml` and `signoff/comparator.toml`), but the channel rows below still come from schematics, and since that run the two drawn blocks' schematics carry the drawn capacitor units and no estimated wire capacitors. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. The channel benches start from a 10 us power-up of the rails and play the head record 1 ms after the rail reaches 95%.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # canary-stripe datasheet
 
-canary-stripe reads one track of a magnetic-stripe card. The head's EMF, 20 mV peak at 20 kbit/s, is amplified 30 times against VREF, a continuous-time comparator with a 60 mV window turns over at each flux reversal, and an F-2F decoder clocked at 500 kHz gives the bits with a one-clock strobe. The channel is ready to read a card within 0.5 ms of the analog rail coming up. It is simulated on schematics with junction areas and estimated wire capacitances. The core is not drawn yet.
+canary-stripe reads one track of a magnetic-stripe card. The head's EMF, 20 mV peak at 20 kbit/s, is amplified 30 times against VREF, a continuous-time comparator with a 60 mV window turns over at each flux reversal, and an F-2F decoder clocked at 500 kHz gives the bits with a one-clock strobe. The channel is ready to read a card within 0.5 ms of the analog rail coming up. It is simulated on schematics with junction areas and estimated wire capacitances. The preamplifier and comparator are drawn and pass DRC, LVS and their own rows on the extraction, but the channel figures here come from schematics.
 
 ## Current-driven ladder
 
