@@ -6,9 +6,9 @@ CONFIG := signoff/channel.toml
 RECORDS := build/head/record_20k.sp build/head/record_11101_20k.sp
 VVP := build/decode_cosim.vvp
 
-.PHONY: all records vvp layout bench signoff test clean
+.PHONY: all records vvp layout extracted bench signoff test clean
 
-all: records vvp layout
+all: records vvp layout extracted
 
 records: $(RECORDS)
 
@@ -41,6 +41,15 @@ build/gds/%.gds: layout/%.tcl scripts/gds_finish.py
 	cd build/gds/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../../layout/$*.tcl < /dev/null > $*.log 2>&1 || (tail -20 $*.log; exit 1)
 	test -s build/gds/magic/$*/$*.gds
 	$(PYTHON) scripts/gds_finish.py build/gds/magic/$*/$*.gds $@ --png doc/$*.png
+
+# The channel simulates each drawn block from Magic's extraction (signoff extract, with the
+# block's own configuration) once its parallel fingers and capacitor units are merged and its
+# couplings under 0.1 fF are moved to ground.
+extracted: $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds signoff/%.toml circuits/%.spice scripts/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_parallel.py --ground-below 0.1e-15 build/extracted/$*.spice $@
 
 # One bench at one corner while designing: make bench BENCH=gain CORNER=ss_hot
 bench: all

@@ -46,10 +46,8 @@ XMP8 REFIN SELH LREF VDDA sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd
 * TAP DECOUPLING
 * Every decision moves the gate charge of XMP2 from one tap to the other. Without these caps the
 * tap it lands on dips by about 25 mV for a few ns. With them the dip stays under 4 mV.
-XCH1 HREF VREF cap_cmim w=25.38u l=25.38u   ; 1.9 pF in two units
-XCH2 HREF VREF cap_cmim w=25.38u l=25.38u
-XCL1 LREF VREF cap_cmim w=25.38u l=25.38u
-XCL2 LREF VREF cap_cmim w=25.38u l=25.38u
+XCH HREF VREF cap_cmim w=25.38u l=25.38u m=2 ; 1.9 pF, two units
+XCL LREF VREF cap_cmim w=25.38u l=25.38u m=2 ; 1.9 pF, two units
 
 * LADDER
 * 42 equal units of 3 kOhm, 20 for each 10R and one for each R/2

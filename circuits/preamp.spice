@@ -6,8 +6,7 @@ XMtail tail IBIAS VDDA VDDA sg13_hv_pmos w=48u l=2u ng=8 as=10.9p ad=9.12p ps=63
 XMload amp_out IBIAS VDDA VDDA sg13_hv_pmos w=96u l=2u ng=16 as=20p ad=18.2p ps=115u pd=102u ; 40 uA second stage, no wider to keep its drain junction small
 XMsmall small IBIAS VDDA VDDA sg13_hv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 0.6 uA for the null loop
 XMsmall_diode small small VSS VSS sg13_hv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.2u pd=28.6u ; 12 units of 2/4
-XCbias1 IBIAS VDDA cap_cmim w=25.4u l=25.4u ; 2 pF decap to VDDA in two units
-XCbias2 IBIAS VDDA cap_cmim w=25.4u l=25.4u
+XCbias IBIAS VDDA cap_cmim w=25.4u l=25.4u m=2 ; 2 pF decap to VDDA, two units
 XCsmall small VSS cap_cmim w=26u l=26u ; 1 pF decap to VSS
 
 * INPUT STAGE
@@ -19,22 +18,15 @@ XM4 stage1 mirror VSS VSS sg13_hv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.4u
 * SECOND STAGE
 XM6 amp_out stage1 VSS VSS sg13_hv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u ; four times XM3 for zero systematic offset
 XRzero stage1 miller VSS rppd w=1u l=14.3u ; moves the right-half-plane zero
-XCmiller1 miller amp_out cap_cmim w=23.6u l=23.6u ; 1.7 pF in two units, bottom plate on the driven node
-XCmiller2 miller amp_out cap_cmim w=23.6u l=23.6u
-XCoutput1 amp_out VSS cap_cmim w=25.4u l=25.4u ; 2 pF in two units, absorbs the VDDA edges coupled through XMload
-XCoutput2 amp_out VSS cap_cmim w=25.4u l=25.4u
+XCmiller miller amp_out cap_cmim w=23.6u l=23.6u m=2 ; 1.7 pF, two units, bottom plate on the driven node
+XCoutput amp_out VSS cap_cmim w=25.4u l=25.4u m=2 ; 2 pF, two units, absorbs the VDDA edges coupled through XMload
 XRout amp_out OUT VSS rppd w=1u l=1u ; break point of the stability testbench
 
 * HEAD SNUBBER
 * Above about 1 MHz the head inductance opens the R1 path and the feedback factor rises towards
 * one, which gives a second unity crossing near 5 MHz with little margin. The damped capacitor
 * across the pins shorts the head there and keeps the noise gain near 31.
-XCsnubber1 INP snubber cap_cmim w=29.45u l=29.45u ; 8 pF in six units
-XCsnubber2 INP snubber cap_cmim w=29.45u l=29.45u
-XCsnubber3 INP snubber cap_cmim w=29.45u l=29.45u
-XCsnubber4 INP snubber cap_cmim w=29.45u l=29.45u
-XCsnubber5 INP snubber cap_cmim w=29.45u l=29.45u
-XCsnubber6 INP snubber cap_cmim w=29.45u l=29.45u
+XCsnubber INP snubber cap_cmim w=29.45u l=29.45u m=6 ; 8 pF, six units
 XRsnubber1 snubber snubber_1 VSS rppd w=1u l=14.3u
 XRsnubber2 snubber_1 snubber_2 VSS rppd w=1u l=14.3u
 XRsnubber3 snubber_2 snubber_3 VSS rppd w=1u l=14.3u
@@ -253,70 +245,7 @@ XMnull_tail10 null_tail_9 small VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.1
 * The hold capacitor sits on a replica of the correction stack, not on VDDA. It starts with no
 * charge at power-up, so hold starts on the replica's gate voltage and the loop only has the
 * op-amp's own offset left to remove. The replica follows VDDA, so the trim gate still does.
-XChold1 hold rep cap_cmim w=28.55u l=28.55u ; 80 pF in 64 units
-XChold2 hold rep cap_cmim w=28.55u l=28.55u
-XChold3 hold rep cap_cmim w=28.55u l=28.55u
-XChold4 hold rep cap_cmim w=28.55u l=28.55u
-XChold5 hold rep cap_cmim w=28.55u l=28.55u
-XChold6 hold rep cap_cmim w=28.55u l=28.55u
-XChold7 hold rep cap_cmim w=28.55u l=28.55u
-XChold8 hold rep cap_cmim w=28.55u l=28.55u
-XChold9 hold rep cap_cmim w=28.55u l=28.55u
-XChold10 hold rep cap_cmim w=28.55u l=28.55u
-XChold11 hold rep cap_cmim w=28.55u l=28.55u
-XChold12 hold rep cap_cmim w=28.55u l=28.55u
-XChold13 hold rep cap_cmim w=28.55u l=28.55u
-XChold14 hold rep cap_cmim w=28.55u l=28.55u
-XChold15 hold rep cap_cmim w=28.55u l=28.55u
-XChold16 hold rep cap_cmim w=28.55u l=28.55u
-XChold17 hold rep cap_cmim w=28.55u l=28.55u
-XChold18 hold rep cap_cmim w=28.55u l=28.55u
-XChold19 hold rep cap_cmim w=28.55u l=28.55u
-XChold20 hold rep cap_cmim w=28.55u l=28.55u
-XChold21 hold rep cap_cmim w=28.55u l=28.55u
-XChold22 hold rep cap_cmim w=28.55u l=28.55u
-XChold23 hold rep cap_cmim w=28.55u l=28.55u
-XChold24 hold rep cap_cmim w=28.55u l=28.55u
-XChold25 hold rep cap_cmim w=28.55u l=28.55u
-XChold26 hold rep cap_cmim w=28.55u l=28.55u
-XChold27 hold rep cap_cmim w=28.55u l=28.55u
-XChold28 hold rep cap_cmim w=28.55u l=28.55u
-XChold29 hold rep cap_cmim w=28.55u l=28.55u
-XChold30 hold rep cap_cmim w=28.55u l=28.55u
-XChold31 hold rep cap_cmim w=28.55u l=28.55u
-XChold32 hold rep cap_cmim w=28.55u l=28.55u
-XChold33 hold rep cap_cmim w=28.55u l=28.55u
-XChold34 hold rep cap_cmim w=28.55u l=28.55u
-XChold35 hold rep cap_cmim w=28.55u l=28.55u
-XChold36 hold rep cap_cmim w=28.55u l=28.55u
-XChold37 hold rep cap_cmim w=28.55u l=28.55u
-XChold38 hold rep cap_cmim w=28.55u l=28.55u
-XChold39 hold rep cap_cmim w=28.55u l=28.55u
-XChold40 hold rep cap_cmim w=28.55u l=28.55u
-XChold41 hold rep cap_cmim w=28.55u l=28.55u
-XChold42 hold rep cap_cmim w=28.55u l=28.55u
-XChold43 hold rep cap_cmim w=28.55u l=28.55u
-XChold44 hold rep cap_cmim w=28.55u l=28.55u
-XChold45 hold rep cap_cmim w=28.55u l=28.55u
-XChold46 hold rep cap_cmim w=28.55u l=28.55u
-XChold47 hold rep cap_cmim w=28.55u l=28.55u
-XChold48 hold rep cap_cmim w=28.55u l=28.55u
-XChold49 hold rep cap_cmim w=28.55u l=28.55u
-XChold50 hold rep cap_cmim w=28.55u l=28.55u
-XChold51 hold rep cap_cmim w=28.55u l=28.55u
-XChold52 hold rep cap_cmim w=28.55u l=28.55u
-XChold53 hold rep cap_cmim w=28.55u l=28.55u
-XChold54 hold rep cap_cmim w=28.55u l=28.55u
-XChold55 hold rep cap_cmim w=28.55u l=28.55u
-XChold56 hold rep cap_cmim w=28.55u l=28.55u
-XChold57 hold rep cap_cmim w=28.55u l=28.55u
-XChold58 hold rep cap_cmim w=28.55u l=28.55u
-XChold59 hold rep cap_cmim w=28.55u l=28.55u
-XChold60 hold rep cap_cmim w=28.55u l=28.55u
-XChold61 hold rep cap_cmim w=28.55u l=28.55u
-XChold62 hold rep cap_cmim w=28.55u l=28.55u
-XChold63 hold rep cap_cmim w=28.55u l=28.55u
-XChold64 hold rep cap_cmim w=28.55u l=28.55u
+XChold hold rep cap_cmim w=28.55u l=28.55u m=64 ; 80 pF, 64 units
 
 * HOLD REFERENCE
 * Ten times the trim's current at its current density, so rep is 50 kOhm. At the replica's own

@@ -64,7 +64,7 @@ Failures met while building the channel, each with its cause and the fix that we
 
 ## Channel benches on the extracted core
 
-- The preamplifier and comparator are drawn (layout/), DRC clean and LVS matched, and `signoff run` on their own configurations passes at every corner. Magic extracts each finger of a multi-finger transistor as a device of its own, so the preamplifier's extraction holds 257 transistors against the schematic's 41 (120 of them in the replica's sink alone).
-- A 150 us slice of the decode deck took 10.7 s on schematics, 29.7 s on the extraction without its capacitors and 35.9 s with them. A whole decode run at tt took 1041 s beside three other runs, against 83 s for the schematic, which would put the sign-off far past 30 minutes.
-- With the parallel fingers merged into the kit's multi-finger form the hysteresis bench gave the same figures, but the gain bench's operating point no longer converged (gmin and source stepping failed, with or without nodesets on the preamplifier's inner nodes, and with rshunt), and a transient operating point left the null loop unsettled.
-- The channel rows therefore still run on schematics. The next step is fewer, wider fingers where matching allows (the replica's sink, the diode and trim sinks and the PMOS mirror) and a robust operating point for the gain and stability benches.
+- **Magic extracts every finger as a transistor.** The preamplifier's extraction held 257 transistors against the schematic's 41 (120 of them in the replica's sink alone), and 80 capacitor units. A 150 us slice of the decode deck took 10.7 s on schematics, 29.7 s on the extraction without its capacitors and 35.9 s with them, and a whole decode run at tt took 1041 s beside three other runs. The channel configuration now simulates each drawn block from Magic's extraction after scripts/merge_parallel.py has merged parallel fingers of one size into one multi-finger transistor (junction areas summed side by side) and capacitor units between the same plates into one device with m units: 257 transistors become 43 and 80 capacitors 9 in the preamplifier, 39 transistors 27 in the comparator.
+- **The start-up bench's operating point failed with 64 separate hold capacitor units.** With the schematic listing the drawn units one by one, gmin stepping, source stepping and the transient fallback all failed at tt (nominal and four of ten samples), and each run took up to 9 minutes instead of 2. Written as one device with m=64, the same operating point converges by gmin stepping in 4 s (scratch run of the start-up deck's operating point at tt). The schematics now write each capacitor array as one device with m, which LVS matches against the drawn units, and the merged extraction does the same. This was also why the gain bench's operating point failed on the first merged extraction, which merged the fingers but left the units apart.
+- **Thousands of small couplings slowed the solver about ninefold.** Magic gives one capacitor for each pair of nets that couple at all: 3,490 in the channel's two drawn blocks, over 526 nets. The gain bench at tt took 128 s on the merged extraction against 15 s on schematics, with the operating point alone at 48 s. Couplings under 0.1 fF between two signal nets, 54% of them holding 1.3% of the capacitance, now go to VSS at each end, and the gain bench takes 44 s with the same gain (29.808 V/V) and 0.16 kHz more bandwidth. A 3.3 V edge through 0.1 fF moves 0.33 fC.
+- **Cost of the extraction.** Four decode runs at tt side by side, by hand on the same deck: 238 s on schematics, 259 s on the merged extraction without wire capacitors, 294 s with couplings under 1 fF grounded and 311 s with the 0.1 fF threshold that the configuration uses.
