@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, the first transistor cut was reviewed with a run of the whole channel at power-up, and the plan for its repair was reviewed again. A second review of the plan and the specification came in between. Each row below is a failing case that the reviewers showed, what was done about it, and the test or run that covers it. State says what the sign-off run of `.ci/run` at commit 2534a4a shows, on schematics. Rows 1 to 7 come from the review of the plan, rows 8 to 13 from the review of the first cut and of its repair, and rows 14 to 18 from the second review of the plan.
+The plan was reviewed before any circuit existed, the first transistor cut was reviewed with a run of the whole channel at power-up, and the plan for its repair was reviewed again. A second review of the plan and the specification came in between. Each row below is a failing case that the reviewers showed, what was done about it, and the test or run that covers it. State says what the sign-off run of `.ci/run` at commit d8d1848 shows, with the preamplifier and comparator extracted (row 11 names an older run on schematics). Rows 1 to 7 come from the review of the plan, rows 8 to 13 from the review of the first cut and of its repair, and rows 14 to 18 from the second review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
      - high
      - Offset-null loop in the preamplifier (gm-C integrator, corner 6.6 to 9.9 Hz in operation). The decoder subtracts a polarity share measured on the sync zeros.
      - rows offset, decode_mismatch and null_loop_phase_margin; the offset bench prints null_correction_mv
-     - offset sigma 0.023 mV in 40 samples, against 0.76 mV for the op-amp alone; decode_mismatch met
+     - offset sigma 0.028 mV in 40 samples, against 0.84 mV for the op-amp alone; decode_mismatch met
    * - 3
      - The comparator's idle state is undefined, so framing and operating points vary, and a synchroniser reset to 0 while RX is high adds a transition.
      - medium
@@ -36,13 +36,13 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
      - high
      - The source is 5% larger than ripple_mv and sits behind 2 Ohm and 2 nH. The bench prints the peak-to-peak at the pin.
      - rows ripple, ripple_applied and ripple_200mv
-     - 105.7 mV at the pin, all four corners
+     - 106.8 to 106.9 mV at the pin, all four corners
    * - 5
      - The bandwidth budget left out Lh inside the loop, so f3dB is about 185 kHz at tt for a GBW of 8 MHz, not 240 kHz.
      - medium
      - Budget recomputed with Lh in the loop. A snubber across the head pins also removes a second unity crossing that Lh causes near 5 MHz.
      - rows bandwidth and phase_margin
-     - 255 to 334 kHz and 84.5 to 107.2 degrees over the four corners
+     - 272 to 363 kHz and 84.9 to 102.8 degrees over the four corners
    * - 6
      - The model cannot reach 1 us from the figures the benches printed, because nothing gave where the window sits, the comparator's delay at real slopes, or the preamplifier's output offset.
      - medium
@@ -60,13 +60,13 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
      - high
      - The hold capacitor sits on a replica of the correction stack and starts on its operating voltage. A fast mode (about 2 kHz) acquires the op-amp's offset, and the comparator is held by its own signal, ACQ, for about 430 us after START. The operating corner stays at 7 to 11 Hz.
      - rows ready, ready_mismatch, release_edges, decode_powerup, null_loop_corner and null_loop_fast_phase_margin
-     - ready 0 to 450 us over the corners and ramps, release_edges 0, decode_powerup 0 bit errors, null loop 6.6 to 9.9 Hz in operation with 93.8 to 95.5 degrees in the fast mode
+     - ready 0 to 450 us over the corners and ramps, release_edges 0, decode_powerup 0 bit errors, null loop 6.7 to 9.9 Hz in operation with 93.8 to 95.4 degrees in the fast mode
    * - 9
      - Holding START until the loop has acquired breaks the locked start-up row. A fast mode sized for 1 ms would move START's fall 0.6 to 0.9 ms after the rail reaches 95%.
      - high
      - START keeps its meaning and timing. The acquisition timer starts when START falls and drives ACQ, which holds the comparator, and FAST, which sets the null loop's fast mode.
      - rows startup and ready
-     - startup 12.4 to 52.2 us; ACQ falls 418 to 450 us after the rail reaches 95% on the 10 us ramp
+     - startup 12.4 to 52.9 us; ACQ falls 418 to 450 us after the rail reaches 95% on the 10 us ramp
    * - 10
      - The power-up rows never see the op-amp's offset, because corner runs have no mismatch. The worst of 40 samples leaves about 50 mV at OUT, which the slow loop alone removes in tens of ms.
      - high
@@ -78,7 +78,7 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
      - medium
      - The fast mode's extra tail current passes through a bump circuit that falls to half at about 150 mV from VREF, so the pulses' peaks are ignored and only their zero crossings, where the areas cancel, are integrated.
      - a recorded run at tt (make powerup-card), stated in the datasheet
-     - 8 mV left on OUT after the fade, 7.3 ms of quiet head needed to come within 5 mV, every reversal gave an edge
+     - on schematics before the layout: 8 mV left on OUT after the fade, 7.3 ms of quiet head needed to come within 5 mV, every reversal gave an edge
    * - 12
      - ready_us goes negative on the 1 ms ramp, because the channel can be ready before the rail reaches 95%, and a negative figure fails a lone maximum.
      - medium
@@ -90,7 +90,7 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
      - medium
      - The band is centred on the slow loop's own settled value, the operating point of the same deck. A project row holds that output offset within 3 mV at every corner.
      - rows ready and output_offset
-     - output offset -0.52 to -0.21 mV; ready met
+     - output offset -0.86 to -0.24 mV; ready met
    * - 14
      - A stray transition before a card corrupts T0. At power-up OUT can sit past Href for as long as the null loop takes to settle, so the comparator goes high and the decoder counts one transition, whose saturated interval then enters the mean of the card's first cells.
      - high
@@ -112,9 +112,9 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
    * - 17
      - Rows that must hold on the extracted core can all pass on schematics. A 50 fF coupling from the comparator output to the op-amp's inverting input would kick OUT by about 60 mV and could make the comparator chatter.
      - high
-     - A configuration of kind analog for the drawn preamplifier and comparator, whose extracted netlist the decode, gain, hysteresis and ripple benches then load. The core is drawn and passes its own configurations, but the channel benches do not load the extraction yet (pending row channel_on_extraction).
-     - signoff/preamp.toml and signoff/comparator.toml (DRC, LVS, gain and window rows on the extraction, two planted faults)
-     - open, in signoff/pending; the extracted couplings into the op-amp's inputs are 0.24 fF or less, read from the extraction
+     - The preamplifier and comparator are drawn, each with a configuration of kind analog, and every bench of the channel loads their extraction with capacitance (parallel fingers and capacitor units merged, couplings under 0.1 fF moved to ground). Bias, level shifter and the top-level wiring stay schematic, with estimated wire capacitors.
+     - signoff/preamp.toml and signoff/comparator.toml (DRC, LVS, gain and window rows on the extraction, two planted faults); every row of signoff/channel.toml
+     - every channel row met at every corner on the extracted core (README, Results); the release kicks OUT by up to 6.4 mV for about 0.5 us through 15 fF from the comparator's input line to its pair's tail, which no row feels. The wiring between the blocks is not drawn, so couplings between them stay estimates
    * - 18
      - No bench checked that START releases the comparator. START could stay high, or fall at half the rail on a slow ramp before VREF and the ladder work.
      - high

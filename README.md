@@ -17,26 +17,26 @@ The comparator's window comes from a 10R, R/2, R/2, 10R rppd ladder. The classic
 
 ## Results
 
-All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) on schematics with junction areas and estimated wire capacitances. The preamplifier and comparator are now drawn (layout/, doc/preamp.png and doc/comparator.png, from `make layout`) and pass DRC, LVS and their own rows on the extraction (`signoff run signoff/preamp.toml` and `signoff/comparator.toml`), but the channel rows below still come from schematics, and since that run the two drawn blocks' schematics carry the drawn capacitor units and no estimated wire capacitors. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. The channel benches start from a 10 us power-up of the rails and play the head record 1 ms after the rail reaches 95%.
+All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) at commit d8d1848. The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic", and its notes list bias, level_shifter and sg13g2_inv_1 as simulated from the SPICE netlist with no layout extracted. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. The channel benches start from a 10 us power-up of the rails and play the head record 1 ms after the rail reaches 95%.
 
-| Row | Limit | Result | Bench |
+| Row | Limit | Result, core extracted | Bench |
 |---|---|---|---|
 | decode_typical | 0 bit errors at tt | 0 | decode |
 | decode | 0 bit errors at every corner | 0 at all four | decode |
 | decode_mismatch | 0 in 10 mismatch samples at tt | 0 in every sample | decode |
 | decode_10mv (stretch) | 0 at 10 mV peak | 0 at all four | decode |
-| supply_current | < 450 uA at tt | 152.8 uA (149.3 to 156.5 uA over corners) | decode |
+| supply_current | < 450 uA at tt | 152.8 uA (149.2 to 156.4 uA over corners) | decode |
 | gain | 28.5 to 31.5 V/V | 29.77 to 29.83 | gain |
-| bandwidth | >= 150 kHz | 255 to 334 kHz | gain |
-| offset | sigma < 1.5 mV, 40 samples | 0.023 mV with the null loop (the op-amp's own offset, which the loop removes: 0.76 mV sigma, 1.53 mV at worst) | offset |
-| phase_margin | >= 60 deg | 84.5 to 107.2 deg | stability |
-| null_loop_phase_margin | >= 60 deg | 90.0 deg | stability |
-| hysteresis | 40 to 80 mV | 55.8 to 66.9 mV | hysteresis |
-| hysteresis_mismatch | 40 to 80 mV, 20 samples | 60.1 to 61.5 mV | hysteresis |
+| bandwidth | >= 150 kHz | 272 to 363 kHz | gain |
+| offset | sigma < 1.5 mV, 40 samples | 0.028 mV with the null loop (the op-amp's own offset, which the loop removes: 0.84 mV sigma, 1.96 mV at worst) | offset |
+| phase_margin | >= 60 deg | 84.9 to 102.8 deg | stability |
+| null_loop_phase_margin | >= 60 deg | 89.9 to 90.0 deg | stability |
+| hysteresis | 40 to 80 mV | 55.9 to 67.6 mV | hysteresis |
+| hysteresis_mismatch | 40 to 80 mV, 20 samples | 60.7 to 61.7 mV | hysteresis |
 | ripple | 0 edges in 200 us, from either comparator state | 0 | ripple |
-| ripple_applied | >= 100 mV p-p at the pin | 105.7 mV | ripple |
+| ripple_applied | >= 100 mV p-p at the pin | 106.9 mV | ripple |
 | ripple_200mv (stretch) | 0 edges at 200 mV | 0 at all four | ripple |
-| startup | <= 100 us, 10 us and 1 ms ramps | 12.4 to 52.2 us | startup |
+| startup | <= 100 us, 10 us and 1 ms ramps | 12.4 to 52.9 us | startup |
 | startup_current | 9 to 11 uA | 9.92 to 10.04 uA | startup |
 | model_agreement | <= 2% of T0 | not built | none |
 | logic_failures, logic_bits | 0 failures, >= 1000 bits | logic bench not built | none |
@@ -46,14 +46,16 @@ All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 | ready, ready_mismatch (project rows) | <= 1000 us from 95% of the rail until released and within 5 mV, both ramps, every corner and 10 samples | 0 to 450 us, 128 to 446 us in mismatch | startup |
 | release_edges (project row) | no RX edge on a quiet head after the release | 0 | startup |
 | decode_powerup (project row) | 0 bit errors for a card 1 ms after 95% of the rail | 0 at all four | decode |
-| output_offset (project row) | OUT - VREF within 3 mV, null loop settled | -0.52 to -0.21 mV | gain |
-| null_loop_corner (project row) | <= 20 Hz in operation | 6.6 to 9.9 Hz | stability |
-| null_loop_fast_phase_margin (project row) | >= 60 deg in the fast mode at power-up | 93.8 to 95.5 deg | stability |
+| output_offset (project row) | OUT - VREF within 3 mV, null loop settled | -0.86 to -0.24 mV | gain |
+| null_loop_corner (project row) | <= 20 Hz in operation | 6.7 to 9.9 Hz | stability |
+| null_loop_fast_phase_margin (project row) | >= 60 deg in the fast mode at power-up | 93.8 to 95.4 deg | stability |
 | level_shifter_high, level_shifter_low (project rows) | >= 90% of VDDL, <= 100 mV | 100%, under 2 uV | level_shifter |
 
-What is not met or not built is listed in signoff/pending, so the sign-off ends SIGNOFF OPEN. `.ci/run` took 26.8 minutes (1606 s) on 8 cores in a clean clone with an empty HOME, at commit 2534a4a, and its sign-off run printed the figures above. One run of the decode bench at tt takes about 160 s of CPU time (`signoff sim signoff/channel.toml decode --corner tt --samples 0` on an idle machine, two runs, 317 s of user time). The longest runs are those of decode_ripple, which took up to 7.4 minutes each in the CI run. The self-checking decoder testbench passes 1545 bits in Icarus and in Verilator (`make test`), with three listed misses at a 40 mV window under a 2%-a-bit speed walk.
+The drawn blocks also pass on their own (`signoff run signoff/preamp.toml` and `signoff/comparator.toml`, SIGNOFF PASS in the same CI run): DRC clean in the kit's deck, LVS matched, gain 29.82 to 29.88 V/V and window 55.8 to 67.8 mV at the four corners on Magic's unmerged extraction, no latch-up tie or wide-metal spacing violation (scripts/layout_rules.py), and one planted fault each caught (a missing via, LVS; a short input resistor, gain).
 
-Two runs are kept outside CI and recorded in the datasheet: the blocks' benches at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md, about 5 minutes), and a card already passing when the rail comes up (`make powerup-card`, about 4 minutes).
+What is not met or not built is listed in signoff/pending, so the channel's sign-off ends SIGNOFF OPEN. `.ci/run` took 52.9 minutes (3175 s) on 8 cores in a clean clone with an empty HOME, at commit d8d1848, which is over the 30 minutes aimed at (pending row ci_wall_time). One run of the decode bench at tt takes about 330 s of CPU time on the extracted core against 178 s on schematics (`signoff sim signoff/channel.toml decode --corner tt --samples 0`, two runs, 657 s of user time beside two other simulations, and 356 s with `--schematic` on an idle machine). The longest runs are those of decode_ripple and ripple: at tt, alone, 11.3 and 7.4 minutes (`signoff sim` of each bench). The self-checking decoder testbench passes 1545 bits in Icarus and in Verilator (`make test`), with three listed misses at a 40 mV window under a 2%-a-bit speed walk.
+
+Two runs are kept outside CI and recorded in the datasheet, on schematics from before the layout: the blocks' benches at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md, about 5 minutes), and a card already passing when the rail comes up (`make powerup-card`, about 4 minutes).
 
 ## Set-up and use
 

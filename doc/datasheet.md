@@ -1,6 +1,6 @@
 # canary-stripe datasheet
 
-canary-stripe reads one track of a magnetic-stripe card. The head's EMF, 20 mV peak at 20 kbit/s, is amplified 30 times against VREF, a continuous-time comparator with a 60 mV window turns over at each flux reversal, and an F-2F decoder clocked at 500 kHz gives the bits with a one-clock strobe. The channel is ready to read a card within 0.5 ms of the analog rail coming up. It is simulated on schematics with junction areas and estimated wire capacitances. The preamplifier and comparator are drawn and pass DRC, LVS and their own rows on the extraction, but the channel figures here come from schematics.
+canary-stripe reads one track of a magnetic-stripe card. The head's EMF, 20 mV peak at 20 kbit/s, is amplified 30 times against VREF, a continuous-time comparator with a 60 mV window turns over at each flux reversal, and an F-2F decoder clocked at 500 kHz gives the bits with a one-clock strobe. The channel is ready to read a card within 0.5 ms of the analog rail coming up. The preamplifier and comparator are drawn (layout/), pass DRC, LVS and their own rows, and every channel figure here is simulated on their extraction with capacitance; the bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. Figures that come from older schematic runs say so.
 
 ## Current-driven ladder
 
@@ -41,22 +41,24 @@ The decoder has the ports below.
 
 ## Power-up
 
-The figures in this section come from the schematic, in the sign-off run of `.ci/run` unless a run is named. t95 is the time at which the analog rail reaches 95%.
+The figures in this section come from the extracted core, in the sign-off run of `.ci/run` at commit d8d1848, unless a run is named. t95 is the time at which the analog rail reaches 95%.
 
-At power-up the bias starts and START falls 12 to 16 us after t95 on a 10 us ramp. The null loop's hold capacitor starts on the replica's voltage, so at the corners OUT - VREF is within 5 mV of its settled value 19 to 22 us after t95. In mismatch the fast mode still has the op-amp's own offset to remove, up to 1.53 mV at the input in 40 samples (47 mV at OUT), and OUT enters the 5 mV band by 160 us after t95 in the worst of 10 samples. ACQ holds the comparator low meanwhile and falls about 430 us after START, after which the fast current fades out and the slow loop carries on from within about 2 mV of its own settled point.
+At power-up the bias starts and START falls 12 to 16 us after t95 on a 10 us ramp. The null loop's hold capacitor starts on the replica's voltage, so at tt OUT - VREF is within 3 mV of its settled value 10 us after t95 and within 0.3 mV of it from 20 us. In mismatch the fast mode still has the op-amp's own offset to remove, up to 1.96 mV at the input in 40 samples (about 60 mV at OUT). ACQ holds the comparator low meanwhile and falls about 430 us after START, after which the fast current fades out and the slow loop carries on from within about 2 mV of its own settled point.
+
+On the extracted core the release itself kicks OUT: when ACQ falls, OUT - VREF swings by up to 6.4 mV for about 0.5 us at tt (startup bench, tt, 10 us ramp), so it leaves the 5 mV band for a moment and the readiness below is the release plus about 0.12 us at every corner and sample. The comparator's input line couples to its pair's tail and well by 15 fF in the extraction, and the tail moves when the released comparator settles. On schematics the same figure was the release alone. No row is affected: a kick of this size is a tenth of the window.
 
 We call the channel ready once the comparator is released and OUT - VREF stays within 5 mV of the slow loop's settled value, which is the operating point of the same deck (startup bench). Readiness is counted from t95 and clamped at zero, because on the 1 ms ramp the channel can be ready before the rail reaches 95%.
 
 | Ramp | tt | ss_cold | ss_hot | ff_hot | 10 mismatch samples at tt |
 |---|---|---|---|---|---|
 | 10 us | 438 us | 450 us | 418 us | 423 us | 431 to 446 us |
-| 1 ms | 138 us | 378 us | 343 us | 0 (released 44 us before t95) | 128 to 151 us |
+| 1 ms | 138 us | 378 us | 343 us | 0 (released 44 us before t95) | 128 to 152 us |
 
 No RX edge follows the release on a quiet head in any of these runs (release_edges). A card whose first reversal comes 1 ms after t95 decodes without error at every corner and in every mismatch sample, because the decode benches start from power-up with no guesses for the null loop (decode and decode_powerup rows).
 
-The null loop's correction current flows into VREF through R2, so VREF moves by a few mV while a mismatched preamplifier is acquiring. In 5 of 10 mismatch samples VREF took 55 to 118 us after t95 to settle within 2 mV on the 10 us ramp. The bias settling row (at most 100 us) is judged at the corners without mismatch, where it is 12 to 52 us.
+The null loop's correction current flows into VREF through R2, so VREF moves by a few mV while a mismatched preamplifier is acquiring. In 6 of 10 mismatch samples VREF took 59 to 156 us after t95 to settle within 2 mV on the 10 us ramp. The bias settling row (at most 100 us) is judged at the corners without mismatch, where it is 12 to 52 us.
 
-**A card already passing at power-up.** We ran this case once at tt (`make powerup-card`, bench powerup_card in sweeps/sweeps.toml). The rail ramps from 20 to 30 us while 30 leading zeros that began at 5 us pass the head, then come the data 10110010 and two zeros, then a quiet head to 30 ms.
+**A card already passing at power-up.** This case was run once at tt, on schematics before the layout (`make powerup-card`, bench powerup_card in sweeps/sweeps.toml). The rail ramps from 20 to 30 us while 30 leading zeros that began at 5 us pass the head, then come the data 10110010 and two zeros, then a quiet head to 30 ms.
 
 | Figure | Value |
 |---|---|
@@ -75,32 +77,32 @@ The bump also limits what the fast mode can recover from. Beyond about 250 mV fr
 
 ## Performance
 
-Figures from the sign-off run of `.ci/run` (26.8 minutes, commit 2534a4a), on schematics, over tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The bench that printed each figure is named.
+Figures from the sign-off run of `.ci/run` (52.9 minutes, commit d8d1848), with the preamplifier and comparator extracted, over tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The bench that printed each figure is named.
 
 | Parameter | tt | Over corners | Bench |
 |---|---|---|---|
 | Gain from the head EMF (V/V) | 29.81 | 29.77 to 29.83 | gain |
-| -3 dB bandwidth (kHz) | 301 | 255 to 334 | gain |
-| Output offset, OUT - VREF, null loop settled (mV) | -0.28 | -0.52 to -0.21 | gain |
-| Input-referred offset with the null loop, sigma of 40 samples (mV) | 0.023 | | offset |
-| The op-amp's own offset that the loop removes, sigma of 40 samples (mV) | 0.76 (1.53 at worst) | | offset |
-| Phase margin, head and comparator attached (deg) | 92.4 | 84.5 to 107.2 | stability |
-| Null-loop crossover in operation (Hz) | 8.4 | 6.6 to 9.9 | stability |
-| Null-loop phase margin in operation (deg) | 90.0 | 90.0 | stability |
-| Null-loop crossover and phase margin in the fast mode | 2.2 kHz, 94.6 deg | 1.6 to 2.7 kHz, 93.8 to 95.5 deg | stability |
-| Hysteresis window (mV) | 60.9 | 55.8 to 66.9 | hysteresis |
-| Trip points from VREF (mV) | +30.5, -30.4 | | hysteresis |
-| Comparator delay at 5 mV/us, up and down (us) | 0.21, 0.22 | | hysteresis |
-| Comparator delay at 25 mV/us, up and down (us) | 0.16, 0.13 | | hysteresis |
-| Analog supply current over the record (uA) | 152.8 | 149.3 to 156.5 | decode |
-| Least voltage across LADN (mV) | 509 | 340 to 665 | decode |
-| Bias settling after 95% of the rail (us) | 13.7 (10 us ramp) | 12.4 to 52.2 | startup |
+| -3 dB bandwidth (kHz) | 322 | 272 to 363 | gain |
+| Output offset, OUT - VREF, null loop settled (mV) | -0.32 | -0.86 to -0.24 | gain |
+| Input-referred offset with the null loop, sigma of 40 samples (mV) | 0.028 | | offset |
+| The op-amp's own offset that the loop removes, sigma of 40 samples (mV) | 0.84 (1.96 at worst) | | offset |
+| Phase margin, head and comparator attached (deg) | 98.9 | 84.9 to 102.8 | stability |
+| Null-loop crossover in operation (Hz) | 8.4 | 6.7 to 9.9 | stability |
+| Null-loop phase margin in operation (deg) | 89.9 | 89.9 to 90.0 | stability |
+| Null-loop crossover and phase margin in the fast mode | 2.2 kHz, 94.5 deg | 1.6 to 2.7 kHz, 93.8 to 95.4 deg | stability |
+| Hysteresis window (mV) | 61.1 | 55.9 to 67.6 | hysteresis |
+| Trip points from VREF (mV) | +30.6, -30.5 | +28.0 to +34.0, -27.9 to -33.6 | hysteresis |
+| Comparator delay at 5 mV/us, up and down (us) | 0.23, 0.22 | 0.19 to 0.25 | hysteresis |
+| Comparator delay at 25 mV/us, up and down (us) | 0.18, 0.14 | 0.12 to 0.19 | hysteresis |
+| Analog supply current over the record (uA) | 152.8 | 149.2 to 156.4 | decode |
+| Least voltage across LADN (mV) | 509 | 340 to 664 | decode |
+| Bias settling after 95% of the rail (us) | 13.7 (10 us ramp) | 12.4 to 52.9 | startup |
 | Ladder current (uA) | 9.99 | 9.92 to 10.04 | startup |
 | Ready after 95% of the rail (us) | 438 (10 us ramp) | 0 to 450 | startup |
 | Comparator edges with 100 mV ripple, from either state | 0 | 0 | ripple |
 | Level shifter output, high and low | 100% of VDDL, under 2 uV | | level_shifter |
 
-The op-amp's own offset is printed by the offset bench as null_correction_mv, its input difference referred to the head EMF. The loop takes it from a sigma of 0.76 mV to 0.023 mV at the output, referred to the input. The offset bench starts from power-up and reads both 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT.
+The op-amp's own offset is printed by the offset bench as null_correction_mv, its input difference referred to the head EMF. The loop takes it from a sigma of 0.84 mV to 0.028 mV at the output, referred to the input. The offset bench starts from power-up and reads both 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT.
 
 ## Corner crossings
 
