@@ -3,7 +3,7 @@ BENCH ?= decode
 CORNER ?= tt
 CONFIG := signoff/channel.toml
 
-RECORDS := build/head/record_20k.sp build/head/record_11101_20k.sp build/head/clock_500k.txt
+RECORDS := build/head/record_20k.sp build/head/record_11101_20k.sp
 VVP := build/decode_cosim.vvp
 
 .PHONY: all records vvp layout extracted bench signoff test clean
@@ -20,10 +20,6 @@ build/head/record_20k.sp: scripts/head_record.py
 # Data 11101001 holds 1-1-1-0-1, whose last one is the first to fail when ripple moves edges.
 build/head/record_11101_20k.sp: scripts/head_record.py
 	$(PYTHON) scripts/head_record.py --rate 20e3 --bits 00001110100100 --start-us 1010.5 --out $@
-
-# The decoder's 500 kHz clock for both decode benches, from 50 us before the record to past their end.
-build/head/clock_500k.txt: scripts/clock_source.py
-	$(PYTHON) scripts/clock_source.py --start-us 960 --end-us 1800 --out $@
 
 vvp: $(VVP)
 

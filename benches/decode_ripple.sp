@@ -34,19 +34,18 @@ Lhead hl inn 5m
 Xchan vdda vddl 0 iref inp inn rx channel
 
 * CLOCK AND RESET
-* 500 kHz from 960 us, 50 us before the record, as a digital source (build/head/clock_500k.txt,
-* from scripts/clock_source.py). Each rise comes where the clock buffer's 5 ns edge would cross
-* the bridge's upper threshold. As an analog pulse the clock set the time step at every edge
-* while feeding nothing analog.
-aclock [clk] clock
-.model clock d_source(input_file="$ROOT/build/head/clock_500k.txt")
+* 500 kHz with 5 ns edges through 200 Ohm, as from a clock buffer. The clock starts 50 us before
+* the record, because its edges set the time step and the power-up would take most of the run.
+Vclk clks 0 PULSE(0 {vdd_logic} 960u 5n 5n 995n 2u)
+Rclk clks clka 200
+Cclk clka 0 5f
 Vrst rsts 0 PWL(0 0 980u 0 980.005u {vdd_logic})
 Rrst rsts rsta 200
 Crst rsta 0 5f
 Crx rx 0 2f
 
 * DECODER
-abridge [rsta rx] [rst_n rxd] tologic
+abridge [clka rsta rx] [clk rst_n rxd] tologic
 .model tologic adc_bridge in_low={0.3 * vdd_logic} in_high={0.7 * vdd_logic}
 adecoder [clk rst_n rxd] [card data strobe] decoder
 .model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/decode_cosim.vvp"]

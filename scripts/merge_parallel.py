@@ -77,7 +77,7 @@ def ground_small(lines, threshold, ground):
             out += [f"Cg{k} {net} {ground} {number(c)}" for k, (net, c) in enumerate(grounded.items())]
             grounded = {}
         match = WIRE_CAP.match(line)
-        if match and line[:1] in "cC":
+        if match:
             a, b, c = match.group(2), match.group(3), value(match.group(4))
             if c < threshold and ground not in (a, b) and a != b:
                 for net in (a, b):

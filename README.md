@@ -17,7 +17,7 @@ The comparator's window comes from a 10R, R/2, R/2, 10R rppd ladder. The classic
 
 ## Results
 
-All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) at commit 148d9e5. The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic", and its notes list bias, level_shifter and sg13g2_inv_1 as simulated from the SPICE netlist with no layout extracted. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. The channel benches start from a 10 us power-up of the rails and play the head record 1 ms after the rail reaches 95%.
+All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) at commit d8d1848. The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic", and its notes list bias, level_shifter and sg13g2_inv_1 as simulated from the SPICE netlist with no layout extracted. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. The channel benches start from a 10 us power-up of the rails and play the head record 1 ms after the rail reaches 95%.
 
 | Row | Limit | Result, core extracted | Bench |
 |---|---|---|---|
@@ -53,7 +53,7 @@ All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 
 The drawn blocks also pass on their own (`signoff run signoff/preamp.toml` and `signoff/comparator.toml`, SIGNOFF PASS in the same CI run): DRC clean in the kit's deck, LVS matched, gain 29.82 to 29.88 V/V and window 55.8 to 67.8 mV at the four corners on Magic's unmerged extraction, no latch-up tie or wide-metal spacing violation (scripts/layout_rules.py), and one planted fault each caught (a missing via, LVS; a short input resistor, gain).
 
-What is not met or not built is listed in signoff/pending, so the channel's sign-off ends SIGNOFF OPEN. `.ci/run` took 43.8 minutes (2629 s) on 8 cores in a clean clone with an empty HOME, at commit 148d9e5, which is over the 30 minutes aimed at (pending row ci_wall_time); 140 tests passed. One run of the decode bench at tt takes about 188 s of CPU time on the extracted core (`signoff sim signoff/channel.toml decode --corner tt --samples 0`, two runs, 377 s of user time on an idle machine), against 178 s on schematics with the clock of the time, an analog pulse (356 s with `--schematic`). The longest runs are those of ripple and decode_ripple, up to 12.5 minutes each in the CI run; decode_ripple took 8.9 minutes at tt alone. The self-checking decoder testbench passes 1545 bits in Icarus and in Verilator (`make test`), with three listed misses at a 40 mV window under a 2%-a-bit speed walk.
+What is not met or not built is listed in signoff/pending, so the channel's sign-off ends SIGNOFF OPEN. `.ci/run` took 52.9 minutes (3175 s) on 8 cores in a clean clone with an empty HOME, at commit d8d1848, which is over the 30 minutes aimed at (pending row ci_wall_time); 136 tests passed. One run of the decode bench at tt takes about 330 s of CPU time on the extracted core against 178 s on schematics (`signoff sim signoff/channel.toml decode --corner tt --samples 0`, two runs: 657 s of user time beside two other simulations, and 356 s with `--schematic` on an idle machine; at equal load the difference is about a fifth, see the design notes). The longest runs are those of decode_ripple and ripple, up to 14 and 13 minutes each in the CI run; decode_ripple took 11.3 minutes at tt alone. The self-checking decoder testbench passes 1545 bits in Icarus and in Verilator (`make test`), with three listed misses at a 40 mV window under a 2%-a-bit speed walk.
 
 Two runs are kept outside CI and recorded in the datasheet, on schematics from before the layout: the blocks' benches at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md, about 5 minutes), and a card already passing when the rail comes up (`make powerup-card`, about 4 minutes).
 
@@ -66,7 +66,7 @@ python3 -m pip install pytest numpy scipy
 make all
 ```
 
-The first command installs the Python packages and the second builds the head records and the decoder's Icarus image in build/. Then
+The first command installs the Python packages and the second builds in build/ the head records, the decoder's Icarus image, the GDS of the two drawn blocks (with their PNGs in doc/) and their merged extraction. Then
 
 ```
 make bench BENCH=decode CORNER=tt

@@ -41,7 +41,7 @@ The decoder has the ports below.
 
 ## Power-up
 
-The figures in this section come from the extracted core, in the sign-off run of `.ci/run` at commit 148d9e5, unless a run is named. t95 is the time at which the analog rail reaches 95%.
+The figures in this section come from the extracted core, in the sign-off run of `.ci/run` at commit d8d1848, unless a run is named. t95 is the time at which the analog rail reaches 95%.
 
 At power-up the bias starts and START falls 12 to 16 us after t95 on a 10 us ramp. The null loop's hold capacitor starts on the replica's voltage, so at tt OUT - VREF is within 3 mV of its settled value 10 us after t95 and within 0.3 mV of it from 20 us. In mismatch the fast mode still has the op-amp's own offset to remove, up to 1.96 mV at the input in 40 samples (about 60 mV at OUT). ACQ holds the comparator low meanwhile and falls about 430 us after START, after which the fast current fades out and the slow loop carries on from within about 2 mV of its own settled point.
 
@@ -77,7 +77,7 @@ The bump also limits what the fast mode can recover from. Beyond about 250 mV fr
 
 ## Performance
 
-Figures from the sign-off run of `.ci/run` (43.8 minutes, commit 148d9e5), with the preamplifier and comparator extracted, over tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The bench that printed each figure is named.
+Figures from the sign-off run of `.ci/run` (52.9 minutes, commit d8d1848), with the preamplifier and comparator extracted, over tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The bench that printed each figure is named.
 
 | Parameter | tt | Over corners | Bench |
 |---|---|---|---|

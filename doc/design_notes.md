@@ -67,6 +67,6 @@ Failures met while building the channel, each with its cause and the fix that we
 - **Magic extracts every finger as a transistor.** The preamplifier's extraction held 257 transistors against the schematic's 41 (120 of them in the replica's sink alone), and 80 capacitor units. A 150 us slice of the decode deck took 10.7 s on schematics, 29.7 s on the extraction without its capacitors and 35.9 s with them, and a whole decode run at tt took 1041 s beside three other runs. The channel configuration now simulates each drawn block from Magic's extraction after scripts/merge_parallel.py has merged parallel fingers of one size into one multi-finger transistor (junction areas summed side by side) and capacitor units between the same plates into one device with m units: 257 transistors become 43 and 80 capacitors 9 in the preamplifier, 39 transistors 27 in the comparator.
 - **The start-up bench's operating point failed with 64 separate hold capacitor units.** With the schematic listing the drawn units one by one, gmin stepping, source stepping and the transient fallback all failed at tt (nominal and four of ten samples), and each run took up to 9 minutes instead of 2. Written as one device with m=64, the same operating point converges by gmin stepping in 4 s (scratch run of the start-up deck's operating point at tt). The schematics now write each capacitor array as one device with m, which LVS matches against the drawn units, and the merged extraction does the same. This was also why the gain bench's operating point failed on the first merged extraction, which merged the fingers but left the units apart.
 - **Thousands of small couplings slowed the solver about ninefold.** Magic gives one capacitor for each pair of nets that couple at all: 3,490 in the channel's two drawn blocks, over 526 nets. The gain bench at tt took 128 s on the merged extraction against 15 s on schematics, with the operating point alone at 48 s. Couplings under 0.1 fF between two signal nets, 54% of them holding 1.3% of the capacitance, now go to VSS at each end, and the gain bench takes 44 s with the same gain (29.808 V/V) and 0.16 kHz more bandwidth. A 3.3 V edge through 0.1 fF moves 0.33 fC.
-- **Cost of the extraction.** Four decode runs at tt side by side, by hand on the same deck: 238 s on schematics, 259 s on the merged extraction without wire capacitors, 294 s with couplings under 1 fF grounded and 311 s with the 0.1 fF threshold that the configuration uses. Two runs side by side with ngspice's statistics: 209 s on schematics and 246 s on the extraction with every coupling grounded, with the same accepted time points (40,686 and 40,645) and iterations, and 153 s against 180 s of device load time. The extraction therefore costs about a fifth more a run, little of it in the wire capacitance. `.ci/run` nevertheless went from 24 to 53 minutes: its channel runs added up to 21,430 s, a decode run took 351 to 597 s beside seven others, and a decode_ripple run took up to 843 s. With the clock below it took 43.8 minutes, the runs adding up to 17,680 s (decode 4,414 s, ripple 5,441 s, decode_ripple 2,927 s). This stays open (pending row ci_wall_time).
-- **The decoder's clock set the analog time step.** Both decode benches made the 500 kHz clock as an analog pulse with 5 ns edges through 200 Ohm and an adc_bridge, and each edge forced small analog steps although the clock fed nothing analog. The clock is now a digital source (XSPICE d_source, vectors from scripts/clock_source.py) whose rises come where the analog edge crossed the bridge's upper threshold. At tt on the extraction the two decode runs took 377 s of user time instead of 657 s and the decode_ripple run 535 s instead of 678 s, with the same decoded bits in the same clock cycles (the strobe log's times moved by 1 to 3 ns).
+- **Cost of the extraction.** Four decode runs at tt side by side, by hand on the same deck: 238 s on schematics, 259 s on the merged extraction without wire capacitors, 294 s with couplings under 1 fF grounded and 311 s with the 0.1 fF threshold that the configuration uses. Two runs side by side with ngspice's statistics: 209 s on schematics and 246 s on the extraction with every coupling grounded, with the same accepted time points (40,686 and 40,645) and iterations, and 153 s against 180 s of device load time. The extraction therefore costs about a fifth more a run, little of it in the wire capacitance. `.ci/run` nevertheless went from 24 to 53 minutes: its channel runs added up to 21,430 s, a decode run took 351 to 597 s beside seven others, and a decode_ripple run took up to 843 s. With the digital clock below it took 43.8 minutes, the runs adding up to 17,680 s, but that clock is not kept. This stays open (pending row ci_wall_time).
+- **The decoder's clock sets the analog time step, and stays analog.** Both decode benches make the 500 kHz clock as an analog pulse with 5 ns edges through 200 Ohm and an adc_bridge, and every edge forces small analog steps although the clock feeds nothing analog. As a digital source (XSPICE d_source, rises placed where the analog edge crosses the bridge's upper threshold) the two decode runs at tt took 377 s of user time instead of 657 s and decode_ripple 535 s instead of 678 s, with the same bits in the same clock cycles, and `.ci/run` took 43.8 minutes. It was taken back out: the specification asks the benches to feed clocks through a real source impedance with real edges.
 - **The comparator's release kicks OUT by 6.4 mV.** In the start-up bench on the extraction, OUT - VREF left its 5 mV band for about 0.5 us when ACQ fell (tt, 10 us ramp), so the band entry moved from 20 us to the release itself. The comparator's input line runs 15 fF from its pair's tail and well in the extraction, and the tail moves as the released comparator settles. The kick is a tenth of the window and no row moved (ready is the release either way, and every decode and ripple row is met), so it was left as drawn.
