@@ -1,24 +1,43 @@
-PYTHON ?= python3
 BENCH ?= decode
 CORNER ?= tt
 CONFIG := signoff/channel.toml
 
+# PYTHON ENVIRONMENT
+# The system Python is externally managed, so the packages go into a venv under build/, and its
+# bin/ leads PATH for every recipe, for signoff's post scripts and command benches too.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PACKAGES := pytest numpy scipy klayout matplotlib
+STAMP := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 RECORDS := build/head/record_20k.sp build/head/record_11101_20k.sp
 VVP := build/decode_cosim.vvp
 
-.PHONY: all records vvp layout extracted bench signoff test clean
+.PHONY: first all venv records vvp layout extracted bench signoff test clean
 
-all: records vvp layout extracted
+# Everything built, then the head record decoded on transistors at tt
+first: all
+	signoff sim $(CONFIG) decode --corner tt
+
+all: venv records vvp layout extracted
+
+venv: $(STAMP)
+
+$(STAMP):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	touch $@
 
 records: $(RECORDS)
 
 # The decode benches power the channel up first. Their rail reaches 95% at 10.5 us, so the first
 # reversal falls 1 ms after it.
-build/head/record_20k.sp: scripts/head_record.py
+build/head/record_20k.sp: scripts/head_record.py | $(STAMP)
 	$(PYTHON) scripts/head_record.py --rate 20e3 --start-us 1010.5 --out $@
 
 # Data 11101001 holds 1-1-1-0-1, whose last one is the first to fail when ripple moves edges.
-build/head/record_11101_20k.sp: scripts/head_record.py
+build/head/record_11101_20k.sp: scripts/head_record.py | $(STAMP)
 	$(PYTHON) scripts/head_record.py --rate 20e3 --bits 00001110100100 --start-us 1010.5 --out $@
 
 vvp: $(VVP)
@@ -35,7 +54,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl scripts/gds_finish.py
+build/gds/%.gds: layout/%.tcl scripts/gds_finish.py | $(STAMP)
 	rm -rf build/gds/magic/$*
 	@mkdir -p build/gds/magic/$*
 	cd build/gds/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../../layout/$*.tcl < /dev/null > $*.log 2>&1 || (tail -20 $*.log; exit 1)
@@ -61,19 +80,55 @@ signoff: all
 # Each block's shortest benches at the crossings of the ranges, four runs at a time, outside CI.
 # Writes doc/corner_crossings.md and fails if any row is not met.
 .PHONY: crossings
-crossings:
+crossings: all
 	$(PYTHON) scripts/corner_crossings.py --jobs 4
 
 # A card already passing the head at power-up, outside CI: 30 leading zeros from 5 us, the data
 # and two zeros, then a quiet head.
 POWERUP_CARD := build/head/record_powerup_card_20k.sp
 
-$(POWERUP_CARD): scripts/head_record.py
+$(POWERUP_CARD): scripts/head_record.py | $(STAMP)
 	$(PYTHON) scripts/head_record.py --rate 20e3 --bits 0000000000000000000000000000001011001000 --start-us 5 --tail-us 500 --out $@
 
 .PHONY: powerup-card
 powerup-card: $(POWERUP_CARD)
 	signoff sim sweeps/sweeps.toml powerup_card --corner tt --out build/sweeps/powerup_card
+
+# The decoder through the kit's stock ORFS flow, about 10 minutes on 2 threads
+.PHONY: flow
+flow: venv
+	$(PYTHON) flow/run_flow.py --out build/flow
+
+# LONG RECORDS
+# The model's figures are fitted at each corner (bench model_fit of sweeps/sweeps.toml), then 200-bit
+# records run through the model and the decoder. Writes doc/long_records.md.
+LONG_CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: long-records
+long-records: all
+	for corner in $(LONG_CORNERS); do \
+	  signoff sim sweeps/sweeps.toml model_fit --corner $$corner --out build/long/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/long_records.py $(LONG_CORNERS:%=build/long/%/spec/model_fit/%/model_parameters.txt)
+
+# DATASHEET FIGURES
+# Each figure is drawn from its own bench in sweeps/plots.toml, run once at tt outside CI. run.txt
+# keeps the command and the commit beside the run for the figure's caption. make -j2 plots runs
+# two benches at a time.
+PLOTS := gain_phase comparator_transfer decoded_record powerup
+PLOT_INPUTS := benches circuits layout rtl scripts signoff sweeps
+
+.PHONY: plots $(PLOTS:%=plot-%)
+plots: $(PLOTS:%=plot-%)
+
+$(PLOTS:%=plot-%): plot-%: all
+	@commit=$$(git rev-parse --short HEAD); \
+	changed=$$(git status --porcelain -- $(PLOT_INPUTS) | wc -l); \
+	command="signoff sim sweeps/plots.toml $* --corner tt --out build/plots/$*"; \
+	echo "$$command"; \
+	$$command && \
+	printf 'command = %s\ncorner = tt\ncommit = %s\nchanged_files = %s\n' "$$command" "$$commit" "$$changed" > build/plots/$*/run.txt
+	$(PYTHON) scripts/plots.py $* build/plots/$* doc/$*.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

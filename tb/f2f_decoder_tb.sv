@@ -11,17 +11,28 @@ module f2f_decoder_tb;
     localparam int  MaxEvents   = 16;
     localparam int  MaxMisses   = 16;
     localparam real Tail        = 8.0 * NominalCell;  // silence after the last edge of a case
+    localparam real ClockSkew   = 0.25;               // ns, clock edges off the model's step grid
+    localparam real RecordStart = 200000.0;           // ns from the case start to the first reversal
+    localparam real HeadPeak    = 20.0e-3;            // V, EMF peak at the record's nominal speed
+    localparam int  IdleSteps   = 1000;               // model steps in one idle step
 
     // DUT
 
     logic clk = 1'b0;
     logic rst_n;
     logic rx;
+    logic rx_direct;
+    bit   use_model = 1'b0;
     logic card_present;
     logic data;
     logic strobe;
 
-    always #(ClockPeriod / 2) clk = ~clk;
+    // Model steps and EMF updates fall on whole or half nanoseconds, so the clock is skewed by a
+    // quarter nanosecond to keep RX from changing on a clock edge.
+    initial begin
+        #(ClockSkew);
+        forever #(ClockPeriod / 2) clk = ~clk;
+    end
 
     f2f_decoder dut (
         .clk(clk),
@@ -31,6 +42,20 @@ module f2f_decoder_tb;
         .data(data),
         .strobe(strobe)
     );
+
+    // CHANNEL MODEL
+
+    real  head_emf = 0.0;
+    real  preamp_out;
+    logic decision;
+
+    channel_model model (
+        .head_emf(head_emf),
+        .preamp_out(preamp_out),
+        .decision(decision)
+    );
+
+    assign rx = use_model ? decision : rx_direct;
 
     // RANDOM NUMBERS
 
@@ -92,6 +117,14 @@ module f2f_decoder_tb;
         end
     endfunction
 
+    // Speed runs linearly from 1 to 1 + change along the record, on top of the random walk.
+    function automatic void set_speed_profile(input real cell_time, input real change,
+                                              input real step, input real limit);
+        set_speed_walk(cell_time, step, limit);
+        for (int i = 0; i < record_length; i++)
+            cell_length[i] = cell_length[i] / (1.0 + change * i / (record_length - 1));
+    endfunction
+
     function automatic void place_reversals();
         real t = 0.0;
         reversal_count = 0;
@@ -134,61 +167,117 @@ module f2f_decoder_tb;
         end
     endfunction
 
-    // LORENTZIAN EDGES
-    // Alternating pulses of PW50 = 0.15 cell at the comparator input (mV), offset added, and a
-    // hysteresis comparator of the given window that starts low. The signal is stepped by 1 us
-    // and each crossing is bisected to 1 ns. Crossings must pair one to one with the reversals.
+    // HEAD EMF
+    // Alternating Lorentzian pulses of PW50 = 0.15 cell, one at each reversal, whose peak follows
+    // the local speed. Each pulse is summed over three of the longest cells either side of it,
+    // where its tail is under 0.1% of its peak.
 
-    real pulse_time [MaxEdges];
-    real pulse_width [MaxEdges];
+    real pulse_time [MaxEdges];   // ns from the EMF origin
+    real pulse_peak [MaxEdges];   // V, signed
+    real pulse_scale [MaxEdges];  // 2 / PW50, per ns
+    int  pulse_count;
+    int  pulse_first;             // first pulse within reach
+    real pulse_reach;             // ns
+    real model_step;              // ns, the model's step while a record plays
+    int  sample_steps;            // model steps between exact sums of the pulses
 
-    function automatic real head_signal(input real t, input int first, input real peak,
-                                        input real offset);
-        real v = offset;
+    function automatic real longest_cell();
+        real longest = 0.0;
+        for (int i = 0; i < record_length; i++) if (cell_length[i] > longest) longest = cell_length[i];
+        return longest;
+    endfunction
+
+    // At least ten exact sums in the narrowest PW50, so the interpolated EMF is off by under 1%
+    // of the peak at the top of a pulse and by under 0.01% where the comparator trips.
+    function automatic void set_sampling(input real shortest_cell);
+        sample_steps = $rtoi($floor(0.15 * shortest_cell / 10.0 / model_step));
+        if (sample_steps < 1) sample_steps = 1;
+    endfunction
+
+    function automatic void set_pulses(input real peak, input real cell_time);
+        real shortest = 1.0e12;
+        for (int k = 0; k < reversal_count; k++) begin
+            pulse_time[k]  = reversal_time[k];
+            pulse_peak[k]  = ((k % 2 == 0) ? peak : -peak) * cell_time / local_cell(k);
+            pulse_scale[k] = 2.0 / (0.15 * local_cell(k));
+            if (local_cell(k) < shortest) shortest = local_cell(k);
+        end
+        pulse_count = reversal_count;
+        pulse_reach = 3.0 * longest_cell();
+        set_sampling(shortest);
+    endfunction
+
+    // Times must not fall back between calls.
+    function automatic real emf_sum(input real t);
+        real v = 0.0;
         real x;
-        for (int k = first; k < reversal_count && pulse_time[k] < t + 4.0 * NominalCell; k++) begin
-            x = 2.0 * (t - pulse_time[k]) / pulse_width[k];
-            v += ((k % 2 == 0) ? peak : -peak) / (1.0 + x * x);
+        while (pulse_first < pulse_count && pulse_time[pulse_first] < t - pulse_reach) pulse_first++;
+        for (int k = pulse_first; k < pulse_count && pulse_time[k] < t + pulse_reach; k++) begin
+            x = (t - pulse_time[k]) * pulse_scale[k];
+            v += pulse_peak[k] / (1.0 + x * x);
         end
         return v;
     endfunction
 
-    function automatic bit lorentzian_edges(input real peak, input real window, input real offset);
+    // The EMF moves half a model step after each step of the model, so neither process sees the
+    // other mid-update in either simulator. The pulses are summed every sample_steps and
+    // interpolated linearly in between, to keep Icarus within its time budget.
+    task automatic play_emf(input real origin, input real stop);
         real t;
-        real low;
-        real high;
-        real middle;
-        real threshold;
-        bit  level = 1'b0;
-        int  crossings = 0;
-        int  first = 0;
+        real now_v;
+        real next_v;
+        real slope;
 
-        for (int k = 0; k < reversal_count; k++) begin
-            pulse_time[k]  = reversal_time[k];
-            pulse_width[k] = 0.15 * local_cell(k);
-        end
+        t = ($floor($realtime / model_step) + 0.5) * model_step;
+        if (t <= $realtime) t += model_step;
+        #(t - $realtime);
 
-        t = pulse_time[0] - 2.0 * NominalCell;
-        while (t < pulse_time[reversal_count-1] + 2.0 * NominalCell) begin
-            while (first < reversal_count - 1 && pulse_time[first] < t - 4.0 * NominalCell) first++;
-            threshold = level ? -window / 2.0 : window / 2.0;
-            if ((head_signal(t, first, peak, offset) > threshold) != level) begin
-                if (crossings >= reversal_count) return 1'b0;
-                low = t - 1000.0;
-                high = t;
-                repeat (10) begin
-                    middle = (low + high) / 2.0;
-                    if ((head_signal(middle, first, peak, offset) > threshold) != level) high = middle;
-                    else low = middle;
-                end
-                reversal_time[crossings] = high;
-                crossings++;
-                level = ~level;
+        pulse_first = 0;
+        t = $realtime - origin;
+        next_v = emf_sum(t);
+        while ($realtime < stop) begin
+            now_v = next_v;
+            next_v = emf_sum(t + sample_steps * model_step);
+            slope = (next_v - now_v) / sample_steps;
+            for (int j = 0; j < sample_steps; j++) begin
+                head_emf = now_v + slope * j;
+                #(model_step);
             end
-            t += 1000.0;
+            t += sample_steps * model_step;
         end
-        return crossings == reversal_count;
-    endfunction
+        head_emf = 0.0;
+    endtask
+
+    // MODEL FIGURES
+
+    real base_gain;
+    real base_offset_mv;
+
+    // Read after time 0, once the model has taken its plusargs.
+    task automatic take_model_figures();
+        model_step     = model.step_ns;
+        base_gain      = model.gain;
+        base_offset_mv = model.offset_mv;
+        if (model_step < 1.0 || model_step != $floor(model_step))
+            $fatal(1, "model step of %g ns is not a whole number of ns", model_step);
+    endtask
+
+    // The trip points sit half the window either side of zero, and the offset moves OUT - VREF
+    // against them.
+    task automatic set_channel(input real gain_factor, input real window, input real offset);
+        model.gain         = base_gain * gain_factor;
+        model.trip_up_mv   = window / 2.0;
+        model.trip_down_mv = -window / 2.0;
+        model.offset_mv    = offset;
+        model.update();
+    endtask
+
+    // Between records the model takes idle steps, a whole number of its own steps so that it
+    // stays on its grid, because the edge-level cases hold hundreds of ms of silence.
+    task automatic set_model_idle(input bit idle);
+        model.step_ns = idle ? model_step * IdleSteps : model_step;
+        model.update();
+    endtask
 
     // EDGE LIST AND EXPECTATIONS
 
@@ -274,13 +363,15 @@ module f2f_decoder_tb;
 
     int failures = 0;
     int bits_checked = 0;
-    int setup_failures = 0;  // edge lists that could not be made
+    int setup_failures = 0;  // records whose comparator edges could not be used
 
     // outcome of the last case played
     int case_failures;
     int case_bits;
     int case_bit_failures;   // record bits read wrong or without a strobe
-    int case_hard_failures;  // unknown outputs and edge lists that could not be made
+    int case_hard_failures;  // unknown outputs and comparator edges that do not pair
+    int case_unknown;        // checks failed on an unknown output
+    bit case_unpaired;
 
     always @(posedge clk) begin
         if (observing && rst_n === 1'b1) begin
@@ -313,6 +404,38 @@ module f2f_decoder_tb;
         if (reset_seen && outputs_unknown()) unknown_count++;
     end
 
+    // COMPARATOR EDGES
+
+    bit  recording = 1'b0;
+    real decision_time [MaxEdges];  // ns from the case start
+    bit  decision_level [MaxEdges];
+    int  decision_count;
+
+    always @(decision) begin
+        if (recording) begin
+            if (decision_count < MaxEdges) begin
+                decision_time[decision_count] = $realtime - case_start;
+                decision_level[decision_count] = decision;
+            end
+            decision_count++;
+        end
+    end
+
+    // The k-th edge must rise for even k, as the k-th pulse is positive, and lie between the
+    // reversals either side of its own. The paired edges then stand in for the reversals.
+    function automatic bit pair_edges(input real start);
+        real t;
+        if (decision_count != reversal_count) return 1'b0;
+        for (int k = 0; k < reversal_count; k++) begin
+            t = decision_time[k] - start;
+            if (decision_level[k] != (k % 2 == 0)) return 1'b0;
+            if (k > 0 && t <= reversal_time[k-1]) return 1'b0;
+            if (k < reversal_count - 1 && t >= reversal_time[k+1]) return 1'b0;
+        end
+        for (int k = 0; k < reversal_count; k++) reversal_time[k] = decision_time[k] - start;
+        return 1'b1;
+    endfunction
+
     // RUNNING A CASE
 
     // An output seen on the clock that follows its update lies between 3 and 4 clocks after
@@ -321,21 +444,22 @@ module f2f_decoder_tb;
         return seen > edge_at + 2.0 * ClockPeriod && seen <= edge_at + 5.0 * ClockPeriod;
     endfunction
 
-    task automatic play_case(input string name);
-        bit found;
-
-        case_failures = setup_failures;
-        case_hard_failures = setup_failures;
+    // reset, then observation from its release
+    task automatic open_case(input string name);
+        case_failures = 0;
+        case_hard_failures = 0;
         case_bit_failures = 0;
         case_bits = 0;
-        setup_failures = 0;
-        rx = rx_initial;
+        case_unknown = 0;
+        case_unpaired = 1'b0;
+        rx_direct = rx_initial;
         rst_n = 1'b0;
         repeat (5) @(posedge clk);
         #(ClockPeriod / 4);
         if (outputs_unknown()) begin
             case_failures++;
             case_hard_failures++;
+            case_unknown++;
             $display("  %s: an output is unknown in reset", name);
         end
         rst_n = 1'b1;
@@ -347,13 +471,15 @@ module f2f_decoder_tb;
         card_last = 1'b0;
         unknown_count = 0;
         observing = 1'b1;
+    endtask
 
-        for (int i = 0; i < edge_count; i++) begin
-            if (edge_time[i] > $realtime - case_start) #(edge_time[i] - ($realtime - case_start));
-            rx = ~rx;
-        end
-        #(Tail);
+    task automatic close_case(input string name);
+        bit found;
+
         observing = 1'b0;
+        case_failures += setup_failures;
+        case_hard_failures += setup_failures;
+        setup_failures = 0;
 
         // strobes against the record
         for (int j = 0; j < expected_count; j++) begin
@@ -413,15 +539,85 @@ module f2f_decoder_tb;
         if (unknown_count != 0) begin
             case_failures++;
             case_hard_failures++;
+            case_unknown++;
             $display("  %s: %0d samples with an unknown output", name, unknown_count);
         end
     endtask
 
-    task automatic run_case(input string name);
-        play_case(name);
+    // edges of the edge list on RX
+    task automatic play_case(input string name);
+        use_model = 1'b0;
+        set_model_idle(1'b1);
+        open_case(name);
+        for (int i = 0; i < edge_count; i++) begin
+            if (edge_time[i] > $realtime - case_start) #(edge_time[i] - ($realtime - case_start));
+            rx_direct = ~rx_direct;
+        end
+        #(Tail);
+        close_case(name);
+    endtask
+
+    // The comparator keeps its state from the record before, so a negative pulse is played
+    // first when it is high, as every record starts on a positive pulse.
+    task automatic park_decision(input string name, input real cell_time);
+        if (decision) begin
+            pulse_time[0]  = 2.0 * cell_time;
+            pulse_peak[0]  = -HeadPeak;
+            pulse_scale[0] = 2.0 / (0.15 * cell_time);
+            pulse_count    = 1;
+            pulse_reach    = 4.0 * cell_time;
+            set_sampling(cell_time);
+            play_emf($realtime, $realtime + 4.0 * cell_time);
+            if (decision) begin
+                setup_failures++;
+                $display("  %s: the comparator stays high before the record", name);
+            end
+        end
+    endtask
+
+    // Reversals as head EMF through the model, then expectations from the comparator's edges.
+    task automatic play_model_case(input string name, input real cell_time);
+        real tail;
+        real last_edge;
+
+        start_case(1'b0);
+        tail = 8.0 * longest_cell();
+        if (tail < Tail) tail = Tail;
+        use_model = 1'b1;
+        set_model_idle(1'b0);
+        park_decision(name, cell_time);
+        set_pulses(HeadPeak, cell_time);
+
+        open_case(name);
+        decision_count = 0;
+        recording = 1'b1;
+        play_emf(case_start + RecordStart, case_start + RecordStart + pulse_time[pulse_count-1] + pulse_reach);
+        last_edge = RecordStart + pulse_time[pulse_count-1];
+        if (decision_count > 0 && decision_time[decision_count-1] > last_edge)
+            last_edge = decision_time[decision_count-1];
+        if (case_start + last_edge + tail > $realtime) #(case_start + last_edge + tail - $realtime);
+        recording = 1'b0;
+
+        if (pair_edges(RecordStart)) begin
+            commit_swipe(RecordStart, 1'b1, reversal_count);
+        end else begin
+            setup_failures++;
+            case_unpaired = 1'b1;
+            $display("  %s: %0d comparator edges do not pair with %0d reversals", name,
+                     decision_count, reversal_count);
+        end
+        close_case(name);
+    endtask
+
+    task automatic count_case(input string name);
         $display("case %s: bits %0d, failures %0d", name, case_bits, case_failures);
         failures += case_failures;
         bits_checked += case_bits;
+    endtask
+
+    task automatic run_case(input string name);
+        play_case(name);
+        count_case(name);
     endtask
 
     // Standard record with shifted edges. A positive skew lengthens the intervals at RX high.
@@ -439,22 +635,18 @@ module f2f_decoder_tb;
     task automatic lorentzian_swipe(input string name, input int data_length, input real gain,
                                     input real window, input real offset, input real cell_time,
                                     input real speed_step);
-        start_case(1'b0);
         set_random_record(data_length);
         set_speed_walk(cell_time, speed_step, 0.15);
         place_reversals();
-        if (!lorentzian_edges(600.0 * gain, window, offset)) begin
-            setup_failures++;
-            $display("  %s: comparator crossings do not pair with the reversals", name);
-        end
-        commit_swipe(200000.0, 1'b1, reversal_count);
+        set_channel(gain, window, offset);
+        play_model_case(name, cell_time);
     endtask
 
     task automatic lorentzian_record(input string name, input int data_length, input real gain,
                                      input real window, input real offset, input real cell_time,
                                      input real speed_step);
         lorentzian_swipe(name, data_length, gain, window, offset, cell_time, speed_step);
-        run_case(name);
+        count_case(name);
     endtask
 
     // KNOWN MISSES
@@ -468,12 +660,11 @@ module f2f_decoder_tb;
     int    misses = 0;
 
     // A known miss that passes counts as a failure, so the list cannot go stale. Unknown
-    // outputs and edge lists that could not be made are never excused.
+    // outputs and comparator edges that do not pair are never excused.
     task automatic lorentzian_miss(input string name, input real gain, input real window,
                                    input real offset, input real cell_time);
         random_state = MissSeed;
         lorentzian_swipe(name, 200, gain, window, offset, cell_time, 0.02);
-        play_case(name);
         if (case_failures == 0) begin
             miss_lines[miss_line_count] = $sformatf("miss %s: passed", name);
             failures++;
@@ -486,15 +677,51 @@ module f2f_decoder_tb;
         miss_line_count++;
     endtask
 
+    // LONG RECORDS
+    // 200 random bits at 10 to 30 kbit/s, the card speeding up or slowing down by 30% along the
+    // record, with a residual offset added to the model's own. The figures are the model's.
+
+    localparam int unsigned LongSeed = 32'h2f2f_1000;
+    localparam int          LongBits = 200;
+
+    task automatic long_records();
+        real   rate;
+        int    percent;
+        int    residual;
+        int    records = 0;
+        string name;
+        string speed;
+
+        for (int r = 0; r < 5; r++) begin
+            for (int p = 0; p < 2; p++) begin
+                for (int o = 0; o < 3; o++) begin
+                    rate = 10.0e3 + 5.0e3 * r;
+                    percent = (p == 0) ? 30 : -30;
+                    residual = 10 * o - 10;
+                    name = $sformatf("record_%0d", records);
+
+                    random_state = LongSeed + records;
+                    set_random_record(LongBits);
+                    set_speed_profile(1.0e9 / rate, percent / 100.0, 0.02, 0.15);
+                    place_reversals();
+                    model.offset_mv = base_offset_mv + residual;
+                    model.update();
+                    play_model_case(name, 1.0e9 / rate);
+
+                    speed = (percent > 0) ? $sformatf("+%0d%%", percent) : $sformatf("%0d%%", percent);
+                    $display("record %0d kbit/s, speed %s, offset %0d mV: bits %0d, bit errors %0d, failures %0d, unpaired %0d, unknown %0d",
+                             r * 5 + 10, speed, residual, case_bits, case_bit_failures, case_failures,
+                             case_unpaired, case_unknown);
+                    records++;
+                end
+            end
+        end
+        $display("records = %0d", records);
+    endtask
+
     // CASES
 
-    initial begin
-        if (!$value$plusargs("seed=%d", random_state)) random_state = 32'h2f2f_0001;
-        rx = 1'b0;
-        #1;
-        rst_n = 1'b0;
-        #1;
-        reset_seen = 1'b1;
+    task automatic standard_cases();
         if (outputs_unknown()) begin
             failures++;
             $display("  reset_outputs_known: an output is unknown 1 ns after rst_n fell");
@@ -641,15 +868,30 @@ module f2f_decoder_tb;
         lorentzian_record("lorentzian_40mv_steady_gain_up", 120, 1.05, 40.0, 0.0, NominalCell, 0.0);
         lorentzian_record("lorentzian_40mv_steady_gain_down", 120, 0.95, 40.0, 0.0, NominalCell, 0.0);
 
+        // 40 mV window with the speed walk, on the record of the known misses
+        random_state = MissSeed;
+        lorentzian_record("lorentzian_40mv_offset_6mv", 200, 1.00, 40.0, 6.0, NominalCell, 0.02);
+
         // 40 mV window with the speed walk, which the decoder does not yet meet
         lorentzian_miss("lorentzian_40mv_gain_up", 1.05, 40.0, 3.0, NominalCell);
-        lorentzian_miss("lorentzian_40mv_offset_6mv", 1.00, 40.0, 6.0, NominalCell);
         lorentzian_miss("lorentzian_40mv_offset_m6mv", 0.95, 40.0, -6.0, NominalCell);
 
         for (int i = 0; i < miss_line_count; i++) $display("%s", miss_lines[i]);
         $display("misses = %0d", misses);
         $display("failures = %0d", failures);
         $display("bits_checked = %0d", bits_checked);
+    endtask
+
+    initial begin
+        if (!$value$plusargs("seed=%d", random_state)) random_state = 32'h2f2f_0001;
+        rx_direct = 1'b0;
+        #1;
+        take_model_figures();
+        rst_n = 1'b0;
+        #1;
+        reset_seen = 1'b1;
+        if ($test$plusargs("long_records")) long_records();
+        else standard_cases();
         $finish;
     end
 

@@ -1,0 +1,56 @@
+preamp response from the head EMF, for the channel model
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vdd_logic}
+
+* REFERENCE CURRENT
+Iref vdda iref 10u
+Rref vdda iref 50meg
+Cref iref 0 2p
+
+* HEAD
+* Vsense gives the head current, from which the preamp's input resistance is taken.
+Vemf emf inn dc 0 ac 1
+Rhead emf head_mid 250
+Lhead head_mid head_out 5m
+Vsense head_out inp 0
+
+* CHANNEL FRONT END
+Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq fast bias
+Xpre vdda 0 inp inn vref out ipre fast preamp
+Xcmp vdda 0 out vref ladp ladn icmp acq cmp_out comparator
+Xls vddl 0 cmp_out ils ls_out level_shifter
+.nodeset v(cmp_out)=0
+
+* STARTING POINT
+.nodeset v(vref)={0.36*vdd} v(out)={0.36*vdd} v(xpre.plus)={0.36*vdd} v(xpre.minus)={0.36*vdd}
+.nodeset v(xpre.hold)={vdd - 1.65} v(xpre.fade)=0
+.nodeset v(start)=0 v(acq)=0 v(xbias.good)={vdd} v(xbias.goodb)=0 v(xbias.timer)={vdd}
+.nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd}
+
+.control
+set num_threads=1
+save out vref acq start vdda inp inn vsense#branch
+
+op
+if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
+  echo "error: the operating point has not settled the bias"
+  quit 1
+end
+let offset_mv = (v(out) - v(vref))*1000
+echo "offset_mv = $&offset_mv"
+
+ac dec 20 1 10meg
+let out_re = real(v(out) - v(vref))
+let out_im = imag(v(out) - v(vref))
+let in_re = real(v(inp) - v(inn))
+let in_im = imag(v(inp) - v(inn))
+let head_re = real(i(vsense))
+let head_im = imag(i(vsense))
+set wr_singlescale
+set wr_vecnames
+wrdata preamp_ac.txt out_re out_im in_re in_im head_re head_im
+.endc
+
+.end

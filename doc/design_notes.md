@@ -70,3 +70,10 @@ Failures met while building the channel, each with its cause and the fix that we
 - **Cost of the extraction.** Four decode runs at tt side by side, by hand on the same deck: 238 s on schematics, 259 s on the merged extraction without wire capacitors, 294 s with couplings under 1 fF grounded and 311 s with the 0.1 fF threshold that the configuration uses. Two runs side by side with ngspice's statistics: 209 s on schematics and 246 s on the extraction with every coupling grounded, with the same accepted time points (40,686 and 40,645) and iterations, and 153 s against 180 s of device load time. The extraction therefore costs about a fifth more a run, little of it in the wire capacitance. `.ci/run` nevertheless went from 24 to 53 minutes: its channel runs added up to 21,430 s, a decode run took 351 to 597 s beside seven others, and a decode_ripple run took up to 843 s. With the digital clock below it took 43.8 minutes, the runs adding up to 17,680 s, but that clock is not kept. This stays open (pending row ci_wall_time).
 - **The decoder's clock sets the analog time step, and stays analog.** Both decode benches make the 500 kHz clock as an analog pulse with 5 ns edges through 200 Ohm and an adc_bridge, and every edge forces small analog steps although the clock feeds nothing analog. As a digital source (XSPICE d_source, rises placed where the analog edge crosses the bridge's upper threshold) the two decode runs at tt took 377 s of user time instead of 657 s and decode_ripple 535 s instead of 678 s, with the same bits in the same clock cycles, and `.ci/run` took 43.8 minutes. It was taken back out: the specification asks the benches to feed clocks through a real source impedance with real edges.
 - **The comparator's release kicks OUT by 6.4 mV.** In the start-up bench on the extraction, OUT - VREF left its 5 mV band for about 0.5 us when ACQ fell (tt, 10 us ramp), so the band entry moved from 20 us to the release itself. The comparator's input line runs 15 fF from its pair's tail and well in the extraction, and the tail moves as the released comparator settles. The kick is a tenth of the window and no row moved (ready is the release either way, and every decode and ripple row is met), so it was left as drawn.
+
+## Channel model
+
+- **A joint fit pulled the gain 1.5% low.** Fitted over 1 Hz to 3 MHz at once, the 60 points below 1 kHz and the head's resonance above 1 MHz set the fit, which gave 29.38 V/V and two poles at 1.14 MHz against a measured 29.84 V/V at 5 kHz, and the model's pulses came out 3.4% too large at 100 kHz (model bench, tt, first cut). The bench now reads the gain at 5 kHz, fits the null loop's corner below 100 Hz and the two poles from 10 to 500 kHz, where a Lorentzian pulse of 7.5 us holds its energy. The largest edge difference stayed at 0.81% of T0, because it comes from the tails below.
+- **Icarus saw the preamp output one step late.** OUT - VREF was a continuous assignment inside the model, which Icarus updates only after the stepping block yields, so its comparator compared the previous step's value and every edge came 10 ns later than in Verilator. The comparator now reads a variable set in the same step, and both simulators give the same edge file to the picosecond.
+- **The tails decide the edge error.** The comparator trips 14 us ahead of a pulse's peak, on its tail at 5% of the peak, so the edge time follows the response at a few kHz to tens of kHz more than the bandwidth. At tt the model's OUT - VREF runs 1 to 3.5 mV above the transistors' at the rising crossings later in the record, and the rising edges come up to 0.4 us early (0.8% of T0). A saturating null integrator (tanh over 20 to 200 mV) in place of the linear high-pass changed no edge by more than 0.03 us, so the model keeps the linear loop.
+- **The transistor record ran past 30 minutes at ss_cold.** From its operating point the record deck took 7.5 minutes at tt and was stopped by signoff's time-out at ss_cold, where 60 us took 165 s. ngspice's statistics for 20 us there showed 366 time points and no rejected ones, but 38 of the 42 s of transient time went into factoring the matrix, 52 ms each time (scratch run, ss_cold). With `.option klu` in that deck the same 20 us took 1.2 s with the same time points and iterations, and the whole model bench takes about 3.5 minutes at each corner. The PWL head record of the model bench also has points every 0.5 us instead of 0.25 us, which took the tt run from 7.5 to 4.6 minutes on SPARSE with the same largest edge difference (0.83% against 0.81% of T0). KLU went no further: over the whole configuration the start-up bench at tt and the stability bench at ss_cold lost their operating points with it, and a decode run at tt, which starts with uic, took 354 s with KLU against about 330 s without. A smooth head source (one B source of nineteen Lorentzian terms) was tried first and stopped at 336 us with 'trouble with node iref'.
