@@ -109,7 +109,7 @@ long-records: all
 	for corner in $(LONG_CORNERS); do \
 	  signoff sim sweeps/sweeps.toml model_fit --corner $$corner --out build/long/$$corner || exit 1; \
 	done
-	$(PYTHON) scripts/long_records.py $(LONG_CORNERS:%=build/long/%/spec/model_fit/%/model_parameters.txt)
+	$(PYTHON) scripts/long_records.py $(foreach corner,$(LONG_CORNERS),build/long/$(corner)/spec/model_fit/$(corner)/model_parameters.txt)
 
 # DATASHEET FIGURES
 # Each figure is drawn from its own bench in sweeps/plots.toml, run once at tt outside CI. run.txt
