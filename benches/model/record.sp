@@ -4,10 +4,11 @@ channel record for the model's edge times, from the settled operating point
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vdd_logic}
 
-* REFERENCE CURRENT
-Iref vdda iref 10u
-Rref vdda iref 50meg
-Cref iref 0 2p
+* BENCH REFERENCE
+* 10 uA from the rail with 0.3 V of compliance and 100 MOhm of output resistance, as in the decode
+* benches. An ideal source on IREF with 2 pF stopped some runs with too small a time step at IREF.
+Biref vdda iref I = {10u} * min(1, max(0, (v(vdda) - v(iref)) / 0.3))
+Rref vdda iref 100meg
 
 * HEAD
 Xrecord emf 0 head_record
