@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, the first transistor cut was reviewed with a run of the whole channel at power-up, and the plan for its repair was reviewed again. A second review of the plan and the specification came in between. Each row below is a failing case that the reviewers showed, what was done about it, and the test or run that covers it. State says what the sign-off run of `.ci/run` at commit d8d1848 shows, with the preamplifier and comparator extracted (row 11 names an older run on schematics). Rows 1 to 7 come from the review of the plan, rows 8 to 13 from the review of the first cut and of its repair, and rows 14 to 18 from the second review of the plan.
+The plan was reviewed before any circuit existed, the first transistor cut was reviewed with a run of the whole channel at power-up, and the plan for its repair was reviewed again. A second review of the plan and the specification came in between. Each row below is a failing case that the reviewers showed, what was done about it, and the test or run that covers it. State says what the sign-off run of `.ci/run` at commit 38b7473 shows, with the preamplifier and comparator extracted (row 11 names an older run on schematics). Rows 1 to 7 come from the review of the plan, rows 8 to 13 from the review of the first cut and of its repair, and rows 14 to 18 from the second review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +47,8 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
      - The model cannot reach 1 us from the figures the benches printed, because nothing gave where the window sits, the comparator's delay at real slopes, or the preamplifier's output offset.
      - medium
      - The hysteresis bench prints both trip points from VREF and the delays at 5 and 25 mV/us. The gain bench prints the output offset.
-     - row model_agreement
-     - figures printed; the model is not built (signoff/pending)
+     - row model_agreement (bench model, which fits the model at each corner and plays one record through both)
+     - 0.66 to 0.82% of T0 over the four corners
    * - 7
      - LADN has less room than planned. At ss_cold the ladder bottom sits at 0.39 V and reaches about 0.25 V at negative peaks, where a stacked cascode drops out. A gain bench that reads OUT against ground sees VREF move and reads about 33.7.
      - medium
@@ -121,3 +121,5 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
      - START comes from a rail detector (2.4 V at ff_hot, 2.6 V at tt, 2.8 V at ss_cold) and a 14 us delay after the bias runs. settle_us runs until the ladder current and VREF have settled and START has fallen for good, and the bench fails when START never falls. release_errors counts a START that falls before the ladder current is within 5% or before VREF tracks its share of the rail within 20 mV, at any time once the rail is above 1 V.
      - rows startup and startup_release
      - met at the four corners and both ramps
+
+The review also noted that the model is fitted again from a faulted netlist, so a circuit fault that moves a figure of the model is caught by the row that sees it and not by model_agreement. The planted ladder fault (XRH drawn half as wide) shows this: the transistors' window and the refitted model's both open to about 90 mV, the hysteresis and model_hysteresis rows fail, and model_agreement still holds.

@@ -17,7 +17,7 @@ The comparator's window comes from a 10R, R/2, R/2, 10R rppd ladder. The classic
 
 ## Results
 
-All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) at commit d8d1848. The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic", and its notes list bias, level_shifter and sg13g2_inv_1 as simulated from the SPICE netlist with no layout extracted. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. The channel benches start from a 10 us power-up of the rails and play the head record 1 ms after the rail reaches 95%.
+All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) at commit 38b7473, whose `signoff run signoff/channel.toml` ends SIGNOFF PASS. The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic", and its notes list bias, level_shifter and sg13g2_inv_1 as simulated from the SPICE netlist with no layout extracted. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. The channel benches start from a 10 us power-up of the rails and play the head record 1 ms after the rail reaches 95%.
 
 | Row | Limit | Result, core extracted | Bench |
 |---|---|---|---|
@@ -38,9 +38,9 @@ All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 | ripple_200mv (stretch) | 0 edges at 200 mV | 0 at all four | ripple |
 | startup | <= 100 us, 10 us and 1 ms ramps | 12.4 to 52.9 us | startup |
 | startup_current | 9 to 11 uA | 9.92 to 10.04 uA | startup |
-| model_agreement | <= 2% of T0 | not built | none |
-| logic_failures, logic_bits | 0 failures, >= 1000 bits | logic bench not built | none |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns, >= 0 ns | flow not built | none |
+| model_agreement | <= 2% of T0 | 0.66 to 0.82% | model |
+| logic_failures, logic_bits | 0 failures, >= 1000 bits | 0 failures, 1748 bits in Icarus and in Verilator | logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns, >= 0 ns | 0, 1597.6 ns, 0.136 ns (hold at the fast corner) | flow |
 | decode_ripple (project row) | 0 bit errors with 100 mV ripple, every corner | 0 at all four | decode_ripple |
 | startup_release (project row) | START falls only once the ladder and VREF are usable | 0 errors, both ramps, all four | startup |
 | ready, ready_mismatch (project rows) | <= 1000 us from 95% of the rail until released and within 5 mV, both ramps, every corner and 10 samples | 0 to 450 us, 128 to 446 us in mismatch | startup |
@@ -50,40 +50,37 @@ All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 | null_loop_corner (project row) | <= 20 Hz in operation | 6.7 to 9.9 Hz | stability |
 | null_loop_fast_phase_margin (project row) | >= 60 deg in the fast mode at power-up | 93.8 to 95.4 deg | stability |
 | level_shifter_high, level_shifter_low (project rows) | >= 90% of VDDL, <= 100 mV | 100%, under 2 uV | level_shifter |
+| model_hysteresis (project row) | 40 to 80 mV between the model's trip points at tt | 61.1 mV | model |
 
 The drawn blocks also pass on their own (`signoff run signoff/preamp.toml` and `signoff/comparator.toml`, SIGNOFF PASS in the same CI run): DRC clean in the kit's deck, LVS matched, gain 29.82 to 29.88 V/V and window 55.8 to 67.8 mV at the four corners on Magic's unmerged extraction, no latch-up tie or wide-metal spacing violation (scripts/layout_rules.py), and one planted fault each caught (a missing via, LVS; a short input resistor, gain).
 
-What is not met or not built is listed in signoff/pending, so the channel's sign-off ends SIGNOFF OPEN. `.ci/run` took 52.9 minutes (3175 s) on 8 cores in a clean clone with an empty HOME, at commit d8d1848, which is over the 30 minutes aimed at (pending row ci_wall_time); 136 tests passed. One run of the decode bench at tt takes about 330 s of CPU time on the extracted core against 178 s on schematics (`signoff sim signoff/channel.toml decode --corner tt --samples 0`, two runs: 657 s of user time beside two other simulations, and 356 s with `--schematic` on an idle machine; at equal load the difference is about a fifth, see the design notes). The longest runs are those of decode_ripple and ripple, up to 14 and 13 minutes each in the CI run; decode_ripple took 11.3 minutes at tt alone. The self-checking decoder testbench passes 1545 bits in Icarus and in Verilator (`make test`), with three listed misses at a 40 mV window under a 2%-a-bit speed walk.
+Every row of the specification is met, and the channel, preamp and comparator configurations each end SIGNOFF PASS. Four planted faults are caught: in the channel a ladder unit drawn half as wide (XRH, which moves the upper trip point by 30 mV in the transistors and in the refitted model, caught by the hysteresis and model_hysteresis rows) and a slip at the decoder's 70% boundary (logic_failures), in the preamplifier a short input resistor (gain), and in the comparator a missing via (LVS). What is not met is listed in signoff/pending, which CI prints: `.ci/run` took 62.8 minutes (3768 s) on 8 cores in a clean clone with an empty HOME, at commit 38b7473, over the 30 minutes aimed at (pending row ci_wall_time, with the attempts in doc/design_notes.md), and 259 tests passed. The listed misses are two 40 mV testbench records of the decoder and 29 of the 120 long records on the model (doc/long_records.md). The longest runs are those of decode_ripple and ripple, and the model bench takes about 3.5 minutes a corner.
 
 Two runs are kept outside CI and recorded in the datasheet, on schematics from before the layout: the blocks' benches at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md, about 5 minutes), and a card already passing when the rail comes up (`make powerup-card`, about 4 minutes).
 
 ## Set-up and use
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Python 3 with pytest, numpy and scipy, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic and netgen, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ```
-python3 -m pip install pytest numpy scipy
-make all
-```
-
-The first command installs the Python packages and the second builds in build/ the head records, the decoder's Icarus image, the GDS of the two drawn blocks (with their PNGs in doc/) and their merged extraction. Then
-
-```
-make bench BENCH=decode CORNER=tt
+make
 make test
 ```
 
-decode the head record on transistors at one corner (any bench of signoff/channel.toml and any corner of the limits can be named), and run the unit and testbench tests. `make signoff` runs the whole sign-off, as CI does in `.ci/run`.
+The first command does all the set-up and the main job. It makes a venv in build/venv with pytest, numpy, scipy, klayout and matplotlib (the system Python is externally managed), builds in build/ the head records, the decoder's Icarus image, the GDS of the two drawn blocks with their PNGs in doc/ and their merged extraction, and then decodes the head record on transistors at tt (`signoff sim signoff/channel.toml decode --corner tt`, about 6 minutes). The second runs the unit tests and the decoder testbench in Icarus and Verilator, as CI does. `make bench BENCH=gain CORNER=ss_cold` runs any bench of signoff/channel.toml at any corner, and `make signoff` runs the whole sign-off. Outside CI, `make plots` remakes the datasheet's figures, `make long-records` the long records, `make flow` runs the decoder's flow by hand, and `make crossings` and `make powerup-card` the runs of sweeps/sweeps.toml.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block (bias, preamp, comparator, level_shifter) and the top level channel |
+| layout/ | one Magic Tcl script per drawn block (preamp, comparator) |
 | rtl/ | the F-2F decoder |
-| benches/ | ngspice testbenches named as the sign-off rows expect, and the decoder's d_cosim wrapper |
-| scripts/ | the head-record generator and the measurements that the benches' post scripts make |
-| tb/, tests/ | the decoder's self-checking testbench and the pytest suite |
-| signoff/ | the configuration, the locked limits and the pending list |
-| sweeps/ | the configuration of the runs kept outside CI: the corner crossings and the card passing at power-up |
-| doc/ | datasheet, design review and design notes |
+| model/ | the real-number channel model and its record player |
+| benches/ | ngspice testbenches named as the sign-off rows expect, the decoder's d_cosim wrapper, the model bench's decks (benches/model/) and the figures' decks (benches/plot/) |
+| flow/ | the decoder's ORFS configuration, constraints and flow script |
+| scripts/ | the head-record generator, the measurements of the benches' post scripts, the model and logic benches, the long records, the layout rules and the figures |
+| tb/, tests/ | the decoder's self-checking testbench, the pytest suite and the planted faults (tests/faults/) |
+| signoff/ | the configurations, the locked limits and the pending list |
+| sweeps/ | the configurations of the runs kept outside CI: the corner crossings, the card passing at power-up, the model's fits for the long records and the datasheet's figures |
+| doc/ | datasheet, long records, design review, design notes, figures |

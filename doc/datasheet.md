@@ -41,7 +41,7 @@ The decoder has the ports below.
 
 ## Power-up
 
-The figures in this section come from the extracted core, in the sign-off run of `.ci/run` at commit d8d1848, unless a run is named. t95 is the time at which the analog rail reaches 95%.
+The figures in this section come from the extracted core, in the sign-off run of `.ci/run` at commit 38b7473, unless a run is named. t95 is the time at which the analog rail reaches 95%.
 
 At power-up the bias starts and START falls 12 to 16 us after t95 on a 10 us ramp. The null loop's hold capacitor starts on the replica's voltage, so at tt OUT - VREF is within 3 mV of its settled value 10 us after t95 and within 0.3 mV of it from 20 us. In mismatch the fast mode still has the op-amp's own offset to remove, up to 1.96 mV at the input in 40 samples (about 60 mV at OUT). ACQ holds the comparator low meanwhile and falls about 430 us after START, after which the fast current fades out and the slow loop carries on from within about 2 mV of its own settled point.
 
@@ -77,7 +77,7 @@ The bump also limits what the fast mode can recover from. Beyond about 250 mV fr
 
 ## Performance
 
-Figures from the sign-off run of `.ci/run` (52.9 minutes, commit d8d1848), with the preamplifier and comparator extracted, over tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The bench that printed each figure is named.
+Figures from the sign-off run of `.ci/run` (62.8 minutes (3768 s), commit 38b7473), with the preamplifier and comparator extracted, over tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The bench that printed each figure is named.
 
 | Parameter | tt | Over corners | Bench |
 |---|---|---|---|
@@ -103,6 +103,127 @@ Figures from the sign-off run of `.ci/run` (52.9 minutes, commit d8d1848), with 
 | Level shifter output, high and low | 100% of VDDL, under 2 uV | | level_shifter |
 
 The op-amp's own offset is printed by the offset bench as null_correction_mv, its input difference referred to the head EMF. The loop takes it from a sigma of 0.84 mV to 0.028 mV at the output, referred to the input. The offset bench starts from power-up and reads both 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT.
+
+signoff's own table of the same run follows as it printed it (build/signoff/channel/spec/table.md), one line per row with the worst value, where it fell and the range over corners, samples and conditions. It words every transistor row "met on the schematic" although the preamplifier and comparator are their merged extraction, and lists bias, level_shifter and sg13g2_inv_1 as the cells simulated from their SPICE netlists.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Four zeros and eight data bits at 20 kHz, 20 mV peak, decoded at typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Four zeros and eight data bits at 20 kHz, 20 mV peak, decoded at every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| The same record decoded in every one of 10 mismatch samples at typical | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
+| The same record at 10 mV peak | at most 0 | 0 | bits | tt head_mv=10 | 0 | 0 | met on the schematic (stretch) |
+| Mean analog supply current over the decode record | at most 450 | 152.76 | uA | tt | 152.76 | 152.76 | met on the schematic |
+| Gain from the head source, through its series impedance | at least 28.5, at most 31.5 | 29.77 | V/V | ss_cold | 29.77 | 29.833 | met on the schematic |
+| -3 dB bandwidth from the head source | at least 150 | 272.14 | kHz | ss_hot | 272.14 | 362.55 | met on the schematic |
+| Input-referred offset of the preamplifier, sigma of 40 samples, untrimmed | at most 1.5 | 0.028216 | mV | tt, sigma of 40 samples | 0.028216 | 0.028216 | met on the schematic |
+| Phase margin of the preamplifier's loop, with the head and the comparator attached | at least 60 | 84.906 | deg | ff_hot | 84.906 | 102.76 | met on the schematic |
+| Phase margin of the preamplifier's offset-null loop | at least 60 | 89.937 | deg | ss_cold | 89.937 | 89.977 | met on the schematic |
+| Hysteresis referred to the preamplifier output, untrimmed | at least 40, at most 80 | 67.602 | mV | ss_hot | 55.9 | 67.602 | met on the schematic |
+| The same window in every one of 20 mismatch samples | at least 40, at most 80 | 61.672 | mV | tt sample 9 | 60.662 | 61.672 | met on the schematic |
+| Comparator edges in 200 us, head quiet, square ripple on the analog rail | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
+| Peak-to-peak ripple measured at the channel's analog supply pin | at least 100 | 106.85 | mV | ff_hot | 106.85 | 106.89 | met on the schematic |
+| The ripple test at 200 mV peak-to-peak | at most 0 | 0 | edges | tt ripple_mv=200 | 0 | 0 | met on the schematic (stretch) |
+| Bias settling after the analog rail reaches 95%, for a fast and a slow ramp | at most 100 | 52.854 | us | ss_hot ramp_us=1000 | 12.384 | 52.854 | met on the schematic |
+| Ladder current once the bias has started | at least 9, at most 11 | 9.9161 | uA | ss_cold ramp_us=10 | 9.9161 | 10.041 | met on the schematic |
+| Largest difference between model and transistor comparator edge times | at most 2 | 0.82388 | % of T0 | tt | 0.65595 | 0.82388 | met on the schematic |
+| Failed checks of the decoder bench in Icarus and Verilator, and unknown outputs in the reset test | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Decoded bits checked against the record, in the simulator that checked fewer | at least 1000 | 1748 | bits | tt | 1748 | 1748 | met |
+| Routing and antenna violations of the decoder after the kit's stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 1597.6 | ns | tt | 1597.6 | 1597.6 | met |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1355 | ns | tt | 0.1355 | 0.1355 | met |
+| Four zeros and data 11101001 at 20 kHz, 20 mV peak, with 100 mV of square ripple on the analog rail | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| START falls for good, after the ladder current and VREF are usable | at most 0 | 0 | errors | tt ramp_us=10 | 0 | 0 | met on the schematic |
+| Time from 95% of the analog rail until the comparator is released and OUT - VREF stays within 5 mV of its settled value | at most 1000 | 449.92 | us | ss_cold ramp_us=10 | 0 | 449.92 | met on the schematic |
+| The same readiness in every one of 10 mismatch samples | at most 1000 | 445.73 | us | tt ramp_us=10 sample 5 | 127.88 | 445.73 | met on the schematic |
+| RX edges on a quiet head from the comparator's release to the end of the start-up run | at most 0 | 0 | edges | tt ramp_us=10 | 0 | 0 | met on the schematic |
+| The decode record, starting 1 ms after the analog rail reaches 95% on a 10 us ramp, from an unsettled null loop | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| OUT - VREF with the head quiet and the null loop settled | at least -3, at most 3 | -0.85636 | mV | ff_hot | -0.85636 | -0.24436 | met on the schematic |
+| Unity crossing of the offset-null loop in operation, which is the channel's high-pass corner | at most 20 | 9.9425 | Hz | ss_cold | 6.6792 | 9.9425 | met on the schematic |
+| Phase margin of the offset-null loop in its fast mode at power-up | at least 60 | 93.778 | deg | ff_hot | 93.778 | 95.435 | met on the schematic |
+| High level of the shifted comparator decision, so the standard cells see a full one | at least 90 | 100 | % of VDDL | ff_hot | 100 | 100 | met on the schematic |
+| Low level of the shifted comparator decision, under 10% of the lowest VDDL | at most 100 | 0.0013641 | mV | ff_hot | 2.3322e-05 | 0.0013641 | met on the schematic |
+| Window between the model's two trip points, fitted from the comparator's block run | at least 40, at most 80 | 61.135 | mV | tt | 61.135 | 61.135 | met on the schematic |
+
+## Channel model
+
+model/channel_model.sv is a real-number SystemVerilog model of the channel from the head EMF to the comparator's decision, and it runs alike in Icarus and Verilator. It steps itself every 10 ns (20 ns in the logic testbench) with exact one-pole updates, each reading as its equation:
+
+- head current: Lh·di/dt = e - (Rh + Rin)·i, with Rh = 250 Ohm and Lh = 5 mH of the bench head and Rin the preamplifier's input resistance, and the preamplifier's input v = Rin·i;
+- offset-null loop: a first-order high-pass at the loop's corner, removing the slow part of v;
+- preamplifier: gain G·(Rh + Rin)/Rin, so that G is the gain from the EMF, then two real poles, plus the output offset;
+- comparator: OUT - VREF crossing the upper trip point while the decision is low (the lower one while it is high), with the decision following after a delay d = d5·(s/5)^-k, where s is the slope at the crossing in mV/us and k makes the law pass through the delays measured at 5 and 25 mV/us.
+
+The model bench (`model`, scripts/model_bench.py) fits these figures at its corner from block runs of the same netlists that signoff simulates: an AC run of the channel's front end from the head EMF (gain read at 5 kHz, the null loop's corner fitted below 100 Hz, the poles from 10 to 500 kHz where a 7.5 us Lorentzian pulse holds its energy, Rin at 10 kHz), and the hysteresis bench's deck (trip points and the four delays). It then plays one head record, four zeros, 10110010 and two zeros at 20 kbit/s and 20 mV, through the whole channel on transistors from its operating point and through the model, and prints the largest difference between the two sets of comparator edges in percent of T0 (model_agreement, at most 2%). The second pole comes out at the bench's upper bound of 100 MHz at every corner, so the preamplifier behaves as one pole with the head's own pole at (Rh + Rin)/(2π·Lh), about 720 kHz at tt.
+
+The model's figures and its agreement with the transistors, as the model bench printed them in the sign-off run of `.ci/run` at commit 38b7473:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Gain from the head EMF (V/V) | 29.84 | 29.80 | 29.87 | 29.84 |
+| Null-loop corner (Hz) | 8.4 | 9.9 | 6.7 | 8.0 |
+| Preamplifier pole (kHz) | 440 | 453 | 335 | 445 |
+| Input resistance Rin (kOhm) | 22.49 | 24.49 | 24.96 | 20.48 |
+| Head pole (kHz) | 724 | 788 | 803 | 660 |
+| Output offset (mV) | -0.32 | -0.24 | -0.79 | -0.86 |
+| Trip points from VREF (mV) | +30.6, -30.5 | +33.2, -33.0 | +34.0, -33.6 | +28.0, -27.9 |
+| Delay up at 5 and 25 mV/us (us) | 0.234, 0.180 | 0.233, 0.175 | 0.255, 0.194 | 0.235, 0.183 |
+| Delay down at 5 and 25 mV/us (us) | 0.216, 0.140 | 0.187, 0.135 | 0.192, 0.121 | 0.230, 0.148 |
+| Largest edge difference (% of T0) | 0.82 | 0.82 | 0.66 | 0.81 |
+
+The edges of the model come early by up to about 0.4 us, the most on the rising edges late in the record. The comparator trips on a pulse's tail, 14 us ahead of its peak at 5% of it, so the edge follows the response at a few kHz to tens of kHz, where the model's OUT - VREF runs 1 to 3.5 mV above the transistors'. A saturating null integrator in the model moved no edge by more than 0.03 us, so the model keeps the linear loop (design notes).
+
+## Decoder verification and implementation
+
+The decoder's self-checking testbench (tb/f2f_decoder_tb.sv) drives its edge-level cases straight into RX (exact clock counts at the 70% boundary, polarity skew, stray edges, aborted swipes, RX high through reset) and plays its long cases as Lorentzian head records through the channel model, whose decision is RX. Their expectations are built from the model's edges after the record, paired one to one with the flux reversals. It runs in Icarus and in Verilator, and a reset check counts every unknown output from the first reset on. The logic bench (`logic`, scripts/logic_bench.py) runs both and prints the sum of their failures and the smaller count of checked bits.
+
+| Figure | Icarus | Verilator |
+|---|---|---|
+| Failed checks, unknown outputs included | 0 | 0 |
+| Decoded bits checked | 1748 | 1748 |
+| Listed misses | 2 | 2 |
+
+Both simulators give the same log line for line. The two listed misses are 200-bit records at a 40 mV window under a 2%-a-cell speed walk (gain 1.05 with +3 mV, 8 of 203 bits wrong, and gain 0.95 with -6 mV, 3 of 203), which stay in the testbench and in signoff/pending. A planted slip (tests/faults/decoder_mid_cell_boundary.patch, `<=` for `<` at the 70% boundary) is caught by the exact clock-count case.
+
+The decoder also goes through the kit's stock OpenROAD flow (flow/, one script, `make flow`), with the flow repairing at the slow and fast corners and a hold margin of 0.15 ns. The flow bench then times the final design at each corner alone with a 5% derate on cells and nets.
+
+| Figure | Value |
+|---|---|
+| Cells after synthesis | 2913, 148 of them flip-flops |
+| Die, utilisation | 292 by 292 um, 53% |
+| Routing and antenna violations | 0 |
+| Worst setup slack, slow and fast corners | 1597.6 ns |
+| Worst hold slack, slow and fast corners | 0.136 ns, at the fast corner |
+| Run time on 2 threads | about 10 minutes |
+
+The slacks include the 0.1 ns clock uncertainty, and the ports are given 400 ns budgets, a fifth of the 2 us period, so setup slack is large by design and hold is the tight figure.
+
+## Long records
+
+Records too long for CI run on the model with the decoder RTL (`make long-records`, which fits the model at each corner with the model bench's block runs and writes doc/long_records.md). Each record holds four zeros, 200 random data bits and two zeros at 20 mV, at nominal rates of 10, 15, 20, 25 and 30 kbit/s. The card speeds up or slows down by 30% along the record, the EMF follows the local speed, the cell length takes a random walk of 2% a cell, and a residual offset of -10, 0 or +10 mV is added at OUT - VREF.
+
+91 of the 120 records decode without error. The 29 misses are listed in doc/long_records.md with their bit errors, and stand as one row in signoff/pending. 27 of them have the card speeding up, 25 of those with a residual offset of 10 mV either way, and they gather at 25 and 30 kbit/s and at ff_hot, where the trip points are closest together. In every miss the decoder takes cell boundaries for mid-cell transitions: a bit loses its strobe or a zero reads as a one, extra strobes follow, and the decoder then picks up again (no one reads as a zero, and card_present rises and falls within its windows). Polarity skew from the offset, the 2%-a-cell walk and the quantisation of the 500 kHz clock (13 clocks a cell at 30 kbit/s sped up by 30%) then use up the margin of the 70% rule. No record at 0 mV fails below 25 kbit/s, and every record slowing down passes except two at 25 kbit/s with -10 mV.
+
+## Figures
+
+The figures below come from the benches of sweeps/plots.toml, run once at tt with `make plots`. Every channel figure is simulated with the preamplifier and comparator from their merged extraction and the bias and level shifter from their schematics, as the caption line of each figure says, and each caption names the `signoff sim` command and the commit of its run.
+
+![Preamplifier gain and phase](gain_phase.png)
+
+The gain and phase of OUT - VREF from the head EMF, through the head's 250 Ohm and 5 mH, from 1 Hz to 10 MHz (bench gain_phase, the model bench's AC deck). The gain is 29.81 V/V (29.5 dB) at 10 kHz, and the response falls 3 dB at 322 kHz above and at 8.3 Hz below, where the offset-null loop sets the high-pass corner.
+
+![Comparator transfer](comparator_transfer.png)
+
+The comparator's OUT against IN - VREF over the hysteresis bench's slow triangle (1 mV/us through 1 kOhm), with the channel's bias and the level shifter as load (bench comparator_transfer). The trip points are +30.6 mV and -30.5 mV, a window of 61.1 mV. The small loops at each trip are the switching's kickback on IN through the source resistance.
+
+![Decoded record](decoded_record.png)
+
+The decode bench's record at 20 mV peak, starting 1 ms after the analog rail reaches 95% (bench decoded_record). OUT - VREF swings to about ±580 mV and is cut at ±120 mV, so that its crossings of REFIN - VREF, the comparator's switched threshold of about ±30 mV, can be seen. RX follows every crossing, and the decoder's 11 strobes give 0, the data 10110010 and 00 with no bit error.
+
+![Power-up](powerup.png)
+
+Power-up on the start-up bench's 10 us ramp of VDDA with a quiet head (bench powerup), on a log time axis. START falls 13.7 us and ACQ 438.3 us after the rail reaches 95%. OUT - VREF swings up to +656 mV while the rail ramps, stays within 0.22 mV of its settled -0.32 mV from 20 us after the 95% point until the release, and is kicked by up to 6.4 mV when ACQ falls.
+
+The drawn blocks are in doc/preamp.png and doc/comparator.png, made from their GDS by `make layout`.
 
 ## Corner crossings
 
