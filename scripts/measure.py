@@ -11,7 +11,7 @@ class MeasureError(Exception):
 
 # WAVEFORMS
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
     path = Path(path)
     if not path.is_file():
@@ -20,8 +20,11 @@ def read_wrdata(path, names):
     if len(lines) < 3:
         raise MeasureError(f"{path} holds fewer than two samples")
     header = [name.lower() for name in lines[0]]
+    for number, row in enumerate(lines[1:], 2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} fields under {len(header)} names")
     columns = {}
-    for name in ["time"] + list(names):
+    for name in [scale] + list(names):
         if name.lower() not in header:
             raise MeasureError(f"{path} has no column {name}")
         index = header.index(name.lower())
@@ -32,9 +35,9 @@ def read_wrdata(path, names):
     for name, values in columns.items():
         if not all(math.isfinite(v) for v in values):
             raise MeasureError(f"{path}: column {name} is not finite")
-    times = columns["time"]
-    if any(b < a for a, b in zip(times, times[1:])):
-        raise MeasureError(f"{path}: time does not increase")
+    steps = columns[scale]
+    if any(b < a for a, b in zip(steps, steps[1:])):
+        raise MeasureError(f"{path}: {scale} does not increase")
     return columns
 
 

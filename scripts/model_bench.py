@@ -14,6 +14,7 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import head_record  # noqa: E402
+from measure import MeasureError, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 HEAD_OHM = 250.0
@@ -53,31 +54,13 @@ def need(found, names, source):
     return [found[name] for name in names]
 
 
-def table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not path.is_file():
-        raise BenchError(f"{path.name} was not written")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(field) for field in line.split()])
-        except ValueError:
-            raise BenchError(f"{path.name} line {number} is not numeric") from None
-        if len(rows[-1]) != len(header):
-            raise BenchError(f"{path.name} line {number} has {len(rows[-1])} columns, not {len(header)}")
-    if len(rows) < 2:
-        raise BenchError(f"{path.name} holds fewer than two rows")
-    data = np.array(rows)
-    columns = {}
-    for name in names:
-        if name not in header:
-            raise BenchError(f"{path.name} has no column {name}")
-        columns[name] = data[:, header.index(name)]
-    return data[:, 0], columns
+def table(path, names, scale="time"):
+    """Scale and named columns of a wrdata file, as arrays."""
+    try:
+        columns = read_wrdata(path, names, scale)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    return np.array(columns[scale]), {name: np.array(columns[name]) for name in names}
 
 
 # PREAMP RESPONSE
@@ -229,7 +212,8 @@ def bench(folder, fit_only=False):
     # preamp
     log = simulate(folder, "preamp_ac", ROOT / "benches" / "model" / "preamp_ac.sp", [])
     (offset_mv,) = need(figures(log), ["offset_mv"], "preamp_ac")
-    frequency, ac = table(folder / "preamp_ac.txt", ["out_re", "out_im", "in_re", "in_im", "head_re", "head_im"])
+    frequency, ac = table(folder / "preamp_ac.txt", ["out_re", "out_im", "in_re", "in_im", "head_re", "head_im"],
+                           "frequency")
     input_ohm = input_resistance(frequency, ac["in_re"] + 1j * ac["in_im"], ac["head_re"] + 1j * ac["head_im"])
     fit = fit_response(frequency, ac["out_re"] + 1j * ac["out_im"], input_ohm)
 

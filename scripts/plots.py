@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_strobes  # noqa: E402
+from measure import MeasureError, read_strobes, read_wrdata  # noqa: E402
 
 SIZE_IN = (8.0, 5.0)
 DPI = 100
@@ -29,30 +29,11 @@ class PlotError(Exception):
 
 def read_columns(path, names, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"no waveform file {path}")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise PlotError(f"{path} holds fewer than two samples")
-    header = [name.lower() for name in rows[0]]
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(header):
-            raise PlotError(f"{path}:{number}: {len(row)} fields under {len(header)} names")
     try:
-        table = np.array(rows[1:], dtype=float)
-    except ValueError as error:
-        raise PlotError(f"{path}: unreadable value ({error})") from None
-    if not np.all(np.isfinite(table)):
-        raise PlotError(f"{path}: a value is not finite")
-    columns = {}
-    for name in [scale] + list(names):
-        if name.lower() not in header:
-            raise PlotError(f"{path} has no column {name}")
-        columns[name] = table[:, header.index(name.lower())]
-    if np.any(np.diff(columns[scale]) < 0):
-        raise PlotError(f"{path}: {scale} does not increase")
-    return columns
+        columns = read_wrdata(path, names, scale)
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
+    return {name: np.array(values) for name, values in columns.items()}
 
 
 def read_point(path, names):
