@@ -31,7 +31,13 @@ Rhead hr hl 250
 Lhead hl inn 5m
 
 * CHANNEL
-Xchan vdda vddl 0 iref inp inn rx channel
+* GAIN SELECT
+* GAIN[1:0] from the logic, following its rail: code 0 selects 30, 1 selects 100, 2 and 3 select 300.
+.param gain_code=0
+Egain1 gain1 0 vddl 0 {floor(gain_code / 2) > 0 ? 1 : 0}
+Egain0 gain0 0 vddl 0 {gain_code - 2 * floor(gain_code / 2)}
+
+Xchan vdda vddl 0 iref inp inn rx gain1 gain0 ready channel
 
 * CLOCK AND RESET
 * 500 kHz with 5 ns edges through 200 Ohm, as from a clock buffer. The clock starts 50 us before

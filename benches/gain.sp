@@ -14,9 +14,17 @@ Vemf emf inn dc 0 ac 1
 Rhead emf head_mid 250
 Lhead head_mid inp 5m
 
+* GAIN SELECT
+* GAIN[1:0] from the logic, following its rail: code 0 selects 30, 1 selects 100, 2 and 3 select 300.
+.param gain_code=0
+Egain1 gain1 0 vddl 0 {floor(gain_code / 2) > 0 ? 1 : 0}
+Egain0 gain0 0 vddl 0 {gain_code - 2 * floor(gain_code / 2)}
+Xup vddl 0 vdda gain1 gain0 g30 g100 g300 level_up
+
 * CHANNEL FRONT END
-Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq fast bias
-Xpre vdda 0 inp inn vref out ipre fast preamp
+Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq fast g30 g100 g300 readya irs bias
+Rirs irs 0 10k
+Xpre vdda 0 inp inn vref out ipre fast g30 g100 g300 preamp
 Xcmp vdda 0 out vref ladp ladn icmp acq cmp_out comparator
 Xls vddl 0 cmp_out ils ls_out level_shifter
 .nodeset v(cmp_out)=0
@@ -34,37 +42,56 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 .control
 save out vref acq start vdda
 
-* OPERATING POINT
-* A failed operating point falls back to a short transient that leaves the bias starting, with
-* the comparator held and the null loop in its fast mode. The AC analysis below finds the same
-* operating point again.
-op
-if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
-  echo "error: the operating point has not settled the bias"
-  quit 1
+* STEPS
+* Each step gets its own operating point with the null loop settled. The gain is read at 1 kHz,
+* where the null loop's corner and the low-pass of the 300 step are both two decades away, and
+* at 10 kHz for 30, as before.
+foreach code 0 1 2
+  alterparam gain_code = $code
+  reset
+  op
+  if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
+    echo "error: the operating point has not settled the bias"
+    quit 1
+  end
+  let offset = (v(out) - v(vref))*1000
+  set offset_value = "$&offset"
+  ac dec 50 100 100meg
+  let response = mag(v(out) - v(vref))
+  let gain_mid = -1
+  let f3db = -1
+  if $code = 0
+    meas ac gain_mid find response at=10k > /dev/null
+  else
+    meas ac gain_mid find response at=1k > /dev/null
+  end
+  let limit = gain_mid/sqrt(2)
+  meas ac f3db when response=limit fall=1 > /dev/null
+  if gain_mid < 0
+    echo "error: gain measure failed"
+    quit 1
+  end
+  if f3db < 0
+    echo "error: f3db measure failed"
+    quit 1
+  end
+  let f3db_k = f3db/1000
+  if $code = 0
+    echo "offset_mv = $offset_value"
+    echo "gain = $&gain_mid"
+    echo "f3db_khz = $&f3db_k"
+  end
+  if $code = 1
+    echo "offset_100_mv = $offset_value"
+    echo "gain_100 = $&gain_mid"
+    echo "f3db_100_khz = $&f3db_k"
+  end
+  if $code = 2
+    echo "offset_300_mv = $offset_value"
+    echo "gain_300 = $&gain_mid"
+    echo "f3db_300_khz = $&f3db_k"
+  end
 end
-let offset_mv = (v(out) - v(vref))*1000
-echo "offset_mv = $&offset_mv"
-
-* GAIN AND BANDWIDTH
-ac dec 50 1k 100meg
-let response = mag(v(out) - v(vref))
-let gain = -1
-let f3db = -1
-meas ac gain find response at=10k > /dev/null
-let limit = gain/sqrt(2)
-meas ac f3db when response=limit fall=1 > /dev/null
-if gain < 0
-  echo "error: gain measure failed"
-  quit 1
-end
-if f3db < 0
-  echo "error: f3db measure failed"
-  quit 1
-end
-let f3db_khz = f3db/1000
-echo "gain = $&gain"
-echo "f3db_khz = $&f3db_khz"
 .endc
 
 .end

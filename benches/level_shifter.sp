@@ -8,7 +8,15 @@ IREF vdda iref 10u
 * BLOCKS
 * The comparator's own output stage drives the shifter, so the input edges have the slow,
 * 10 uA limited rise and the fast fall that the channel sees.
-XBIAS vdda 0 iref vref ipre icmp ladp ladn ils start acq fast bias
+* GAIN SELECT
+* GAIN[1:0] from the logic, following its rail: code 0 selects 30, 1 selects 100, 2 and 3 select 300.
+.param gain_code=0
+Egain1 gain1 0 vddl 0 {floor(gain_code / 2) > 0 ? 1 : 0}
+Egain0 gain0 0 vddl 0 {gain_code - 2 * floor(gain_code / 2)}
+Xup vddl 0 vdda gain1 gain0 g30 g100 g300 level_up
+
+XBIAS vdda 0 iref vref ipre icmp ladp ladn ils start acq fast g30 g100 g300 readya irs bias
+Rirs irs 0 10k
 XCMP vdda 0 in vref ladp ladn icmp acq cmp comparator
 XLS vddl 0 cmp ils dec level_shifter
 XRX rx dec vddl 0 sg13g2_inv_1

@@ -12,7 +12,7 @@ Vemf emf inn dc 0 ac 1
 Rhead emf head_mid 250
 Lhead head_mid inp 5m
 
-Xpre vdda 0 inp inn vref out ipre fast preamp
+Xpre vdda 0 inp inn vref out ipre fast vdda 0 0 preamp
 
 * STARTING POINT
 .nodeset v(out)={0.36*vdd} v(xpre.plus)={0.36*vdd} v(xpre.minus)={0.36*vdd}

@@ -40,8 +40,14 @@ Rheadh kh hh 250
 Lheadh hh innh 5m
 
 * CHANNELS
-Xlow vdda_low vddl 0 irefl inpl innl rx_low channel
-Xhigh vdda_high vddl 0 irefh inph innh rx_high channel
+* GAIN SELECT
+* GAIN[1:0] from the logic, following its rail: code 0 selects 30, 1 selects 100, 2 and 3 select 300.
+.param gain_code=0
+Egain1 gain1 0 vddl 0 {floor(gain_code / 2) > 0 ? 1 : 0}
+Egain0 gain0 0 vddl 0 {gain_code - 2 * floor(gain_code / 2)}
+
+Xlow vdda_low vddl 0 irefl inpl innl rx_low gain1 gain0 ready_low channel
+Xhigh vdda_high vddl 0 irefh inph innh rx_high gain1 gain0 ready_high channel
 Crxl rx_low 0 2f
 Crxh rx_high 0 2f
 

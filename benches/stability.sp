@@ -14,9 +14,17 @@ Vemf emf inn dc 0 ac 0
 Rhead emf head_mid 250
 Lhead head_mid inp 5m
 
+* GAIN SELECT
+* GAIN[1:0] from the logic, following its rail: code 0 selects 30, 1 selects 100, 2 and 3 select 300.
+.param gain_code=0
+Egain1 gain1 0 vddl 0 {floor(gain_code / 2) > 0 ? 1 : 0}
+Egain0 gain0 0 vddl 0 {gain_code - 2 * floor(gain_code / 2)}
+Xup vddl 0 vdda gain1 gain0 g30 g100 g300 level_up
+
 * CHANNEL FRONT END
-Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq fast bias
-Xpre vdda 0 inp inn vref out ipre fast_pre preamp
+Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq fast g30 g100 g300 readya irs bias
+Rirs irs 0 10k
+Xpre vdda 0 inp inn vref out ipre fast_pre g30 g100 g300 preamp
 * The null loop's mode is set by the bench: slow as in operation, then fast as at power-up.
 Vfast fast_pre 0 dc 0
 Xcmp vdda 0 out vref ladp ladn icmp acq cmp_out comparator
@@ -42,119 +50,152 @@ Ishunt 0 out dc 0 ac 0
 .control
 save out vref xpre.amp_out vdda acq start
 
-* RESISTANCE OF THE BREAK
-op
-* A failed operating point falls back to a short transient that leaves the bias starting, with
-* the comparator held and the null loop in its fast mode.
-if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
-  echo "error: the operating point has not settled the bias"
-  quit 1
-end
-let drop = v(out) - v(xpre.amp_out)
-set zero_plot = "$curplot"
-alter Iseries dc = 10u
-op
-let rout = (v(out) - v(xpre.amp_out) - {$zero_plot}.drop)/10u
-set rout_plot = "$curplot"
-alter Iseries dc = 0
-if rout < 10
-  echo "error: output resistor not found"
-  quit 1
-end
-
-* MAIN LOOP, TIAN
-alter Iseries acmag = 1
-ac dec 50 100 1g
-let out_series = v(out)
-set series_plot = "$curplot"
-alter Iseries acmag = 0
-alter Ishunt acmag = 1
-ac dec 50 100 1g
-alter Ishunt acmag = 0
-let tv = ({$rout_plot}.rout - {$series_plot}.out_series)/{$series_plot}.out_series
-let iy = (v(out) - v(xpre.amp_out))/{$rout_plot}.rout
-let ti = iy/(1 - iy)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_mag = mag(loop)
-let loop_phase = cph(loop)*180/pi
-
-* The head resonance can make the loop gain cross unity more than once, so every crossing is
-* checked and the smallest margin is kept.
-let points = length(loop_mag)
-let index = 0
-let crossings = 0
-let phase_margin_deg = 1000
-let worst_frequency = 0
-while index < points - 1
-  let above = loop_mag[index] - 1
-  let next = loop_mag[index + 1] - 1
-  if above*next <= 0
-    let shifted = 180 + loop_phase[index]
-    let margin = shifted - 360*floor((shifted + 180)/360)
-    let crossings = crossings + 1
-    if margin < phase_margin_deg
-      let phase_margin_deg = margin
-      let worst_frequency = frequency[index]
-    end
+* STEPS
+* Every step is broken at the same point. The fast mode is measured at 30, where it acquires at
+* power-up, and at 300, where it settles a change of step.
+foreach code 0 1 2
+  alterparam gain_code = $code
+  reset
+  alter Vfast dc = 0
+  alter Vemf acmag = 0
+  set pm_name = "phase_margin_deg"
+  set null_pm_name = "null_loop_phase_margin_deg"
+  set null_name = "null_loop_crossover_hz"
+  set fast_pm_name = "null_loop_fast_phase_margin_deg"
+  set fast_name = "null_loop_fast_crossover_hz"
+  if $code = 1
+    set pm_name = "phase_margin_100_deg"
+    set null_pm_name = "null_loop_phase_margin_100_deg"
+    set null_name = "null_loop_crossover_100_hz"
   end
-  let index = index + 1
-end
-if crossings < 1
-  echo "error: main loop has no unity crossing"
-  quit 1
-end
-let worst_frequency = real(worst_frequency)
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "main loop: $&crossings unity crossings, least margin at $&worst_frequency Hz"
+  if $code = 2
+    set pm_name = "phase_margin_300_deg"
+    set null_pm_name = "null_loop_phase_margin_300_deg"
+    set null_name = "null_loop_crossover_300_hz"
+    set fast_pm_name = "null_loop_fast_phase_margin_300_deg"
+    set fast_name = "null_loop_fast_crossover_300_hz"
+  end
 
-* OFFSET NULL LOOP, FROM THE HEAD RESPONSE
-* The null loop L turns the flat gain G into G/(1 + L), so L = G/H - 1. G is taken at 1 kHz in the
-* slow mode, where L is below 1% and the main loop adds no phase, and serves both modes.
-alter Vemf acmag = 1
-ac dec 50 10m 1k
-let response = v(out) - v(vref)
-let flat = mag(response[length(response) - 1])
-set slow_plot = "$curplot"
-let null_loop = flat/response - 1
-let null_mag = mag(null_loop)
-let null_phase = cph(null_loop)*180/pi
-let null_crossing = -1
-meas ac null_crossing when null_mag=1 fall=1 > /dev/null
-if null_crossing < 0
-  echo "error: null loop has no unity crossing"
-  quit 1
-end
-meas ac null_phase_at find null_phase at=$&null_crossing > /dev/null
-let null_loop_phase_margin_deg = 180 + null_phase_at
-let null_loop_crossover_hz = null_crossing
-echo "null_loop_phase_margin_deg = $&null_loop_phase_margin_deg"
-echo "null_loop_crossover_hz = $&null_loop_crossover_hz"
+  * RESISTANCE OF THE BREAK
+  op
+  * A failed operating point falls back to a short transient that leaves the bias starting, with
+  * the comparator held and the null loop in its fast mode.
+  if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
+    echo "error: the operating point has not settled the bias"
+    quit 1
+  end
+  let drop = v(out) - v(xpre.amp_out)
+  set zero_plot = "$curplot"
+  alter Iseries dc = 10u
+  op
+  let rout = (v(out) - v(xpre.amp_out) - {$zero_plot}.drop)/10u
+  set rout_plot = "$curplot"
+  alter Iseries dc = 0
+  if rout < 10
+    echo "error: output resistor not found"
+    quit 1
+  end
 
-* FAST MODE
-op
-let fast_high = v(vdda)
-alter Vfast dc = $&fast_high
-ac dec 50 10m 1meg
-let response = v(out) - v(vref)
-let fast_loop = {$slow_plot}.flat/response - 1
-let fast_mag = mag(fast_loop)
-let fast_phase = cph(fast_loop)*180/pi
-let fast_crossing = -1
-meas ac fast_crossing when fast_mag=1 fall=1 > /dev/null
-if fast_crossing < 0
-  echo "error: fast null loop has no unity crossing"
-  quit 1
+  * MAIN LOOP, TIAN
+  alter Iseries acmag = 1
+  ac dec 50 100 1g
+  let out_series = v(out)
+  set series_plot = "$curplot"
+  alter Iseries acmag = 0
+  alter Ishunt acmag = 1
+  ac dec 50 100 1g
+  alter Ishunt acmag = 0
+  let tv = ({$rout_plot}.rout - {$series_plot}.out_series)/{$series_plot}.out_series
+  let iy = (v(out) - v(xpre.amp_out))/{$rout_plot}.rout
+  let ti = iy/(1 - iy)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_mag = mag(loop)
+  let loop_phase = cph(loop)*180/pi
+
+  * The head resonance can make the loop gain cross unity more than once, so every crossing is
+  * checked and the smallest margin is kept.
+  let points = length(loop_mag)
+  let index = 0
+  let crossings = 0
+  let phase_margin_deg = 1000
+  let worst_frequency = 0
+  while index < points - 1
+    let above = loop_mag[index] - 1
+    let next = loop_mag[index + 1] - 1
+    if above*next <= 0
+      let shifted = 180 + loop_phase[index]
+      let margin = shifted - 360*floor((shifted + 180)/360)
+      let crossings = crossings + 1
+      if margin < phase_margin_deg
+        let phase_margin_deg = margin
+        let worst_frequency = frequency[index]
+      end
+    end
+    let index = index + 1
+  end
+  if crossings < 1
+    echo "error: main loop has no unity crossing"
+    quit 1
+  end
+  let worst_frequency = real(worst_frequency)
+  echo "$pm_name = $&phase_margin_deg"
+  echo "main loop at code $code: $&crossings unity crossings, least margin at $&worst_frequency Hz"
+
+  * OFFSET NULL LOOP, FROM THE HEAD RESPONSE
+  * The null loop L turns the flat gain G into G/(1 + L), so L = G/H - 1. G is taken at 1 kHz in the
+  * slow mode, where L is below 1% and the main loop adds no phase, and serves both modes.
+  alter Vemf acmag = 1
+  ac dec 50 10m 1k
+  let response = v(out) - v(vref)
+  let flat = mag(response[length(response) - 1])
+  set slow_plot = "$curplot"
+  let null_loop = flat/response - 1
+  let null_mag = mag(null_loop)
+  let null_phase = cph(null_loop)*180/pi
+  let null_crossing = -1
+  meas ac null_crossing when null_mag=1 fall=1 > /dev/null
+  if null_crossing < 0
+    echo "error: null loop has no unity crossing"
+    quit 1
+  end
+  meas ac null_phase_at find null_phase at=$&null_crossing > /dev/null
+  let shifted = 180 + null_phase_at
+  let null_loop_phase_margin_deg = shifted - 360*floor((shifted + 180)/360)
+  let null_loop_crossover_hz = null_crossing
+  echo "$null_pm_name = $&null_loop_phase_margin_deg"
+  echo "$null_name = $&null_loop_crossover_hz"
+
+  * FAST MODE
+  if $code = 1
+    continue
+  end
+  op
+  let fast_high = v(vdda)
+  alter Vfast dc = $&fast_high
+  ac dec 50 10m 1meg
+  let response = v(out) - v(vref)
+  let fast_loop = {$slow_plot}.flat/response - 1
+  let fast_mag = mag(fast_loop)
+  let fast_phase = cph(fast_loop)*180/pi
+  let fast_crossing = -1
+  meas ac fast_crossing when fast_mag=1 fall=1 > /dev/null
+  if fast_crossing < 0
+    echo "error: fast null loop has no unity crossing"
+    quit 1
+  end
+  let crossing_floor = 10*{$slow_plot}.null_crossing
+  if fast_crossing < crossing_floor
+    echo "error: the fast mode did not raise the null loop's crossover"
+    quit 1
+  end
+  meas ac fast_phase_at find fast_phase at=$&fast_crossing > /dev/null
+  let shifted = 180 + fast_phase_at
+  let null_loop_fast_phase_margin_deg = shifted - 360*floor((shifted + 180)/360)
+  let null_loop_fast_crossover_hz = fast_crossing
+  echo "$fast_pm_name = $&null_loop_fast_phase_margin_deg"
+  echo "$fast_name = $&null_loop_fast_crossover_hz"
+
 end
-let crossing_floor = 10*{$slow_plot}.null_crossing
-if fast_crossing < crossing_floor
-  echo "error: the fast mode did not raise the null loop's crossover"
-  quit 1
-end
-meas ac fast_phase_at find fast_phase at=$&fast_crossing > /dev/null
-let null_loop_fast_phase_margin_deg = 180 + fast_phase_at
-let null_loop_fast_crossover_hz = fast_crossing
-echo "null_loop_fast_phase_margin_deg = $&null_loop_fast_phase_margin_deg"
-echo "null_loop_fast_crossover_hz = $&null_loop_fast_crossover_hz"
 .endc
 
 .end

@@ -24,9 +24,17 @@ Lhead hm inn 5m
 * The blocks are wired here as in circuits/channel.spice rather than through an instance of it,
 * because ngspice cannot measure the current into a node of a nested subcircuit, and Vladder
 * between the two ends of LADN is the ladder current.
-Xbias vdda 0 iref vref ipre icmp ladp ladn_bias ils start acq fast bias
+* GAIN SELECT
+* GAIN[1:0] from the logic, following its rail: code 0 selects 30, 1 selects 100, 2 and 3 select 300.
+.param gain_code=0
+Egain1 gain1 0 vddl 0 {floor(gain_code / 2) > 0 ? 1 : 0}
+Egain0 gain0 0 vddl 0 {gain_code - 2 * floor(gain_code / 2)}
+Xup vddl 0 vdda gain1 gain0 g30 g100 g300 level_up
+
+Xbias vdda 0 iref vref ipre icmp ladp ladn_bias ils start acq fast g30 g100 g300 readya irs bias
+Rirs irs 0 10k
 Vladder ladn ladn_bias 0
-Xpre vdda 0 inp inn vref out ipre fast preamp
+Xpre vdda 0 inp inn vref out ipre fast g30 g100 g300 preamp
 Xcmp vdda 0 out vref ladp ladn icmp acq cmp comparator
 Xls vddl 0 cmp ils dec level_shifter
 Xrx rx dec vddl 0 sg13g2_inv_1

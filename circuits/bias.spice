@@ -1,4 +1,4 @@
-.subckt bias VDDA VSS IREF VREF IPRE ICMP LADP LADN ILS START ACQ FAST
+.subckt bias VDDA VSS IREF VREF IPRE ICMP LADP LADN ILS START ACQ FAST G30 G100 G300 READYA IRS
 
 * NMOS REFERENCE
 * Stacked diodes, so IREF itself is the cascode gate line and no branch can rest at zero current.
@@ -31,6 +31,8 @@ XMPLAD1 PLAD PG VDDA VDDA sg13_hv_pmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.
 XMPLAD2 LADP PCAS PLAD VDDA sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMPLS1 PLS PG VDDA VDDA sg13_hv_pmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
 XMPLS2 ILS PCAS PLS VDDA sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMPRS1 PRS PG VDDA VDDA sg13_hv_pmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u      ; READY shifter's limit
+XMPRS2 IRS PCAS PRS VDDA sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * PMOS CASCODE GATE LINE
 XMPCB PCAS PCAS VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; Vsg sets PR near VDDA - 0.3 V
@@ -87,6 +89,10 @@ XMNF2 FAST ACQB VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMPF1 PFAST START VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPF2 FAST ACQB PFAST VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* READY
+XMNRY READYA ACQ VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPRY READYA ACQ VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * VREF DIVIDER
 * 16 over 9 equal units sets 0.36 of the rail, and the 75 kOhm Thevenin with 35 pF puts the pole near 60 kHz.
 XRT1 VDDA RT1 VSS rppd w=1u l=50u
@@ -130,5 +136,7 @@ CWLADN LADN VSS 30f
 CWSTART START VSS 20f
 CWACQ ACQ VSS 20f
 CWFAST FAST VSS 20f
+CWREADYA READYA VSS 10f
+CWIRS IRS VSS 20f
 
 .ends bias

@@ -1,4 +1,4 @@
-.subckt preamp VDDA VSS INP INN VREF OUT IBIAS FAST
+.subckt preamp VDDA VSS INP INN VREF OUT IBIAS FAST G30 G100 G300
 
 * BIAS
 XMbias IBIAS IBIAS VDDA VDDA sg13_hv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u ; diode for the 10 uA from IPRE
@@ -18,7 +18,7 @@ XM4 stage1 mirror VSS VSS sg13_hv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.4u
 * SECOND STAGE
 XM6 amp_out stage1 VSS VSS sg13_hv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u ; four times XM3 for zero systematic offset
 XRzero stage1 miller VSS rppd w=1u l=14.3u ; moves the right-half-plane zero
-XCmiller miller amp_out cap_cmim w=23.6u l=23.6u m=2 ; 1.7 pF, two units, bottom plate on the driven node
+XCmiller miller amp_out cap_cmim w=21u l=21u m=2 ; 1.35 pF, two units, bottom plate on the driven node; sized for 20 kHz at 300 at ss_hot
 XCoutput amp_out VSS cap_cmim w=25.4u l=25.4u m=2 ; 2 pF, two units, absorbs the VDDA edges coupled through XMload
 XRout amp_out OUT VSS rppd w=1u l=1u ; break point of the stability testbench
 
@@ -35,13 +35,19 @@ XRsnubber5 snubber_4 snubber_5 VSS rppd w=1u l=14.3u
 XRsnubber6 snubber_5 INN VSS rppd w=1u l=14.3u
 
 * GAIN RESISTORS
-XRin_plus1 INP in_plus_1 VSS rppd w=1u l=14.3u
-XRin_plus2 in_plus_1 in_plus_2 VSS rppd w=1u l=14.3u
-XRin_plus3 in_plus_2 plus VSS rppd w=1u l=14.3u
-XRin_minus1 INN in_minus_1 VSS rppd w=1u l=14.3u
-XRin_minus2 in_minus_1 in_minus_2 VSS rppd w=1u l=14.3u
-XRin_minus3 in_minus_2 minus VSS rppd w=1u l=14.3u
-XRfb_plus1 plus fb_plus_1 VSS rppd w=1u l=14.3u
+* Each side is one string of 94 units' worth from the head pin to VREF or OUT, and the op-amp input
+* selects a tap of it. Its switch carries no signal current, so its resistance stays out of the
+* gain. With the head's 250 Ohm, a tap R1 from the pin gives 2*(R - R1)/(2*R1 + 250): the first
+* 7.53 kOhm is cut at 1.05 and 3.38 kOhm for 300 and 100, and two units further on for 30.
+XRin_plus300 INP p300 VSS rppd w=1u l=3.8u ; 1.05 kOhm
+XRin_plus100 p300 p100 VSS rppd w=1u l=8.74u ; 2.33 kOhm
+XRin_plus30 p100 in_plus_2 VSS rppd w=1u l=15.79u ; 4.15 kOhm, the rest of two units
+XRin_plus3 in_plus_2 p30 VSS rppd w=1u l=14.3u
+XRin_minus300 INN m300 VSS rppd w=1u l=3.8u
+XRin_minus100 m300 m100 VSS rppd w=1u l=8.74u
+XRin_minus30 m100 in_minus_2 VSS rppd w=1u l=15.79u
+XRin_minus3 in_minus_2 m30 VSS rppd w=1u l=14.3u
+XRfb_plus1 p30 fb_plus_1 VSS rppd w=1u l=14.3u
 XRfb_plus2 fb_plus_1 fb_plus_2 VSS rppd w=1u l=14.3u
 XRfb_plus3 fb_plus_2 fb_plus_3 VSS rppd w=1u l=14.3u
 XRfb_plus4 fb_plus_3 fb_plus_4 VSS rppd w=1u l=14.3u
@@ -132,7 +138,7 @@ XRfb_plus88 fb_plus_87 fb_plus_88 VSS rppd w=1u l=14.3u
 XRfb_plus89 fb_plus_88 fb_plus_89 VSS rppd w=1u l=14.3u
 XRfb_plus90 fb_plus_89 fb_plus_90 VSS rppd w=1u l=14.3u
 XRfb_plus91 fb_plus_90 VREF VSS rppd w=1u l=14.3u
-XRfb_minus1 minus fb_minus_1 VSS rppd w=1u l=14.3u
+XRfb_minus1 m30 fb_minus_1 VSS rppd w=1u l=14.3u
 XRfb_minus2 fb_minus_1 fb_minus_2 VSS rppd w=1u l=14.3u
 XRfb_minus3 fb_minus_2 fb_minus_3 VSS rppd w=1u l=14.3u
 XRfb_minus4 fb_minus_3 fb_minus_4 VSS rppd w=1u l=14.3u
@@ -224,24 +230,47 @@ XRfb_minus89 fb_minus_88 fb_minus_89 VSS rppd w=1u l=14.3u
 XRfb_minus90 fb_minus_89 fb_minus_90 VSS rppd w=1u l=14.3u
 XRfb_minus91 fb_minus_90 OUT VSS rppd w=1u l=14.3u
 
+* TAP SWITCHES
+* Wide enough that their channel noise stays small beside the pair's at 300
+XMsw_plus30 plus G30 p30 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsw_plus100 plus G100 p100 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsw_plus300 plus G300 p300 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsw_minus30 minus G30 m30 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsw_minus100 minus G100 m100 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsw_minus300 minus G300 m300 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * OFFSET NULL INTEGRATOR
 XMnull1 null_mirror OUT null_tail VSS sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u ; large for 1 mV sigma
 XMnull2 hold VREF null_tail VSS sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u ; matched to XMnull1
 XMnull3 null_mirror null_mirror VDDA VDDA sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; large for 1 mV sigma
 XMnull4 hold null_mirror VDDA VDDA sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; matched to XMnull3
 XCnull_mirror null_mirror VDDA cap_cmim w=13u l=13u ; 0.25 pF decap to VDDA
-* Ten long units in series take about 1/1000 of the diode current, a 0.6 nA tail, which sets
-* the integrator transconductance near 8 nS and the null loop corner near 10 Hz.
-XMnull_tail1 null_tail small null_tail_1 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnull_tail2 null_tail_1 small null_tail_2 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnull_tail3 null_tail_2 small null_tail_3 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnull_tail4 null_tail_3 small null_tail_4 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnull_tail5 null_tail_4 small null_tail_5 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnull_tail6 null_tail_5 small null_tail_6 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnull_tail7 null_tail_6 small null_tail_7 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnull_tail8 null_tail_7 small null_tail_8 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnull_tail9 null_tail_8 small null_tail_9 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnull_tail10 null_tail_9 small VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Ten long units in series take about 1/1000 of the current in the int_ref diode. The correction
+* acts as the op-amp's own offset, so the loop gain grows with the noise gain (31, 101, 301), and
+* the tail falls with it: 0.6 nA at 30, 0.18 nA at 100 and 62 pA at 300 keep the corner near 10 Hz.
+XMnull_tail1 null_tail int_ref null_tail_1 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail2 null_tail_1 int_ref null_tail_2 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail3 null_tail_2 int_ref null_tail_3 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail4 null_tail_3 int_ref null_tail_4 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail5 null_tail_4 int_ref null_tail_5 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail6 null_tail_5 int_ref null_tail_6 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail7 null_tail_6 int_ref null_tail_7 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail8 null_tail_7 int_ref null_tail_8 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail9 null_tail_8 int_ref null_tail_9 VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnull_tail10 null_tail_9 int_ref VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* TAIL REFERENCE
+* A fixed 0.6 uA shared by diodes switched in with the step: 6, 22.5 and 70.5 of W/L in parallel.
+* The parts run in moderate inversion, so they are larger than the noise gains' ratios, and were
+* set so that the corner stays under 20 Hz at ff_hot.
+XMint int_ref IBIAS VDDA VDDA sg13_hv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; copy of XMsmall
+XMint_a int_ref int_ref VSS VSS sg13_hv_nmos w=12u l=2u ng=3 as=2.72p ad=2.04p ps=17.4u pd=11.4u ; the whole 0.6 uA at 30
+XMint_b int_ref int_ref int_b VSS sg13_hv_nmos w=33u l=2u ng=6 as=6.6p ad=5.61p ps=42.4u pd=35.4u ; in at 100 and 300
+XMint_b100 int_b G100 VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMint_b300 int_b G300 VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMint_c int_ref int_ref int_c VSS sg13_hv_nmos w=96u l=2u ng=16 as=17.8p ad=16.3p ps=115.5u pd=108.4u ; in at 300
+XMint_c300 int_c G300 VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCint int_ref VSS cap_cmim w=26u l=26u ; 1 pF decap to VSS
 * The hold capacitor sits on a replica of the correction stack, not on VDDA. It starts with no
 * charge at power-up, so hold starts on the replica's gate voltage and the loop only has the
 * op-amp's own offset left to remove. The replica follows VDDA, so the trim gate still does.
@@ -251,9 +280,9 @@ XChold hold rep cap_cmim w=28.55u l=28.55u m=64 ; 80 pF, 64 units
 * Ten times the trim's current at its current density, so rep is 50 kOhm. At the replica's own
 * 500 kOhm the hold capacitor saw a resistor in series, and the fast loop's gain levelled off near
 * one above 4 kHz instead of falling.
-XMrep1 rep rep rep_mid VDDA sg13_hv_pmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=24.8u pd=24.8u ; ten copies of XMtrim1
-XMrep2 rep_mid rep VDDA VDDA sg13_hv_pmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=24.8u pd=24.8u ; ten copies of XMtrim2
-XMrep_sink rep small VSS VSS sg13_hv_nmos w=240u l=4u ng=120 as=52.3p ad=52.1p ps=469u pd=468u ; ten copies of XMtrim_sink, 6.25 uA
+XMrep1 rep rep rep_mid VDDA sg13_hv_pmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=24.8u pd=24.8u ; XMtrim1 widened 8.3 times
+XMrep2 rep_mid rep VDDA VDDA sg13_hv_pmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=24.8u pd=24.8u
+XMrep_sink rep small VSS VSS sg13_hv_nmos w=240u l=4u ng=120 as=52.3p ad=52.1p ps=469u pd=468u ; 6 uA, the trim's current density
 XCrep rep VDDA cap_cmim w=26u l=26u ; 1 pF, carries the rail's edges past the replica
 
 * FAST ACQUISITION
@@ -276,11 +305,19 @@ XMbump4 bump_right bump_right VDDA VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p
 XMbump5 bump_mid bump_left VDDA VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; series pair carries I1*I2/(I1+I2)
 XMbump6 bump_out bump_right bump_mid VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMbump7 bump_out bump_out VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMfast null_tail bump_out VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the bump
+* At 300 the fast loop keeps a third of its current, so it crosses over near 6 kHz, well below the
+* preamplifier's own 28 kHz, and still settles the change of step in a few tens of us.
+XMfast null_tail bump_out VSS VSS sg13_hv_nmos w=1.25u l=4u as=0.43p ad=0.43p ps=3.18u pd=3.18u ; 0.6 of the bump
+XMfast_low null_tail bump_out fast_low VSS sg13_hv_nmos w=2.75u l=4u as=0.94p ad=0.94p ps=6.18u pd=6.18u ; with XMfast, twice the bump below 300
+XMfast_low30 fast_low G30 VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfast_low100 fast_low G100 VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CORRECTION
-XMtrim1 plus hold trim VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long and narrow to keep the null loop gain low
-XMtrim2 trim hold VDDA VDDA sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtrim_sink plus small VSS VSS sg13_hv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.2u pd=28.6u ; fixed 0.6 uA, a copy of the diode
+* The correction is a current into the first stage's mirror diode, so it acts exactly as the
+* op-amp's own offset does and reaches OUT with the noise gain. One hold voltage is then right at
+* every step.
+XMtrim1 mirror hold trim VDDA sg13_hv_pmos w=1.2u l=10u as=0.41p ad=0.41p ps=3.08u pd=3.08u ; long to keep the null loop gain low
+XMtrim2 trim hold VDDA VDDA sg13_hv_pmos w=1.2u l=10u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMtrim_sink mirror small VSS VSS sg13_hv_nmos w=30u l=4u ng=15 as=6.6p ad=5.7p ps=42.6u pd=35.7u ; fixed 0.75 uA, 1.25 copies of the diode, about 5 mV of range
 
 .ends preamp

@@ -17,8 +17,16 @@ Lhead head_mid head_out 5m
 Vsense head_out inp 0
 
 * CHANNEL FRONT END
-Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq fast bias
-Xpre vdda 0 inp inn vref out ipre fast preamp
+* GAIN SELECT
+* GAIN[1:0] from the logic, following its rail: code 0 selects 30, 1 selects 100, 2 and 3 select 300.
+.param gain_code=0
+Egain1 gain1 0 vddl 0 {floor(gain_code / 2) > 0 ? 1 : 0}
+Egain0 gain0 0 vddl 0 {gain_code - 2 * floor(gain_code / 2)}
+Xup vddl 0 vdda gain1 gain0 g30 g100 g300 level_up
+
+Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq fast g30 g100 g300 readya irs bias
+Rirs irs 0 10k
+Xpre vdda 0 inp inn vref out ipre fast g30 g100 g300 preamp
 Xcmp vdda 0 out vref ladp ladn icmp acq cmp_out comparator
 Xls vddl 0 cmp_out ils ls_out level_shifter
 .nodeset v(cmp_out)=0
