@@ -38,7 +38,7 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 
 .control
 set num_threads=1
-save out vref xpre.plus xpre.minus start acq fast vdda
+save out vref xpre.hold xpre.rep start acq fast vdda
 tran 0.2u 1.01m 0 2u uic
 
 * The bias must have started and the acquisition ended.
@@ -49,26 +49,27 @@ if vdda[last] < 2.9 | start[last] > 0.1*vdda[last] | acq[last] > 0.1*vdda[last] 
 end
 
 let offset_out = v(out) - v(vref)
-let input_diff = v(xpre.plus) - v(xpre.minus)
+let hold_step = v(xpre.hold) - v(xpre.rep)
 let offset_avg = 1e9
 let diff_avg = 1e9
 meas tran offset_avg avg offset_out from=0.91m to=1.01m > /dev/null
-meas tran diff_avg avg input_diff from=0.91m to=1.01m > /dev/null
+meas tran diff_avg avg hold_step from=0.91m to=1.01m > /dev/null
 if abs(offset_avg) > 1
   echo "error: offset measure failed"
   quit 1
 end
-if abs(diff_avg) > 1
-  echo "error: input difference measure failed"
+if abs(diff_avg) > 3
+  echo "error: hold measure failed"
   quit 1
 end
 
-* The op-amp alone would put 31 times its input difference on OUT. The loop removes that, and
-* the figure gives it referred to the head EMF like offset_mv.
+* The correction acts inside the op-amp's first stage, so the op-amp's own offset no longer shows
+* between its inputs. The hold capacitor's voltage from its replica shows how far the loop moved
+* the trim from its starting point instead.
 let offset_mv = offset_avg*1000/30
-let null_correction_mv = -diff_avg*31000/30
+let null_hold_mv = diff_avg*1000
 echo "offset_mv = $&offset_mv"
-echo "null_correction_mv = $&null_correction_mv"
+echo "null_hold_mv = $&null_hold_mv"
 .endc
 
 .end

@@ -51,8 +51,7 @@ Ishunt 0 out dc 0 ac 0
 save out vref xpre.amp_out vdda acq start
 
 * STEPS
-* Every step is broken at the same point. The fast mode is measured at 30, where it acquires at
-* power-up, and at 300, where it settles a change of step.
+* Every step is broken at the same point.
 foreach code 0 1 2
   alterparam gain_code = $code
   reset
@@ -72,8 +71,6 @@ foreach code 0 1 2
     set pm_name = "phase_margin_300_deg"
     set null_pm_name = "null_loop_phase_margin_300_deg"
     set null_name = "null_loop_crossover_300_hz"
-    set fast_pm_name = "null_loop_fast_phase_margin_300_deg"
-    set fast_name = "null_loop_fast_crossover_300_hz"
   end
 
   * RESISTANCE OF THE BREAK
@@ -166,7 +163,9 @@ foreach code 0 1 2
   echo "$null_name = $&null_loop_crossover_hz"
 
   * FAST MODE
-  if $code = 1
+  * Measured at 30 alone. At 300 the preamplifier's own roll-off near 23 kHz lies within a decade
+  * of the fast crossover and spoils L = G/H - 1, so the gain-change bench shows that mode instead.
+  if $code > 0
     continue
   end
   op

@@ -10,15 +10,15 @@ XCbias IBIAS VDDA cap_cmim w=25.4u l=25.4u m=2 ; 2 pF decap to VDDA, two units
 XCsmall small VSS cap_cmim w=26u l=26u ; 1 pF decap to VSS
 
 * INPUT STAGE
-XM1 mirror minus tail tail sg13_hv_pmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u ; area for offset, near weak inversion
-XM2 stage1 plus tail tail sg13_hv_pmos w=60u l=1.5u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u ; matched to XM1
+XM1 mirror minus tail tail sg13_hv_pmos w=120u l=1.5u ng=6 as=28.8p ad=22.8p ps=148.9u pd=128.3u ; area for offset and flicker noise, weak inversion
+XM2 stage1 plus tail tail sg13_hv_pmos w=120u l=1.5u ng=6 as=28.8p ad=22.8p ps=148.9u pd=128.3u ; matched to XM1
 XM3 mirror mirror VSS VSS sg13_hv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; long for matching
 XM4 stage1 mirror VSS VSS sg13_hv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; matched to XM3
 
 * SECOND STAGE
 XM6 amp_out stage1 VSS VSS sg13_hv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u ; four times XM3 for zero systematic offset
 XRzero stage1 miller VSS rppd w=1u l=14.3u ; moves the right-half-plane zero
-XCmiller miller amp_out cap_cmim w=21u l=21u m=2 ; 1.35 pF, two units, bottom plate on the driven node; sized for 20 kHz at 300 at ss_hot
+XCmiller miller amp_out cap_cmim w=23.6u l=23.6u m=2 ; 1.7 pF, two units, bottom plate on the driven node
 XCoutput amp_out VSS cap_cmim w=25.4u l=25.4u m=2 ; 2 pF, two units, absorbs the VDDA edges coupled through XMload
 XRout amp_out OUT VSS rppd w=1u l=1u ; break point of the stability testbench
 
@@ -265,11 +265,13 @@ XMnull_tail10 null_tail_9 int_ref VSS VSS sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0
 * set so that the corner stays under 20 Hz at ff_hot.
 XMint int_ref IBIAS VDDA VDDA sg13_hv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; copy of XMsmall
 XMint_a int_ref int_ref VSS VSS sg13_hv_nmos w=12u l=2u ng=3 as=2.72p ad=2.04p ps=17.4u pd=11.4u ; the whole 0.6 uA at 30
-XMint_b int_ref int_ref int_b VSS sg13_hv_nmos w=33u l=2u ng=6 as=6.6p ad=5.61p ps=42.4u pd=35.4u ; in at 100 and 300
-XMint_b100 int_b G100 VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMint_b300 int_b G300 VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMint_c int_ref int_ref int_c VSS sg13_hv_nmos w=96u l=2u ng=16 as=17.8p ad=16.3p ps=115.5u pd=108.4u ; in at 300
-XMint_c300 int_c G300 VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The switches sit on the drain side, so a diode left out still holds its drain at VSS and no
+* node floats; floating sources stopped the operating point at ff_hot.
+XMint_b int_b int_ref VSS VSS sg13_hv_nmos w=33u l=2u ng=6 as=6.6p ad=5.61p ps=42.4u pd=35.4u ; in at 100 and 300
+XMint_b100 int_ref G100 int_b VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMint_b300 int_ref G300 int_b VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMint_c int_c int_ref VSS VSS sg13_hv_nmos w=96u l=2u ng=16 as=17.8p ad=16.3p ps=115.5u pd=108.4u ; in at 300
+XMint_c300 int_ref G300 int_c VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCint int_ref VSS cap_cmim w=26u l=26u ; 1 pF decap to VSS
 * The hold capacitor sits on a replica of the correction stack, not on VDDA. It starts with no
 * charge at power-up, so hold starts on the replica's gate voltage and the loop only has the
@@ -280,7 +282,7 @@ XChold hold rep cap_cmim w=28.55u l=28.55u m=64 ; 80 pF, 64 units
 * Ten times the trim's current at its current density, so rep is 50 kOhm. At the replica's own
 * 500 kOhm the hold capacitor saw a resistor in series, and the fast loop's gain levelled off near
 * one above 4 kHz instead of falling.
-XMrep1 rep rep rep_mid VDDA sg13_hv_pmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=24.8u pd=24.8u ; XMtrim1 widened 8.3 times
+XMrep1 rep rep rep_mid VDDA sg13_hv_pmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=24.8u pd=24.8u ; XMtrim1 widened 6.7 times
 XMrep2 rep_mid rep VDDA VDDA sg13_hv_pmos w=10u l=10u ng=10 as=3.4p ad=3.4p ps=24.8u pd=24.8u
 XMrep_sink rep small VSS VSS sg13_hv_nmos w=240u l=4u ng=120 as=52.3p ad=52.1p ps=469u pd=468u ; 6 uA, the trim's current density
 XCrep rep VDDA cap_cmim w=26u l=26u ; 1 pF, carries the rail's edges past the replica
@@ -308,16 +310,17 @@ XMbump7 bump_out bump_out VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.
 * At 300 the fast loop keeps a third of its current, so it crosses over near 6 kHz, well below the
 * preamplifier's own 28 kHz, and still settles the change of step in a few tens of us.
 XMfast null_tail bump_out VSS VSS sg13_hv_nmos w=1.25u l=4u as=0.43p ad=0.43p ps=3.18u pd=3.18u ; 0.6 of the bump
-XMfast_low null_tail bump_out fast_low VSS sg13_hv_nmos w=2.75u l=4u as=0.94p ad=0.94p ps=6.18u pd=6.18u ; with XMfast, twice the bump below 300
-XMfast_low30 fast_low G30 VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMfast_low100 fast_low G100 VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfast_low null_tail fast_gate VSS VSS sg13_hv_nmos w=2.75u l=4u as=0.94p ad=0.94p ps=6.18u pd=6.18u ; with XMfast, twice the bump below 300
+XMfast_pass30 fast_gate G30 bump_out VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfast_pass100 fast_gate G100 bump_out VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfast_off300 fast_gate G300 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CORRECTION
 * The correction is a current into the first stage's mirror diode, so it acts exactly as the
 * op-amp's own offset does and reaches OUT with the noise gain. One hold voltage is then right at
 * every step.
-XMtrim1 mirror hold trim VDDA sg13_hv_pmos w=1.2u l=10u as=0.41p ad=0.41p ps=3.08u pd=3.08u ; long to keep the null loop gain low
-XMtrim2 trim hold VDDA VDDA sg13_hv_pmos w=1.2u l=10u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XMtrim_sink mirror small VSS VSS sg13_hv_nmos w=30u l=4u ng=15 as=6.6p ad=5.7p ps=42.6u pd=35.7u ; fixed 0.75 uA, 1.25 copies of the diode, about 5 mV of range
+XMtrim1 mirror hold trim VDDA sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; long to keep the null loop gain low
+XMtrim2 trim hold VDDA VDDA sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMtrim_sink mirror small VSS VSS sg13_hv_nmos w=36u l=4u ng=18 as=7.74p ad=6.84p ps=49.8u pd=42.9u ; fixed 0.9 uA, 1.5 copies of the diode, about 5 mV of range
 
 .ends preamp
