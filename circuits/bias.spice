@@ -77,17 +77,69 @@ XMNAQ3 NAQ2 NG VSS VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XCAQ TACQ VSS cap_cmim w=36.5u l=36.5u                                                        ; 2 pF
 XMNAI1 ACQB TACQ VSS VSS sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; long, TACQ passes slowly
 XMPAI1 ACQB TACQ VDDA VDDA sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNAI2 ACQ ACQB VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPAI2 ACQ ACQB VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* CHANGE HOLD
+* Every change of step raises exactly one select. Its timer is held at the rail while the select
+* is low and discharged by about 13 nA from NG once it rises, so its detector holds the comparator
+* from the rising edge until the timer passes the detector's threshold. A select at DC leaves its
+* timer at the rail (select low) or at ground (select high), and no operating point has the hold
+* asserted.
+XMPH30 TSTEP30 G30 VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH30A TSTEP30 NG NH30A VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; two in series, 1/600 of XMNREF
+XMNH30B NH30A NG NH30B VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH30S NH30B G30 VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCH30 TSTEP30 VSS cap_cmim w=16u l=16u                                                         ; 0.4 pF
+XMPH100 TSTEP100 G100 VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH100A TSTEP100 NG NH100A VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH100B NH100A NG NH100B VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH100S NH100B G100 VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCH100 TSTEP100 VSS cap_cmim w=16u l=16u
+XMPH300 TSTEP300 G300 VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH300A TSTEP300 NG NH300A VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH300B NH300A NG NH300B VSS sg13_hv_nmos w=1u l=30u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH300S NH300B G300 VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCH300 TSTEP300 VSS cap_cmim w=16u l=16u
+
+* CHANGE DETECTORS
+* HOLDxB is NAND(Gx, TSTEPx). The timer's inputs are long, because TSTEPx passes slowly.
+XMPD30T HOLD30B TSTEP30 VDDA VDDA sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD30G HOLD30B G30 VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMND30T HOLD30B TSTEP30 ND30 VSS sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMND30G ND30 G30 VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD100T HOLD100B TSTEP100 VDDA VDDA sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD100G HOLD100B G100 VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMND100T HOLD100B TSTEP100 ND100 VSS sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMND100G ND100 G100 VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD300T HOLD300B TSTEP300 VDDA VDDA sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD300G HOLD300B G300 VDDA VDDA sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMND300T HOLD300B TSTEP300 ND300 VSS sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMND300G ND300 G300 VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* COMBINED HOLD
+* ACQ = NAND(ACQB, HOLD30B, HOLD100B, HOLD300B), the acquisition timer or any change hold
+XMNA1 ACQ ACQB NA1 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNA2 NA1 HOLD30B NA2 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNA3 NA2 HOLD100B NA3 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNA4 NA3 HOLD300B VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPA1 ACQ ACQB VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPA2 ACQ HOLD30B VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPA3 ACQ HOLD100B VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPA4 ACQ HOLD300B VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FAST MODE
-* FAST is ACQ once START has fallen. TACQ can only be high while START is, so no operating point
-* has FAST high. With the null loop's fast mode reachable from a DC solution, ngspice's gmin
-* stepping failed on most mismatch samples of the whole channel.
+* FAST is the acquisition timer once START has fallen, or the hold after a change to 300. TACQ
+* can only be high while START is, and a select at DC clears its hold, so no operating point has
+* FAST high. With the null loop's fast mode reachable from a DC solution, ngspice's gmin stepping
+* failed on most mismatch samples of the whole channel.
+* The null loop holds the integrator's own offset (about 0.8 mV sigma) at OUT at every step, so a
+* change from 30 to 300 leaves OUT off by 301/31 - 1 times it, and the fast mode removes that
+* within the hold. A change down leaves less than one offset and needs no fast mode.
 XMNF1 FAST START VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNF2 FAST ACQB VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNF2 FAST ACQB NF2 VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNF3 NF2 HOLD300B VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPF1 PFAST START VDDA VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPF2 FAST ACQB PFAST VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPF3 FAST HOLD300B PFAST VDDA sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * READY
 XMNRY READYA ACQ VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -138,5 +190,11 @@ CWACQ ACQ VSS 20f
 CWFAST FAST VSS 20f
 CWREADYA READYA VSS 10f
 CWIRS IRS VSS 20f
+CWTSTEP30 TSTEP30 VSS 10f
+CWTSTEP100 TSTEP100 VSS 10f
+CWTSTEP300 TSTEP300 VSS 10f
+CWHOLD30B HOLD30B VSS 10f
+CWHOLD100B HOLD100B VSS 10f
+CWHOLD300B HOLD300B VSS 10f
 
 .ends bias

@@ -244,7 +244,6 @@ XMnull1 null_mirror OUT null_tail VSS sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=
 XMnull2 hold VREF null_tail VSS sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u ; matched to XMnull1
 XMnull3 null_mirror null_mirror VDDA VDDA sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; large for 1 mV sigma
 XMnull4 hold null_mirror VDDA VDDA sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u ; matched to XMnull3
-XCnull_mirror null_mirror VDDA cap_cmim w=13u l=13u ; 0.25 pF decap to VDDA
 * Ten long units in series take about 1/1000 of the current in the int_ref diode. The correction
 * acts as the op-amp's own offset, so the loop gain grows with the noise gain (31, 101, 301), and
 * the tail falls with it: 0.6 nA at 30, 0.18 nA at 100 and 62 pA at 300 keep the corner near 10 Hz.
@@ -277,6 +276,10 @@ XCint int_ref VSS cap_cmim w=26u l=26u ; 1 pF decap to VSS
 * charge at power-up, so hold starts on the replica's gate voltage and the loop only has the
 * op-amp's own offset left to remove. The replica follows VDDA, so the trim gate still does.
 XChold hold rep cap_cmim w=28.55u l=28.55u m=64 ; 80 pF, 64 units
+* When the fast current stops, the integrator mirror's diode rises by about 0.25 V and passes its
+* gate charge into the hold node, which leaves OUT about 5 mV low at 300. FAST's fall through this
+* capacitor takes back about the same charge.
+XCcomp hold FAST cap_cmim w=4.2u l=4.2u ; 27 fF
 
 * HOLD REFERENCE
 * Ten times the trim's current at its current density, so rep is 50 kOhm. At the replica's own

@@ -87,11 +87,22 @@ proc mos {name type w l nf x yb d gate s {stack 0}} {
         }
         set bar [expr {$type eq "sg13_hv_nmos" ? $y + $w / 2.0 + 0.22 : $y - $w / 2.0 - 0.22}]
         set side [expr {$type eq "sg13_hv_nmos" ? 1 : -1}]
-        for {set k 0} {$k < $nf} {incr k} { cut via2 [expr {[terminal $x $l $nf $k] + [pitch $l] / 2.0}] $bar }
-        set lo [expr {[terminal $x $l $nf 0] + 0.19}]
-        set hi [expr {[terminal $x $l $nf $nf] - 0.19}]
+        for {set k 0} {$k < $nf} {incr k} {
+            set cx [expr {[terminal $x $l $nf $k] + [pitch $l] / 2.0}]
+            cut via2 $cx $bar
+            # the gate contacts of short fingers get too little Metal2 from the generator (M2.d),
+            # so it is lengthened away from the fingers
+            if {$l < 1.0} {
+                foreach face {1 -1} {
+                    rect m2 [expr {$cx - 0.14}] [expr {$y + $face * ($w / 2.0 + 0.075)}] [expr {$cx + 0.14}] [expr {$y + $face * ($w / 2.0 + 0.62)}]
+                }
+            }
+        }
+        # a lone short finger's gate strap is kept to the Metal3 area rule (M3.d)
+        set lo [expr {min([terminal $x $l $nf 0] + 0.19, $x - 0.3)}]
+        set hi [expr {max([terminal $x $l $nf $nf] - 0.19, $x + 0.3)}]
         rect m3 $lo [expr {$bar - $side * 0.105}] $hi [expr {$bar + $side * 0.18}]
-        pin $gate m3 [expr {$lo + 0.15}] [expr {$hi - 0.15}] [expr {$bar + $side * 0.04}]
+        if {$gate ne ""} { pin $gate m3 [expr {$lo + 0.15}] [expr {$hi - 0.15}] [expr {$bar + $side * 0.04}] }
         return
     }
     # Narrow fingers get no Metal2 from the generator, whose small pieces would break the area
@@ -208,11 +219,12 @@ set center 156.0
 
 # Channel tracks from the bottom. Quiet and noisy nets are kept apart by supply tracks.
 set tracklist {
-    VSS 1.2 OUT 0.3 amp_out 0.3 FAST 0.3 VDDA 1.2
-    IBIAS 0.3 tail 0.3 mirror 0.3 miller 0.3 small 0.3 null_mirror 0.3 null_tail 0.3 rep 0.3
-    rep_mid 0.3 snubber 0.3 VREF 0.3 INP 0.3 INN 0.3 bump_left 0.3 bump_right 0.3 bump_tail 0.3
-    fade 0.3 bump_mid 0.3 bump_out 0.3 trim 0.3
-    VSS_shield 0.6 stage1 0.3 plus 0.3 minus 0.3 hold 0.3 VDDA_shield 1.2
+    VSS 1.2 OUT 0.3 amp_out 0.3 FAST 0.3 G30 0.3 G100 0.3 G300 0.3 VDDA 1.2
+    IBIAS 0.3 tail 0.3 mirror 0.3 miller 0.3 small 0.3 int_ref 0.3 int_b 0.3 int_c 0.3
+    null_mirror 0.3 null_tail 0.3 fast_gate 0.3 rep 0.3 rep_mid 0.3 snubber 0.3 VREF 0.3 INP 0.3
+    INN 0.3 bump_left 0.3 bump_right 0.3 bump_tail 0.3 fade 0.3 bump_mid 0.3 bump_out 0.3 trim 0.3
+    VSS_shield 0.6 stage1 0.3 plus 0.3 minus 0.3 hold 0.3 p30 0.3 p100 0.3 p300 0.3 m30 0.3
+    m100 0.3 m300 0.3 VDDA_shield 1.2
 }
 set channelbottom 125.0
 set y [expr {$channelbottom + 4.0}]
@@ -227,26 +239,28 @@ set rowN1 [expr {$channelbottom - 11.5}]
 set rowN2 [expr {$rowN1 - 9.5}]
 set rowN3 [expr {$rowN2 - 9.5}]
 set rowN4 [expr {$rowN3 - 9.5}]
+set rowN5 [expr {$rowN4 - 9.5}]
 
-lassign [pack 26.0 3.0 {16 6 10 1 10 1 4 1 4 1 8 2 8 2 8 8}] xnull xb1 xb2 xb7 xfast x3 x4 x6
+lassign [pack 26.0 3.0 {16 6 10 1 10 1 4 1 4 1 4 1 8 2 8 2 8 8}] xnull xb1 xb2 xb7 xfast xfl x3 x4 x6
 pair xmnull sg13_hv_nmos 8 16 DABBAD $xnull $rowN1 null_tail null_mirror hold OUT VREF
 mos xmbump1 sg13_hv_nmos 2 10 1 $xb1 $rowN1 bump_left OUT bump_tail
 mos xmbump2 sg13_hv_nmos 2 10 1 $xb2 $rowN1 bump_right VREF bump_tail
 mos xmbump7 sg13_hv_nmos 2 4 1 $xb7 $rowN1 bump_out bump_out VSS
-mos xmfast sg13_hv_nmos 4 4 1 $xfast $rowN1 null_tail bump_out VSS
+mos xmfast sg13_hv_nmos 1.25 4 1 $xfast $rowN1 null_tail bump_out VSS
+mos xmfast_low sg13_hv_nmos 2.75 4 1 $xfl $rowN1 null_tail fast_gate VSS
 mos xm3 sg13_hv_nmos 4 8 2 $x3 $rowN1 mirror mirror VSS
 mos xm4 sg13_hv_nmos 4 8 2 $x4 $rowN1 stage1 mirror VSS
 mos xm6 sg13_hv_nmos 4 8 8 $x6 $rowN1 amp_out stage1 VSS
-rail VSS 24.0 288.0 $rowN1 [list 24.8 [expr {$xb1 - 7.3}] [expr {$x6 - 35.6}] 287.2]
+rail VSS 24.0 296.6 $rowN1 [list 24.8 [expr {$xb1 - 7.3}] [expr {$x6 - 35.6}] 295.8]
 
-lassign [pack 28.0 3.0 {4 12 4 12 4 8 8 10 1 1 8 1}] xsd xts xbt xnt xfp xfd
+lassign [pack 22.0 3.0 {4 12 4 18 4 8 1 1 8 1 8 10}] xsd xts xbt xfp xfd xnt
 mos xmsmall_diode sg13_hv_nmos 2 4 12 $xsd $rowN2 small small VSS
-mos xmtrim_sink sg13_hv_nmos 2 4 12 $xts $rowN2 plus small VSS
+mos xmtrim_sink sg13_hv_nmos 2 4 18 $xts $rowN2 mirror small VSS
 mos xmbump_tail sg13_hv_nmos 2 4 8 $xbt $rowN2 bump_tail fade VSS
-mos xmnull_tail sg13_hv_nmos 0.5 8 10 $xnt $rowN2 null_tail small VSS 1
+mos xmnull_tail sg13_hv_nmos 0.5 8 10 $xnt $rowN2 null_tail int_ref VSS 1
 mos xmfade_pass sg13_hv_nmos 1 1 1 $xfp $rowN2 fade FAST small
 mos xmfade_down sg13_hv_nmos 0.5 8 1 $xfd $rowN2 fade small VSS
-rail VSS 26.0 288.0 $rowN2 [list 26.8 [expr {$xts - 28.4}] [expr {$xnt - 44.0}] 287.2]
+rail VSS 20.0 307.2 $rowN2 [list 20.8 [expr {$xts - 41.5}] [expr {$xfp - 2.9}] 306.4]
 
 # The mirror of ten trim copies is split in four rows of 30 fingers
 lassign [pack 22.0 3.0 {4 30 4 30}] xr1 xr2
@@ -256,6 +270,19 @@ rail VSS 20.0 292.0 $rowN3 [list 20.8 [expr {$xr2 - 67.8}] 291.2]
 mos xmrep_sink3 sg13_hv_nmos 2 4 30 $xr1 $rowN4 rep small VSS
 mos xmrep_sink4 sg13_hv_nmos 2 4 30 $xr2 $rowN4 rep small VSS
 rail VSS 20.0 292.0 $rowN4 [list 20.8 [expr {$xr2 - 67.8}] 291.2]
+
+# Tail reference diodes and the switches of the steps
+lassign [pack 22.0 3.0 {2 3 0.5 1 0.5 1 0.5 1 0.5 1 0.5 1 0.5 1 2 6 2 16}] xia xib100 xib300 xic300 xfp30 xfp100 xfo300 xib xic
+mos xmint_a sg13_hv_nmos 4 2 3 $xia $rowN5 int_ref int_ref VSS
+mos xmint_b sg13_hv_nmos 5.5 2 6 $xib $rowN5 int_b int_ref VSS
+mos xmint_b100 sg13_hv_nmos 4 0.5 1 $xib100 $rowN5 int_ref G100 int_b
+mos xmint_b300 sg13_hv_nmos 4 0.5 1 $xib300 $rowN5 int_ref G300 int_b
+mos xmint_c300 sg13_hv_nmos 4 0.5 1 $xic300 $rowN5 int_ref G300 int_c
+mos xmfast_pass30 sg13_hv_nmos 1 0.5 1 $xfp30 $rowN5 fast_gate G30 bump_out
+mos xmfast_pass100 sg13_hv_nmos 1 0.5 1 $xfp100 $rowN5 fast_gate G100 bump_out
+mos xmfast_off300 sg13_hv_nmos 1 0.5 1 $xfo300 $rowN5 fast_gate G300 VSS
+mos xmint_c sg13_hv_nmos 6 2 16 $xic $rowN5 int_c int_ref VSS
+rail VSS 20.0 [expr {$xic + 22.2}] $rowN5 [list 20.8 [expr {$xib - 9.2}] [expr {$xic + 21.4}]]
 
 # PMOS ROWS
 set rowP2 [expr {$channeltop - 2.0}]
@@ -268,12 +295,12 @@ rail VDDA 48.0 264.0 $rowP2 [list 48.8 [expr {$xrep2 - 54.0}] 263.2]
 
 set xpair $center
 lassign [pack 56.7 3.0 {10 1 10 1 10 1 10 1 2 1 2 1 2 1 2 1}] xn3 xn4 xt2 xt1 xb3 xb4 xb5 xb6
-lassign [pack 173.75 3.0 {2 8 2 4 2 1 2 16}] xtail xbias xsmall xload
-pair xm12 sg13_hv_pmos 10 1.5 DABBAABBAABBAD $xpair $rowP1 tail mirror stage1 minus plus
+lassign [pack 173.75 3.0 {2 8 2 4 2 1 2 1 2 16}] xtail xbias xsmall xint xload
+pair xm12 sg13_hv_pmos 20 1.5 DABBAABBAABBAD $xpair $rowP1 tail mirror stage1 minus plus
 mos xmnull3 sg13_hv_pmos 10 10 1 $xn3 $rowP1 null_mirror null_mirror VDDA
 mos xmnull4 sg13_hv_pmos 10 10 1 $xn4 $rowP1 hold null_mirror VDDA
-mos xmtrim2 sg13_hv_pmos 1 10 1 $xt2 $rowP1 trim hold VDDA
-mos xmtrim1 sg13_hv_pmos 1 10 1 $xt1 $rowP1 plus hold trim
+mos xmtrim2 sg13_hv_pmos 1.5 10 1 $xt2 $rowP1 trim hold VDDA
+mos xmtrim1 sg13_hv_pmos 1.5 10 1 $xt1 $rowP1 mirror hold trim
 mos xmbump3 sg13_hv_pmos 8 2 1 $xb3 $rowP1 bump_left bump_left VDDA
 mos xmbump4 sg13_hv_pmos 8 2 1 $xb4 $rowP1 bump_right bump_right VDDA
 mos xmbump5 sg13_hv_pmos 8 2 1 $xb5 $rowP1 bump_mid bump_left VDDA
@@ -281,19 +308,45 @@ mos xmbump6 sg13_hv_pmos 8 2 1 $xb6 $rowP1 bump_out bump_right bump_mid
 mos xmtail sg13_hv_pmos 6 2 8 $xtail $rowP1 tail IBIAS VDDA
 mos xmbias sg13_hv_pmos 6 2 4 $xbias $rowP1 IBIAS IBIAS VDDA
 mos xmsmall sg13_hv_pmos 1.5 2 1 $xsmall $rowP1 small IBIAS VDDA
+mos xmint sg13_hv_pmos 1.5 2 1 $xint $rowP1 int_ref IBIAS VDDA
 mos xmload sg13_hv_pmos 6 2 16 $xload $rowP1 amp_out IBIAS VDDA
 set pairhalf [halfwidth 1.5 14]
 rail VDDA 55.5 [expr {$xpair - $pairhalf - 1.0}] $rowP1 [list 56.3]
-rail VDDA [expr {$xpair + $pairhalf + 1.0}] 258.0 $rowP1 [list 257.2]
+rail VDDA [expr {$xpair + $pairhalf + 1.0}] 264.6 $rowP1 [list 263.8]
 # the pair's own well is tail
 rail tail [expr {$xpair - 6.0}] [expr {$xpair + 6.0}] $rowP1 [list [expr {$xpair - 5.4}] [expr {$xpair + 5.4}]]
 
+# TAP SWITCHES
+# Three pairs left of the PMOS rows, just above the channel's quiet tracks. The channel straps of
+# a switch are led out on one side and its gate strap on the other, towards its twin, so that the
+# select's column keeps 2.4 um from the quiet ones.
+proc tapswitch {name x yb drain gate source side} {
+    mos $name sg13_hv_nmos 4 0.5 1 $x $yb "" "" ""
+    set y [expr {$yb + 2.67}]
+    set far [expr {$x + $side * 3.0}]
+    foreach {net ys} [list $drain [expr {$y - 1.765}] $source [expr {$y + 1.755}]] {
+        rect m3 [expr {min($x, $far)}] [expr {$ys - 0.135}] [expr {max($x, $far)}] [expr {$ys + 0.135}]
+        pin $net m3 [expr {min($x + $side * 1.2, $far - $side * 0.15)}] [expr {max($x + $side * 1.2, $far - $side * 0.15)}] $ys
+    }
+    set bar [expr {$y + 2.22}]
+    set end [expr {$x - $side * 2.3}]
+    rect m3 [expr {min($x, $end)}] [expr {$bar - 0.105}] [expr {max($x, $end)}] [expr {$bar + 0.18}]
+    pin $gate m3 [expr {min($x - $side * 1.5, $end + $side * 0.15)}] [expr {max($x - $side * 1.5, $end + $side * 0.15)}] [expr {$bar + 0.04}]
+}
+tapswitch xmsw_plus30 6.0 $rowP2 plus G30 p30 -1
+tapswitch xmsw_minus30 11.06 $rowP2 minus G30 m30 1
+tapswitch xmsw_plus100 17.36 $rowP2 plus G100 p100 -1
+tapswitch xmsw_minus100 22.42 $rowP2 minus G100 m100 1
+tapswitch xmsw_plus300 28.72 $rowP2 plus G300 p300 -1
+tapswitch xmsw_minus300 33.78 $rowP2 minus G300 m300 1
+rail VSS 3.0 36.0 $rowP2 [list 3.8 20.0 35.2]
+
 # GAIN RESISTORS
 # Two rows of 96 rppd units. Columns alternate plus side (A) and minus side (B) with one dummy at
-# each end. Each side runs from the middle of the upper row to its right end, back along the
-# lower row and forward along the upper row from its left end, so the three input units sit in
-# the middle of the 94 units of that side.
-set rowR2 [expr {$rowP1 + 11.34 + 5.0 + 7.6}]
+# each end, and units 22 and 23 of both sides are dummies too, which keeps the pattern of the
+# array. Each side runs from unit 24 of the upper row to its right end, back along the lower row
+# and forward along the upper row from its left end to unit 21.
+set rowR2 [expr {$rowP1 + 21.34 + 5.0 + 7.6}]
 set rowR1 [expr {$rowR2 + 18.55}]
 set unitpitch 1.48
 foreach row {1 2} {
@@ -305,9 +358,9 @@ proc unit {side k} {
 }
 # pad faces: +1 top, -1 bottom; A joins on Metal1, B on Metal2 one track further out
 proc link {side row k1 k2 face} {
-    set pad [expr {[set ::rowR$row] + $face * 7.39}]
-    set x1 [unit $side $k1]
-    set x2 [unit $side $k2]
+    bridge $side [expr {[set ::rowR$row] + $face * 7.39}] [unit $side $k1] [unit $side $k2] $face
+}
+proc bridge {side pad x1 x2 face} {
     if {$side eq "A"} {
         set track [expr {$pad + $face * 0.6}]
         set layer m1
@@ -320,7 +373,7 @@ proc link {side row k1 k2 face} {
 }
 # order of one side's units as {row k}
 set path {}
-for {set k 22} {$k <= 46} {incr k} { lappend path [list 1 $k] }
+for {set k 24} {$k <= 46} {incr k} { lappend path [list 1 $k] }
 for {set k 46} {$k >= 0} {incr k -1} { lappend path [list 2 $k] }
 for {set k 0} {$k <= 21} {incr k} { lappend path [list 1 $k] }
 foreach side {A B} {
@@ -351,21 +404,54 @@ foreach side {A B} {
         set previous $unit
     }
 }
-pin INP pad [unit A 22] [unit A 22] [expr {$rowR1 + 7.39}] 1
-pin INN pad [unit B 22] [unit B 22] [expr {$rowR1 + 7.39}] 1
-pin plus pad [unit A 24] [unit A 24] [expr {$rowR1 - 7.39}] -1
-pin minus pad [unit B 24] [unit B 24] [expr {$rowR1 - 7.39}] -1
+pin p30 pad [unit A 25] [unit A 25] [expr {$rowR1 - 7.39}] -1
+pin m30 pad [unit B 25] [unit B 25] [expr {$rowR1 - 7.39}] -1
 pin VREF pad [unit A 21] [unit A 21] [expr {$rowR1 - 7.39}] -1
 pin OUT pad [unit B 21] [unit B 21] [expr {$rowR1 - 7.39}] -1
 # dummies shorted to VSS
-foreach row {1 2} {
-    foreach column {0 95} {
-        set x [expr {$center + ($column - 47.5) * $unitpitch}]
-        set yc [set rowR$row]
-        rect m1 [expr {$x - 0.3}] [expr {$yc - 7.5}] [expr {$x + 0.3}] [expr {$yc + 7.5}]
-        pin VSS pad $x $x [expr {$yc - 7.39}] -1
-    }
+foreach {row column} {1 0 1 95 2 0 2 95 1 45 1 46 1 47 1 48} {
+    set x [expr {$center + ($column - 47.5) * $unitpitch}]
+    set yc [set rowR$row]
+    rect m1 [expr {$x - 0.3}] [expr {$yc - 7.5}] [expr {$x + 0.3}] [expr {$yc + 7.5}]
+    pin VSS pad $x $x [expr {$yc - 7.39}] -1
 }
+
+# INPUT PIECES
+# Each step's two pieces are one generator row over the array's input end. The 30 row drops onto
+# units A24 and B24, its top is level with the 100 row's and the 100 row's bottom with the 300
+# row's, so each tap is one link. Dummies close the group at both ends.
+proc piece {name x bottom l nx} {
+    set y [expr {$bottom + $l / 2.0 + 0.61}]
+    place rppd $name $x $y w 1.0 l $l nx $nx bar 0 guard 0
+    return [list [expr {$y - $l / 2.0 - 0.24}] [expr {$y + $l / 2.0 + 0.24}]]
+}
+# the pieces' columns fall half a pitch off the array's pins or over units that have none
+set x30 [unit A 24]
+set x100 [expr {$x30 + 2.5 * $unitpitch}]
+set x300 [expr {$x100 + 5.5 * $unitpitch}]
+set bottom30 [expr {$rowR1 + 10.0}]
+set bottom100 [expr {$bottom30 + 15.79 - 8.74}]
+lassign [piece xrpiece30 $x30 $bottom30 15.79 3] low30 high30
+lassign [piece xrpiece100 [expr {$x100 + $unitpitch / 2.0}] $bottom100 8.74 2] low100 high100
+lassign [piece xrpiece300 [expr {$x300 + $unitpitch}] $bottom100 3.8 3] low300 high300
+foreach {side layer dx} {A m1 0 B m2 1.48} {
+    set x [expr {$x30 + $dx}]
+    rect $layer [expr {$x - 0.15}] [expr {$rowR1 + 7.39}] [expr {$x + 0.15}] $low30
+    bridge $side $high30 $x [expr {$x100 + $dx}] 1
+    bridge $side $low100 [expr {$x100 + $dx}] [expr {$x300 + $dx}] -1
+}
+pin p100 pad $x30 $x30 $high30 1
+pin m100 pad [expr {$x30 + $unitpitch}] [expr {$x30 + $unitpitch}] $high30 1
+pin p300 pad $x100 $x100 $low100 -1
+pin m300 pad [expr {$x100 + $unitpitch}] [expr {$x100 + $unitpitch}] $low100 -1
+pin INP pad $x300 $x300 $high300 1
+pin INN pad [expr {$x300 + $unitpitch}] [expr {$x300 + $unitpitch}] $high300 1
+# the left dummy is tied down to unit 23 of side B, the right one has a column of its own
+set x [expr {$x30 - $unitpitch}]
+rect m1 [expr {$x - 0.3}] [expr {$rowR1 + 7.0}] [expr {$x + 0.3}] [expr {$high30 + 0.11}]
+set x [expr {$x300 + 2 * $unitpitch}]
+rect m1 [expr {$x - 0.3}] [expr {$low300 - 0.11}] [expr {$x + 0.3}] [expr {$high300 + 0.11}]
+pin VSS pad $x $x $low300 -1
 
 # SNUBBER AND SINGLE RESISTORS
 set rowS [expr {$rowR1 + 20.0}]
@@ -400,8 +486,8 @@ single xrout 290.0 $rowR2 1.0 amp_out OUT
 # channel side aligned. Plates of one capacitor are joined on Metal5 and TopMetal1.
 set edgeA [expr {$channeltop - 0.5}]
 set edgeB [expr {$channelbottom + 0.5}]
-proc cap {name size i row} {
-    set x [column $i]
+proc cap {name size i row} { return [capat $name $size [column $i] $row] }
+proc capat {name size x row} {
     set half [expr {$size / 2.0 + 0.6}]
     set y [expr {$row eq "A" ? $::edgeA + $half : $::edgeB - $half}]
     place cap_cmim $name $x $y w $size l $size
@@ -469,17 +555,24 @@ set b1 [cap xcbias1 25.4 4 B]
 set b2 [cap xcbias2 25.4 5 B]
 capjoin $b1 $b2
 capterminals $b1 B IBIAS VDDA
-capterminals [cap xcsmall 26 6 B] B small VSS
-capterminals [cap xcrep 26 7 B] B rep VDDA
-capterminals [cap xcnull_mirror 13 8 B] B null_mirror VDDA
-capterminals [cap xcfade 18 9 B] B fade VSS
+# single units from XCbias out to the block's edge at equal gaps, which leaves room for XCint
+set singles {xcsmall 26 small VSS xcint 26 int_ref VSS xcrep 26 rep VDDA xcnull_mirror 13 null_mirror VDDA xcfade 18 fade VSS}
+set left [expr {[column 5] + 25.4 / 2.0 + 0.6}]
+set room [expr {$blockwidth - 1.6 - $left}]
+foreach {name size top bottom} $singles { set room [expr {$room - $size - 1.2}] }
+set space [expr {$room / 5.0}]
+foreach {name size top bottom} $singles {
+    set x [expr {$left + $space + $size / 2.0 + 0.6}]
+    capterminals [capat $name $size $x B] B $top $bottom
+    set left [expr {$x + $size / 2.0 + 0.6}]
+}
 
 # WIRING
 # Columns are taken narrowest pin first, at least 0.6 um apart, and 2.4 um apart between a
 # quiet net and a noisy one.
 proc kind {net} {
-    if {$net in {plus minus hold stage1}} { return quiet }
-    if {$net in {OUT amp_out FAST}} { return noisy }
+    if {$net in {plus minus hold stage1 p30 p100 p300 m30 m100 m300}} { return quiet }
+    if {$net in {OUT amp_out FAST G30 G100 G300}} { return noisy }
     return any
 }
 set columns {}
@@ -537,7 +630,7 @@ foreach entry $order {
 }
 
 # TRACKS AND PORTS
-set ports {VSS left VDDA right INP left INN left VREF left IBIAS left FAST left OUT right}
+set ports {VSS left VDDA right INP left INN left VREF left IBIAS left FAST left G30 left G100 left G300 left OUT right}
 foreach {net width} $tracklist {
     set name [string map {_shield ""} $net]
     set xs {}

@@ -31,6 +31,15 @@ Failures met while building the channel, each with its cause and the fix that we
 - **A 10 mV kick when the fast current was cut at once.** The integrator's common source rose by 150 mV in a few us and coupled into OUT through the pair's gates, which on OUT's side see only 2 pF (scratch run, tt, -13.7 mV for 5 us). The tail's gate now fades out on 0.5 pF over about 30 us.
 - **A series switch in the bump's tail stopped the operating point at ss_cold.** With the switch off, the bump's nodes carried no current at all. The tail's gate is now switched instead.
 
+### Gain steps
+
+- **The first-stage trim was twice as strong as sized.** Moving the correction from the non-inverting node to the first stage's mirror diode was sized with 0.25 mS for the pair's transconductance, and the null loop's corner came out at 20 Hz at ss_hot at the 30 step (stability bench, schematic). The trim and its sink were halved.
+- **bandwidth_300 missed at ss_hot.** With the landed op-amp the 300 step gave 19.6 kHz at ss_hot and the 100 step 60.9 kHz (gain bench, schematic), since the op-amp's gain-bandwidth there is about 8 MHz and the noise gain is 301. A smaller Miller capacitor (1.35 pF) gave 23 kHz but took the phase margin at 30 to 58 degrees at ff_hot once the pair was doubled as below. The pair was doubled and the Miller capacitor kept at 1.7 pF: 23.0 kHz at ss_hot and 66.5 degrees at ff_hot.
+- **Input-referred noise of 9.6 uV at 300.** The estimate from .noise at tt was 9.6 uV rms against 10, about twice the 4 uV planned, and the pair's and the mirror's flicker noise made up most of it (noise bench, per-device totals). Doubling the pair's width to 120 um took it to 7.7 uV.
+- **The null loop's corner rose at ff_hot at the higher steps.** The integrator's tail reference shares 0.6 uA among diodes switched in with the step. Sized at the noise gains' ratios (3.3 and 9.7), the corner was 12.2, 13.3 and 13.8 Hz at tt but 15.5, 21.7 and 23.5 Hz at ff_hot, because the diodes leave weak inversion as their share rises. The switched diodes were made larger, which gives 9.8, 9.3 and 9.1 Hz at tt and 12.5, 15.8 and 14.9 Hz at ff_hot.
+- **Operating point failed at 300 at ff_hot.** The switched diodes and the fast mode's second device had their switches on the source side, so an unselected device left a node held by nothing but leakage, and gmin and source stepping failed. The diodes' switches moved to the drain side, where the diode holds its own drain at VSS, and the second fast device is now switched at its gate, which is pulled to VSS at 300.
+- **A second DC solution in the fast mode at 300.** The stability bench's operating point with FAST forced high at 300 landed with OUT 160 mV below VREF, while a transient from the settled point with FAST raised stays within 0.3 mV (scratch run, tt). The AC method also cannot separate the fast loop from the preamplifier's own roll-off near 23 kHz at that step, so the fast mode is measured at 30 alone and the gain-change bench shows it at 300.
+
 ## Whole-channel operating point
 
 - **Gmin stepping failed on most mismatch samples.** Once the fast mode could be reached from a DC solution, the whole channel's operating point failed on 9 of 10 mismatch samples at tt and ngspice fell back to a 10 us transient that left START and the comparator's hold high (scratch runs of the decode deck). FAST is now ACQ once START has fallen, and TACQ can only be charged while START is high, so no DC solution has the fast mode on. That brought 13 of the 14 runs back.
