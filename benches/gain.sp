@@ -38,6 +38,10 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 * and temperature and ngspice fell back to a transient that left START high.
 .nodeset v(start)=0 v(acq)=0 v(xbias.good)={vdd} v(xbias.goodb)=0 v(xbias.timer)={vdd}
 .nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd}
+* Every node gets 100 TOhm to ground. With FAST low the preamplifier's bump circuit carries no
+* current, and at ss, 3.6 V and -40 C its nodes are held by attoamps of leakage, which stopped gmin
+* and source stepping. The shunt moves OUT - VREF by about 10 uV.
+.option rshunt=1e14
 
 .control
 save out vref acq start vdda

@@ -48,6 +48,12 @@ CWICMP icmp 0 15f
 CWACQ acq 0 15f
 CWFAST fast 0 15f
 
+* LEAKAGE FLOOR
+* Every node gets 100 TOhm to ground. With FAST low the preamplifier's bump circuit carries no
+* current, and at ss, 3.6 V and -40 C its nodes are held by attoamps of leakage, so that no set of
+* guesses below converged.
+.option rshunt=1e14
+
 * OPERATING POINT
 * Newton iteration on the whole channel finds the settled state from one set of starting guesses
 * and misses it from another, with no pattern over corners and samples. The operating point is
