@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Runs the blocks' shortest benches at the crossings of the supply and temperature ranges and
-writes doc/corner_crossings.md from signoff's own verdicts."""
+"""Runs the blocks' shortest benches on the extracted core at the crossings of the supply and
+temperature ranges and writes doc/corner_crossings.md from signoff's own verdicts."""
 
 import argparse
 import os
@@ -24,6 +24,7 @@ COMMAND = "make crossings"
 # Longest first, so that the pool ends with the short runs.
 BLOCK_BENCHES = ("startup", "hysteresis", "stability", "gain", "level_shifter")
 LOGIC_BENCHES = ("hysteresis", "level_shifter")
+NO_VALUE = "no value"
 
 
 @dataclass(frozen=True)
@@ -31,7 +32,7 @@ class Crossing:
     name: str
     config: str
     corner: str
-    at: str | None
+    at: tuple
     process: str
     vdd: float
     temp: float
@@ -40,28 +41,30 @@ class Crossing:
     benches: tuple
 
     def names(self, token):
-        """Whether a token of signoff's Where column is this crossing's corner or --at key."""
-        at_key = self.at.split("=")[0] if self.at else None
-        return token == self.corner or token.split("=")[0] == at_key
+        """Whether a token of signoff's Where column is this crossing's corner or an --at key."""
+        return token == self.corner or token.split("=")[0] in {item.split("=")[0] for item in self.at}
 
 
 CROSSINGS = [
     # SUPPLY AND TEMPERATURE
-    Crossing("ss_cold", CHANNEL, "ss_cold", None, "ss", 3.0, -40, 1.08, "wcs", BLOCK_BENCHES),
-    Crossing("ff_hot_3v0", CHANNEL, "ff_hot", "vdd=3.0", "ff", 3.0, 85, 1.32, "bcs", BLOCK_BENCHES),
-    Crossing("ff_cold_3v6", CHANNEL, "ff_hot", "temp=-40", "ff", 3.6, -40, 1.32, "bcs", BLOCK_BENCHES),
-    Crossing("ss_hot_3v6", CHANNEL, "ss_hot", "vdd=3.6", "ss", 3.6, 85, 1.08, "wcs", BLOCK_BENCHES),
+    # With the limits file's ss_hot and ff_hot these cover every rail and temperature at ss and ff.
+    Crossing("ss_cold", CHANNEL, "ss_cold", (), "ss", 3.0, -40, 1.08, "wcs", BLOCK_BENCHES),
+    Crossing("ss_cold_3v6", CHANNEL, "ss_cold", ("vdd=3.6",), "ss", 3.6, -40, 1.08, "wcs", BLOCK_BENCHES),
+    Crossing("ss_hot_3v6", CHANNEL, "ss_hot", ("vdd=3.6",), "ss", 3.6, 85, 1.08, "wcs", BLOCK_BENCHES),
+    Crossing("ff_cold_3v0", CHANNEL, "ff_hot", ("vdd=3.0", "temp=-40"), "ff", 3.0, -40, 1.32, "bcs", BLOCK_BENCHES),
+    Crossing("ff_cold_3v6", CHANNEL, "ff_hot", ("temp=-40",), "ff", 3.6, -40, 1.32, "bcs", BLOCK_BENCHES),
+    Crossing("ff_hot_3v0", CHANNEL, "ff_hot", ("vdd=3.0",), "ff", 3.0, 85, 1.32, "bcs", BLOCK_BENCHES),
 
     # PASSIVES AGAINST TRANSISTORS
-    Crossing("ss_bcs_cold", SWEEPS, "ss_bcs_cold", None, "ss", 3.0, -40, 1.08, "bcs", BLOCK_BENCHES),
-    Crossing("ss_bcs_hot", SWEEPS, "ss_bcs_hot", None, "ss", 3.0, 85, 1.08, "bcs", BLOCK_BENCHES),
-    Crossing("ff_wcs_cold", SWEEPS, "ff_wcs_cold", None, "ff", 3.0, -40, 1.08, "wcs", BLOCK_BENCHES),
-    Crossing("ff_wcs_hot", SWEEPS, "ff_wcs_hot", None, "ff", 3.0, 85, 1.08, "wcs", BLOCK_BENCHES),
+    Crossing("ss_bcs_cold", SWEEPS, "ss_bcs_cold", (), "ss", 3.0, -40, 1.08, "bcs", BLOCK_BENCHES),
+    Crossing("ss_bcs_hot", SWEEPS, "ss_bcs_hot", (), "ss", 3.0, 85, 1.08, "bcs", BLOCK_BENCHES),
+    Crossing("ff_wcs_cold", SWEEPS, "ff_wcs_cold", (), "ff", 3.0, -40, 1.08, "wcs", BLOCK_BENCHES),
+    Crossing("ff_wcs_hot", SWEEPS, "ff_wcs_hot", (), "ff", 3.0, 85, 1.08, "wcs", BLOCK_BENCHES),
 
     # LOGIC RAIL AGAINST ANALOG RAIL
-    Crossing("ss_cold_vddl_1v32", CHANNEL, "ss_cold", "vdd_logic=1.32", "ss", 3.0, -40, 1.32, "wcs", LOGIC_BENCHES),
-    Crossing("ss_hot_vddl_1v32", CHANNEL, "ss_hot", "vdd_logic=1.32", "ss", 3.0, 85, 1.32, "wcs", LOGIC_BENCHES),
-    Crossing("ff_hot_vddl_1v08", CHANNEL, "ff_hot", "vdd_logic=1.08", "ff", 3.6, 85, 1.08, "bcs", LOGIC_BENCHES),
+    Crossing("ss_cold_vddl_1v32", CHANNEL, "ss_cold", ("vdd_logic=1.32",), "ss", 3.0, -40, 1.32, "wcs", LOGIC_BENCHES),
+    Crossing("ss_hot_vddl_1v32", CHANNEL, "ss_hot", ("vdd_logic=1.32",), "ss", 3.0, 85, 1.32, "wcs", LOGIC_BENCHES),
+    Crossing("ff_hot_vddl_1v08", CHANNEL, "ff_hot", ("vdd_logic=1.08",), "ff", 3.6, 85, 1.08, "bcs", LOGIC_BENCHES),
 ]
 
 
@@ -88,6 +91,18 @@ def load_rows(config):
         include = data.get("include", [])
         pending.extend(ROOT / path for path in ([include] if isinstance(include, str) else include))
     return rows
+
+
+def drawn_cells(config):
+    """Cells that the configuration simulates from an extraction, and so must every crossing."""
+    cells = []
+    pending = [ROOT / config]
+    while pending:
+        data = tomllib.loads(pending.pop().read_text())
+        cells.extend(cell["name"] for cell in data.get("cell", []) if cell.get("extracted"))
+        include = data.get("include", [])
+        pending.extend(ROOT / path for path in ([include] if isinstance(include, str) else include))
+    return sorted(set(cells))
 
 
 def bench_rows(rows, bench):
@@ -117,8 +132,8 @@ def run(crossing, bench):
     out.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", crossing.config, bench, "--corner", crossing.corner,
                "--samples", "0", "-j", "1", "--out", str(out)]
-    if crossing.at:
-        command += ["--at", crossing.at]
+    for item in crossing.at:
+        command += ["--at", item]
     start = time.monotonic()
     with log.open("w") as stream:
         stream.write(" ".join(command) + "\n")
@@ -169,8 +184,14 @@ def deck_conditions(deck):
             "cap": passives.get("cap", "typ")}
 
 
-def check_decks(crossing, bench):
-    """Reason why the run did not simulate the crossing, or None."""
+def schematic_cells(cells_file, drawn):
+    """Drawn cells that a run's cells.spice does not take from their extraction."""
+    text = cells_file.read_text() if cells_file.is_file() else ""
+    return [cell for cell in drawn if not re.search(rf"^\* {re.escape(cell)}, extracted by the project$", text, re.M)]
+
+
+def check_decks(crossing, bench, drawn):
+    """Reason why the run did not simulate the crossing on the extracted core, or None."""
     decks = sorted((out_folder(crossing, bench) / "spec" / bench).glob("*/run.sp"))
     if not decks:
         return "signoff wrote no deck"
@@ -183,6 +204,9 @@ def check_decks(crossing, bench):
         wrong = [f"{key} {got[key]} for {value}" for key, value in want.items() if got[key] != value]
         if wrong:
             return f"{deck.parent.name} ran at {', '.join(wrong)}"
+        schematic = schematic_cells(deck.parent / "cells.spice", drawn)
+        if schematic:
+            return f"{deck.parent.name} simulated {', '.join(schematic)} from the schematic"
     return None
 
 
@@ -190,7 +214,8 @@ def exited(code):
     return "signoff was not run" if code is None else f"signoff exited {code}"
 
 
-def verdicts(crossing, bench, code, rows):
+def verdicts(crossing, bench, code, rows, drawn):
+    """One verdict for each row of the bench, from the run's spec/table.md and spec/values.csv."""
     expected = bench_rows(rows, bench)
     out = out_folder(crossing, bench)
     details = read_details(out.with_suffix(".log"))
@@ -199,31 +224,34 @@ def verdicts(crossing, bench, code, rows):
 
     if not table.is_file() or not values.is_file():
         reason = f"{exited(code)} and left no spec/table.md or spec/values.csv"
-        return [Verdict(row["name"], row["figure"], limit_text(row), "", "not run", False, reason)
+        return [Verdict(row["name"], row["figure"], limit_text(row), NO_VALUE, "not run", False, reason)
                 for row in expected]
 
-    wrong_deck = check_decks(crossing, bench)
+    wrong_deck = check_decks(crossing, bench, drawn)
     valued = {line.split(",")[0] for line in values.read_text().splitlines()[1:] if line.strip()}
-    by_about = {row.get("about", row["name"]): row for row in expected}
+    by_about = {}
+    for row in expected:
+        by_about.setdefault(row.get("about", row["name"]), []).append(row)
     results = []
     for entry in read_table(table):
-        row = by_about.pop(entry["Row"], None)
-        if row is None:
+        if not by_about.get(entry["Row"]):
             continue
-        worst = f"{entry['Worst']} {entry['Unit']}" if entry["Worst"] else ""
+        row = by_about[entry["Row"]].pop(0)
+        has_value = row["name"] in valued and entry["Worst"] != ""
+        worst = f"{entry['Worst']} {entry['Unit']}" if has_value else NO_VALUE
         extra = " ".join(token for token in entry["Where"].split() if not crossing.names(token))
-        if worst and extra:
+        if has_value and extra:
             worst += f" ({extra})"
-        met = entry["Status"].startswith("met") and wrong_deck is None and row["name"] in valued
+        met = entry["Status"].startswith("met") and wrong_deck is None and has_value
         if wrong_deck:
             detail = wrong_deck
-        elif entry["Status"].startswith("met") and not met:
+        elif entry["Status"].startswith("met") and not has_value:
             detail = "the row has no value in spec/values.csv"
         else:
             detail = "" if met else details.get(row["name"], exited(code))
         results.append(Verdict(row["name"], row["figure"], entry["Limit"], worst, entry["Status"], met, detail))
-    for row in by_about.values():
-        results.append(Verdict(row["name"], row["figure"], limit_text(row), "", "absent", False,
+    for row in (row for left in by_about.values() for row in left):
+        results.append(Verdict(row["name"], row["figure"], limit_text(row), NO_VALUE, "absent", False,
                                f"the row is missing from spec/table.md ({exited(code)})"))
     return results
 
@@ -231,15 +259,15 @@ def verdicts(crossing, bench, code, rows):
 # REPORT
 
 def conditions(crossing):
-    run_as = f"`--corner {crossing.corner}" + (f" --at {crossing.at}`" if crossing.at else "`")
+    run_as = "`" + " ".join([f"--corner {crossing.corner}"] + [f"--at {item}" for item in crossing.at]) + "`"
     config = "" if crossing.config == CHANNEL else f" in {crossing.config}"
     return (f"| {crossing.name} | {crossing.process} | {crossing.vdd:.1f} V | {crossing.vdd_logic:.2f} V "
             f"| {crossing.temp:g} C | {crossing.passives} | {run_as}{config} |")
 
 
-def write_doc(results):
+def write_doc(results, drawn):
     met = sum(v.met for _, _, v in results)
-    unrun = sum(v.status in ("not run", "absent", "not measured") for _, _, v in results)
+    unvalued = sum(v.worst == NO_VALUE for _, _, v in results)
     lines = [
         "# Corner crossings",
         "",
@@ -247,15 +275,22 @@ def write_doc(results):
         "Edit the script, not this file, and commit both together.",
         "",
         "The corners of the limits file pair slow transistors with a low rail and fast ones with a high rail. "
-        "Before the corners count as closed, we run the shortest bench of each block once at the crossings "
-        "that the ranges allow, outside CI. Every run is one bench at one crossing without mismatch samples "
-        "(`signoff sim CONFIG BENCH --corner CORNER [--at KEY=VALUE] --samples 0`). "
-        "The verdicts below are signoff's own, read from each run's spec/table.md, and the conditions "
-        "are checked against the header of every deck that signoff wrote.",
+        "Before the corners count as closed, we run the shortest benches of each block once at the crossings "
+        "that the ranges allow, outside CI. With the limits file's ss_hot and ff_hot, the crossings below cover "
+        "ss and ff transistors at both analog rails (3.0 and 3.6 V) and both temperatures (-40 and 85 C). "
+        "Every run is one bench at one crossing without mismatch samples "
+        "(`signoff sim CONFIG BENCH --corner CORNER [--at KEY=VALUE ...] --samples 0`).",
+        "",
+        f"The drawn cells ({', '.join(drawn)}) are simulated from their merged extraction, as in the sign-off, "
+        "and the other cells and the wiring from their schematics. "
+        "The rows of each bench are those of its configuration, and the verdicts are signoff's own, "
+        "read from each run's spec/table.md. A row whose figure a run did not print has no value and is not met. "
+        "The conditions are checked against the header of every deck that signoff wrote, "
+        "and the extraction against the cells that it simulated.",
         "",
         "## Crossings",
         "",
-        "A crossing made with `--at` moves one key of its corner, so the other rail stays the corner's.",
+        "A crossing made with `--at` moves only the keys that it names, so the logic rail stays the corner's.",
         "",
         "| Crossing | MOS | VDDA | VDDL | Temperature | Resistors and capacitors | Run as |",
         "|---|---|---|---|---|---|---|",
@@ -265,7 +300,7 @@ def write_doc(results):
         "",
         "## Results",
         "",
-        f"{met} of {len(results)} rows are met, and {unrun} gave no value.",
+        f"{met} of {len(results)} rows are met, and {unvalued} have no value.",
         "",
         "| Crossing | Bench | Row | Figure | Worst | Limit | Verdict |",
         "|---|---|---|---|---|---|---|",
@@ -288,7 +323,7 @@ def write_doc(results):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=4, help="parallel runs, one core each")
+    parser.add_argument("--jobs", type=int, default=2, help="parallel runs, one core each")
     parser.add_argument("--report-only", action="store_true", help="write the table from the last runs")
     args = parser.parse_args(argv[1:])
     os.chdir(ROOT)
@@ -296,18 +331,22 @@ def main(argv):
     jobs = [(crossing, bench) for bench in BLOCK_BENCHES for crossing in CROSSINGS if bench in crossing.benches]
     start = time.monotonic()
     if args.report_only:
-        codes = [None] * len(jobs)
+        codes = dict.fromkeys(jobs)
     else:
         with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 4))) as pool:
-            codes = list(pool.map(lambda job: run(*job), jobs))
+            codes = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
 
     rows = {config: load_rows(config) for config in (CHANNEL, SWEEPS)}
+    drawn = drawn_cells(CHANNEL)
+    if not drawn:
+        print(f"{CHANNEL} simulates no cell from an extraction", file=sys.stderr)
+        return 1
     results = []
     for crossing in CROSSINGS:
         for bench in crossing.benches:
-            code = codes[jobs.index((crossing, bench))]
-            results += [(crossing, bench, v) for v in verdicts(crossing, bench, code, rows[crossing.config])]
-    failures = write_doc(results)
+            results += [(crossing, bench, v)
+                        for v in verdicts(crossing, bench, codes[(crossing, bench)], rows[crossing.config], drawn)]
+    failures = write_doc(results, drawn)
 
     print(f"{DOC}: {len(results) - failures} of {len(results)} rows met, "
           f"{(time.monotonic() - start) / 60:.1f} min")
