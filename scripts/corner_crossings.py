@@ -185,9 +185,10 @@ def deck_conditions(deck):
 
 
 def schematic_cells(cells_file, drawn):
-    """Drawn cells that a run's cells.spice does not take from their extraction."""
+    """Drawn cells that a run's cells.spice holds but does not take from their extraction."""
     text = cells_file.read_text() if cells_file.is_file() else ""
-    return [cell for cell in drawn if not re.search(rf"^\* {re.escape(cell)}, extracted by the project$", text, re.M)]
+    held = [cell for cell in drawn if re.search(rf"^\.subckt {re.escape(cell)}\s", text, re.M | re.I)]
+    return [cell for cell in held if not re.search(rf"^\* {re.escape(cell)}, extracted by the project$", text, re.M)]
 
 
 def check_decks(crossing, bench, drawn):
@@ -204,6 +205,8 @@ def check_decks(crossing, bench, drawn):
         wrong = [f"{key} {got[key]} for {value}" for key, value in want.items() if got[key] != value]
         if wrong:
             return f"{deck.parent.name} ran at {', '.join(wrong)}"
+        if not (deck.parent / "cells.spice").is_file():
+            return f"{deck.parent.name} has no cells.spice"
         schematic = schematic_cells(deck.parent / "cells.spice", drawn)
         if schematic:
             return f"{deck.parent.name} simulated {', '.join(schematic)} from the schematic"

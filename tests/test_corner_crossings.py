@@ -28,13 +28,13 @@ MET = {
 
 
 def make_run(base, table_rows, valued, header="* run at ff, 3 V, -40 C, res bcs, cap bcs, hbt bcs",
-             vdd_logic=1.32, extracted=DRAWN, log=""):
+             vdd_logic=1.32, extracted=DRAWN, held=DRAWN, log=""):
     out = base / CROSSING.name / "gain"
     folder = out / "spec" / "gain" / "ff_hot_temp_-40.0_vdd_3.0"
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(f"{header}\n.param vdd=3.0\n.param vdd_logic={vdd_logic}\n")
     cells = [f"* {cell}, extracted by the project\n.subckt {cell} A B\n.ends" for cell in extracted]
-    cells += [f"* {cell}\n.subckt {cell} A B\n.ends" for cell in DRAWN if cell not in extracted]
+    cells += [f"* {cell}\n.subckt {cell} A B\n.ends" for cell in held if cell not in extracted]
     (folder / "cells.spice").write_text("* The cells of bench gain\n" + "\n".join(cells) + "\n")
     (out / "spec" / "table.md").write_text(HEADER + "\n".join(table_rows) + "\n")
     lines = ["row,where,value,unit,netlist"] + [f"{name},{WHERE},1,V/V,schematic" for name in valued]
@@ -127,6 +127,19 @@ def test_a_drawn_cell_from_its_schematic_fails(runs, extracted, schematic):
     results = crossings.verdicts(CROSSING, "gain", 0, ROWS, DRAWN)
     assert not any(v.met for v in results)
     assert all(f"simulated {schematic} from the schematic" in v.detail for v in results)
+
+
+def test_a_bench_without_a_drawn_cell_is_judged(runs):
+    make_run(runs, MET.values(), ["gain", "bandwidth", "gain_300"], extracted=["comparator"], held=["comparator"])
+    assert all(v.met for v in crossings.verdicts(CROSSING, "gain", 0, ROWS, DRAWN))
+
+
+def test_a_run_without_its_cells_fails(runs):
+    make_run(runs, MET.values(), ["gain", "bandwidth", "gain_300"])
+    next(runs.rglob("cells.spice")).unlink()
+    results = crossings.verdicts(CROSSING, "gain", 0, ROWS, DRAWN)
+    assert not any(v.met for v in results)
+    assert all("has no cells.spice" in v.detail for v in results)
 
 
 def test_the_channel_simulates_the_preamp_and_comparator_extracted():

@@ -56,7 +56,7 @@ The drawn blocks also pass on their own (`signoff run signoff/preamp.toml` and `
 
 Every row of the specification is met, and the channel, preamp and comparator configurations each end SIGNOFF PASS. Four planted faults are caught: in the channel a ladder unit drawn half as wide (XRH, which moves the upper trip point by 30 mV in the transistors and in the refitted model, caught by the hysteresis and model_hysteresis rows) and a slip at the decoder's 70% boundary (logic_failures), in the preamplifier a short input resistor (gain), and in the comparator a missing via (LVS). What is not met is listed in signoff/pending, which CI prints: `.ci/run` took 62.8 minutes (3768 s) on 8 cores in a clean clone with an empty HOME, at commit 38b7473, over the 30 minutes aimed at (pending row ci_wall_time, with the attempts in doc/design_notes.md), and 259 tests passed. The listed misses are two 40 mV testbench records of the decoder and 29 of the 120 long records on the model (doc/long_records.md). The longest runs are those of decode_ripple and ripple, and the model bench takes about 3.5 minutes a corner.
 
-Two runs are kept outside CI and recorded in the datasheet, on schematics from before the layout: the blocks' benches at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md, about 5 minutes), and a card already passing when the rail comes up (`make powerup-card`, about 4 minutes).
+Two runs are kept outside CI and recorded in the datasheet: the blocks' benches on the extracted core at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md, about 20 minutes at two runs at a time), and a card already passing when the rail comes up, on schematics from before the layout (`make powerup-card`, about 4 minutes).
 
 ## Set-up and use
 

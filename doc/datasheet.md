@@ -227,18 +227,18 @@ The drawn blocks are in doc/preamp.png and doc/comparator.png, made from their G
 
 ## Corner crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of the supply and temperature ranges, of the passives against the transistors, and of the logic rail against the analog one (`make crossings`, results in doc/corner_crossings.md). All 129 rows were met at the eleven crossings. The extremes over the crossings are below.
+Each block's shortest benches were run once on the extracted core, outside CI, at the crossings of the supply and temperature ranges, of the passives against the transistors, and of the logic rail against the analog one (`make crossings`, results in doc/corner_crossings.md). With ss_hot and ff_hot, the supply and temperature crossings cover ss and ff transistors at both rails and both ends of the temperature range. All 159 rows were met at the thirteen crossings. The extremes over the crossings are below.
 
 | Figure | Range over the crossings | Where the extremes fall |
 |---|---|---|
-| Bias settling (us) | 49.0 to 53.4 | ss with bcs passives at -40 C, ff with wcs passives at 85 C |
-| Ready after 95% of the rail (us) | 344 to 506 | ss with bcs passives at 85 C, ss at 3.6 V and 85 C |
-| Hysteresis window (mV) | 54.4 to 67.5 | ss with bcs passives at -40 C, ss at 85 C with VDDL at 1.32 V |
-| Phase margin (deg) | 71.2 to 108.0 | ff at 3.6 V and -40 C, ff with wcs passives at 85 C |
-| Null-loop crossover in operation (Hz) | 6.7 to 11.2 | ss with bcs passives at 85 C, ff at 3.6 V and -40 C |
-| Fast-mode phase margin (deg) | 93.6 to 95.9 | |
-| Gain (V/V) | 29.75 to 29.84 | |
-| Bandwidth (kHz) | 256 to 351 | ss at 3.6 V and 85 C, ff at 3.6 V and -40 C |
-| Output offset (mV) | -0.51 to -0.20 | |
+| Bias settling (us) | 49.3 to 53.4 | ss with bcs passives at -40 C, ff with wcs passives at 85 C |
+| Ready after 95% of the rail (us) | 344 to 547 | ss with bcs passives at 85 C, ss at 3.6 V and -40 C |
+| Hysteresis window (mV) | 54.6 to 67.9 | ff at 3.0 V and -40 C, ss at 3.6 V and 85 C |
+| Phase margin (deg) | 71.5 to 104.1 | ff at 3.0 V and -40 C, ff with wcs passives at 85 C |
+| Null-loop crossover in operation (Hz) | 6.7 to 11.0 | ss with bcs passives at 85 C, ff at 3.6 V and -40 C |
+| Fast-mode phase margin (deg) | 93.5 to 95.8 | |
+| Gain (V/V) | 29.74 to 29.84 | |
+| Bandwidth (kHz) | 273 to 377 | ss at 3.6 V and 85 C, ff with wcs passives at -40 C |
+| Output offset (mV) | -1.10 to -0.23 | ss at 3.6 V and 85 C, ff at 3.6 V and -40 C |
 
-The crossings needed no change to the circuit. At four of them (ff at 3.6 V and -40 C, ss at 3.6 V and 85 C, and ff with wcs passives at both temperatures) ngspice first missed the settled bias in its operating point, and the benches now give starting guesses for the start-up nodes.
+The crossings needed no change to the circuit. At four of them (ff at 3.6 V and -40 C, ss at 3.6 V and 85 C, and ff with wcs passives at both temperatures) ngspice first missed the settled bias in its operating point, and the benches now give starting guesses for the start-up nodes. At ss, 3.6 V and -40 C the gain and start-up benches' operating points still failed, because the idle bump circuit's nodes are held only by leakage there, and those two benches now give every node 100 TOhm to ground (design notes, whole-channel operating point).
