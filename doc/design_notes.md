@@ -45,6 +45,7 @@ Failures met while building the channel, each with its cause and the fix that we
 - **Gmin stepping failed on most mismatch samples.** Once the fast mode could be reached from a DC solution, the whole channel's operating point failed on 9 of 10 mismatch samples at tt and ngspice fell back to a 10 us transient that left START and the comparator's hold high (scratch runs of the decode deck). FAST is now ACQ once START has fallen, and TACQ can only be charged while START is high, so no DC solution has the fast mode on. That brought 13 of the 14 runs back.
 - **The supply's 1 Ohm stopped gmin stepping.** With the rail behind 1 Ohm, seed 2 of the start-up bench still failed. Without it, all 20 mismatch runs and all eight corner runs converged. The start-up bench's rail has no series resistance, and its operating point takes the bench reference without its compliance clamp.
 - **The bias alone failed at ff, 3.6 V and -40 C.** The hysteresis bench (bias and comparator, before this work too) and the gain bench missed the settled bias at four crossings. Starting guesses for the start-up nodes (GOOD, TIMER, START, TACQ, ACQ) fixed every one. The benches that take an operating point now check that START and ACQ are low in it and fail otherwise.
+- **The bump circuit's idle nodes stopped the operating point at ss, 3.6 V and -40 C.** Once FAST is low the bump's tail is off, and its five nodes carry no current at all. An off sg13_hv device passes about 5 aA at ss and -40 C, so nothing else holds them. The gain bench failed gmin and source stepping, and the start-up bench failed from all three sets of guesses, even with guesses for every node taken from a converged run (scratch runs of both decks). 1 TOhm from each of the five nodes to VSS was enough, so the gain and start-up benches now give every node 100 TOhm to ground (`.option rshunt=1e14`). At tt and ss_cold that moved OUT - VREF by 10 to 13 uV and the start-up times by at most 0.1 us, and left gain and bandwidth as they were. The singular-matrix warning on two of the ladder's nets came in converging runs too, and was not the cause.
 - **A longer transient fallback was tried and dropped.** ngspice's `optran` with a 10 us ramp and 800 us of transient left the bias settled, but the gain bench's AC analysis on that state gave 36 kHz of bandwidth at ff, 3.6 V, -40 C.
 - **Whole-channel transient benches start from power-up.** The decode, decode_ripple and ripple benches ramp the rails in 10 us with `uic` and play the record or the ripple after the acquisition, so they never rest on the whole channel's operating point. The record's first reversal comes 1 ms after the rail reaches 95%, which also makes the decode bench the card that arrives 1 ms after power-up. The head record's PWL is zero until four cells before the first reversal, and the decoder's clock starts 50 us before the record, because PWL corners and clock edges set the time step (decode run from 290 s to about 240 s at tt).
 - **The offset bench missed its operating point on one sample from every set of guesses.** Sample 7 of 40 settled normally in a transient, while gmin and source stepping failed from three sets of starting guesses and from guesses taken at the end of that transient. The offset bench now also starts from power-up and takes its figures 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT (0.03 mV at the input).
