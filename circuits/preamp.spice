@@ -279,7 +279,7 @@ XChold hold rep cap_cmim w=28.55u l=28.55u m=64 ; 80 pF, 64 units
 * When the fast current stops, the integrator mirror's diode rises by about 0.25 V and passes its
 * gate charge into the hold node, which leaves OUT about 5 mV low at 300. FAST's fall through this
 * capacitor takes back about the same charge.
-XCcomp hold FAST cap_cmim w=4.2u l=4.2u ; 27 fF
+XCcomp hold FAST cap_cmim w=5.1u l=5.1u ; 40 fF
 
 * HOLD REFERENCE
 * Ten times the trim's current at its current density, so rep is 50 kOhm. At the replica's own

@@ -242,7 +242,7 @@ set rowN4 [expr {$rowN3 - 9.5}]
 set rowN5 [expr {$rowN4 - 9.5}]
 
 lassign [pack 26.0 3.0 {16 6 10 1 10 1 4 1 4 1 4 1 8 2 8 2 8 8}] xnull xb1 xb2 xb7 xfast xfl x3 x4 x6
-pair xmnull sg13_hv_nmos 8 16 DABBAD $xnull $rowN1 null_tail null_mirror hold OUT VREF
+pair xmnull sg13_hv_nmos 8 16 ABBA $xnull $rowN1 null_tail null_mirror hold OUT VREF
 mos xmbump1 sg13_hv_nmos 2 10 1 $xb1 $rowN1 bump_left OUT bump_tail
 mos xmbump2 sg13_hv_nmos 2 10 1 $xb2 $rowN1 bump_right VREF bump_tail
 mos xmbump7 sg13_hv_nmos 2 4 1 $xb7 $rowN1 bump_out bump_out VSS
@@ -495,18 +495,20 @@ proc capat {name size x row} {
 }
 # bottom plate on a Metal5 tab, top plate through TopMetal1 to a Metal5 landing, both reaching
 # into the channel
+# a unit under 8 um gets narrower Metal5 tabs, which would otherwise meet between its quarter points
 proc capterminals {unit row top bottom} {
     lassign $unit x y size
     set face [expr {$row eq "A" ? -1 : 1}]
     set edge [expr {$y + $face * ($size / 2.0 + 0.6)}]
     set xb [expr {$x - $size / 4.0}]
     set xt [expr {$x + $size / 4.0}]
-    rect m5 [expr {$xb - 1.0}] [expr {$edge - $face * 0.3}] [expr {$xb + 1.0}] [expr {$edge + $face * 2.5}]
-    pin $bottom m5 [expr {$xb - 0.7}] [expr {$xb + 0.7}] [expr {$edge + $face * 1.8}]
+    set tab [expr {$size < 8 ? 0.5 : 1.0}]
+    rect m5 [expr {$xb - $tab}] [expr {$edge - $face * 0.3}] [expr {$xb + $tab}] [expr {$edge + $face * 2.5}]
+    pin $bottom m5 [expr {$xb - $tab + 0.3}] [expr {$xb + $tab - 0.3}] [expr {$edge + $face * 1.8}]
     rect m6 [expr {$xt - 1.0}] [expr {$edge - $face * 3.0}] [expr {$xt + 1.0}] [expr {$edge + $face * 4.0}]
-    rect m5 [expr {$xt - 1.3}] [expr {$edge + $face * 1.0}] [expr {$xt + 1.3}] [expr {$edge + $face * 4.0}]
+    rect m5 [expr {$xt - $tab - 0.3}] [expr {$edge + $face * 1.0}] [expr {$xt + $tab + 0.3}] [expr {$edge + $face * 4.0}]
     cut via5 $xt [expr {$edge + $face * 1.6}] 0.4
-    pin $top m5 [expr {$xt - 1.0}] [expr {$xt + 1.0}] [expr {$edge + $face * 3.4}]
+    pin $top m5 [expr {$xt - $tab}] [expr {$xt + $tab}] [expr {$edge + $face * 3.4}]
 }
 proc capjoin {first last} {
     lassign $first x1 y1 size
@@ -556,7 +558,7 @@ set b2 [cap xcbias2 25.4 5 B]
 capjoin $b1 $b2
 capterminals $b1 B IBIAS VDDA
 # single units from XCbias out to the block's edge at equal gaps, which leaves room for XCint
-set singles {xcsmall 26 small VSS xcint 26 int_ref VSS xcrep 26 rep VDDA xcnull_mirror 13 null_mirror VDDA xcfade 18 fade VSS}
+set singles {xcsmall 26 small VSS xcint 26 int_ref VSS xcrep 26 rep VDDA xccomp 5.1 hold FAST xcfade 18 fade VSS}
 set left [expr {[column 5] + 25.4 / 2.0 + 0.6}]
 set room [expr {$blockwidth - 1.6 - $left}]
 foreach {name size top bottom} $singles { set room [expr {$room - $size - 1.2}] }
