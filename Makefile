@@ -77,11 +77,11 @@ bench: all
 signoff: all
 	signoff run $(CONFIG)
 
-# Each block's shortest benches on the extracted core at the crossings of the ranges, two runs at a
+# Each block's shortest benches on the extracted core at the crossings of the ranges, eight runs at a
 # time, outside CI. Writes doc/corner_crossings.md and fails if any row is not met or has no value.
 .PHONY: crossings
 crossings: all
-	$(PYTHON) scripts/corner_crossings.py --jobs 2
+	$(PYTHON) scripts/corner_crossings.py --jobs 8
 
 # A card already passing the head at power-up, outside CI: 30 leading zeros from 5 us, the data
 # and two zeros, then a quiet head.

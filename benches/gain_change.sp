@@ -40,21 +40,28 @@ Cready ready 0 2f
 
 * OPERATING POINT
 * Guesses as in the start-up bench, tried in three sets and dropped before the uic run that would
-* start from them.
+* start from them. Every node has 100 TOhm to ground, as in the gain bench, where the idle bump
+* circuit's nodes stopped the operating point at ss, 3.6 V and -40 C. When the three sets fail,
+* the fourth and fifth attempts take the first set with 10 and then 1 TOhm, which the gain bench
+* needed on a mismatch sample whose DC problem was too poorly conditioned at 100 TOhm. 1 TOhm moves
+* the settled OUT - VREF by about 0.5 mV at 300 (tt), a tenth of the band that the post script
+* allows around it. ngspice takes .option lines before .if, so the control block sets the shunt
+* after each reset, and the uic run goes back to 100 TOhm.
 .param op_guesses=1
 .if (op_guesses > 0)
 .nodeset v(xchan.start)=0 v(xchan.acq)=0 v(xchan.fast)=0 v(xchan.xbias.good)={vdd}
 .nodeset v(xchan.xbias.goodb)=0 v(xchan.xbias.timer)={vdd} v(xchan.xbias.startb)={vdd}
 .nodeset v(xchan.xbias.tacq)=0 v(xchan.xbias.acqb)={vdd} v(xchan.xpre.fade)=0
 .endif
-.if (op_guesses == 1 || op_guesses == 2)
+.if (op_guesses == 1 || op_guesses == 2 || op_guesses > 3)
 .nodeset v(xchan.vref)={0.36*vdd} v(xchan.out)={0.36*vdd} v(xchan.xpre.plus)={0.36*vdd}
 .nodeset v(xchan.xpre.minus)={0.36*vdd} v(xchan.xpre.hold)={vdd - 1.65}
 .endif
-.if (op_guesses == 1)
+.if (op_guesses == 1 || op_guesses > 3)
 .nodeset v(xchan.cmp)=0 v(xchan.xcmp.x1)=0 v(xchan.xcmp.x2)={vdd} v(xchan.xcmp.selh)={vdd}
 .nodeset v(xchan.xcmp.sell)=0
 .endif
+.option rshunt=1e14
 
 * The head is quiet, so the step only has to follow the null loop and the op-amp's settling after
 * each change, which the truncation error sets: 0.5, 2 and 5 us gave the same figures to 0.1 us.
@@ -66,14 +73,23 @@ set num_threads=1
 save v(vdda) v(vddl) v(xchan.out) v(xchan.vref) v(ready) v(rx) v(gain1)
 set wr_singlescale
 set wr_vecnames
+* A failed attempt ends in ngspice's transient fallback, whose 10 us from zero always leaves START
+* high, so it is cut to 10 ns; the uic run below does not use it.
+optran 1 1 1 1n 10n 0
 
 * SETTLED CHANNEL AT EACH STEP
 foreach code 2 0
   alterparam op_code = $code
   let guesses = 1
-  while guesses < 4
+  while guesses < 6
     alterparam op_guesses = $&guesses
     reset
+    if guesses = 4
+      option rshunt=1e13
+    end
+    if guesses = 5
+      option rshunt=1e12
+    end
     op
     let op_offset = v(xchan.out) - v(xchan.vref)
     let op_vdda = v(vdda)

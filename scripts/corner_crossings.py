@@ -22,8 +22,9 @@ DOC = Path("doc/corner_crossings.md")
 COMMAND = "make crossings"
 
 # Longest first, so that the pool ends with the short runs.
-BLOCK_BENCHES = ("startup", "hysteresis", "stability", "gain", "level_shifter")
-LOGIC_BENCHES = ("hysteresis", "level_shifter")
+# gain_change and level_up are the gain steps' short benches.
+BLOCK_BENCHES = ("startup", "gain_change", "hysteresis", "stability", "gain", "level_shifter", "level_up")
+LOGIC_BENCHES = ("hysteresis", "level_shifter", "level_up")
 NO_VALUE = "no value"
 
 
@@ -336,7 +337,7 @@ def main(argv):
     if args.report_only:
         codes = dict.fromkeys(jobs)
     else:
-        with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 4))) as pool:
+        with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 8))) as pool:
             codes = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
 
     rows = {config: load_rows(config) for config in (CHANNEL, SWEEPS)}

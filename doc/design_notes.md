@@ -39,6 +39,8 @@ Failures met while building the channel, each with its cause and the fix that we
 - **The null loop's corner rose at ff_hot at the higher steps.** The integrator's tail reference shares 0.6 uA among diodes switched in with the step. Sized at the noise gains' ratios (3.3 and 9.7), the corner was 12.2, 13.3 and 13.8 Hz at tt but 15.5, 21.7 and 23.5 Hz at ff_hot, because the diodes leave weak inversion as their share rises. The switched diodes were made larger, which gives 9.8, 9.3 and 9.1 Hz at tt and 12.5, 15.8 and 14.9 Hz at ff_hot.
 - **Operating point failed at 300 at ff_hot.** The switched diodes and the fast mode's second device had their switches on the source side, so an unselected device left a node held by nothing but leakage, and gmin and source stepping failed. The diodes' switches moved to the drain side, where the diode holds its own drain at VSS, and the second fast device is now switched at its gate, which is pulled to VSS at 300.
 - **A second DC solution in the fast mode at 300.** The stability bench's operating point with FAST forced high at 300 landed with OUT 160 mV below VREF, while a transient from the settled point with FAST raised stays within 0.3 mV (scratch run, tt). The AC method also cannot separate the fast loop from the preamplifier's own roll-off near 23 kHz at that step, so the fast mode is measured at 30 alone and the gain-change bench shows it at 300.
+- **The end of the fast mode left OUT low at 300.** When FAST falls, the integrator mirror's diode rises by about 0.25 V and passes its gate charge into the hold node. After a change to 300 that left OUT about 5 mV below its settled value on the schematic and about 10 mV on the extraction (gain-change bench, tt), against a band of 5 mV. The 0.25 pF decoupling capacitor on the mirror's node (XCnull_mirror) only spread the same charge out and was taken out. XCcomp from FAST to the hold node takes back about the same charge when FAST falls: 27 fF was sized on the schematic, and the extraction, where 13 fF couples OUT to the mirror's node, needed 40 fF.
+- **The integrator pair's dummies were extracted onto its tail.** The pair was drawn DABBAD with each dummy's gate, source and drain on null_tail. Magic's extraction gave that node the dummies' whole diffusion (as = 34 pm², ps = 295 um), whose leakage into the 62 pA tail of the 300 step took output_offset_300 to -4.2 mV at ss_hot (gain bench, extracted). Drawn ABBA without dummies, the same run gave -1.64 mV. The fingers keep their common-centroid order, but the end fingers now have no dummy beside them; their effect on the integrator's matching was not run on its own.
 
 ## Whole-channel operating point
 
@@ -46,6 +48,7 @@ Failures met while building the channel, each with its cause and the fix that we
 - **The supply's 1 Ohm stopped gmin stepping.** With the rail behind 1 Ohm, seed 2 of the start-up bench still failed. Without it, all 20 mismatch runs and all eight corner runs converged. The start-up bench's rail has no series resistance, and its operating point takes the bench reference without its compliance clamp.
 - **The bias alone failed at ff, 3.6 V and -40 C.** The hysteresis bench (bias and comparator, before this work too) and the gain bench missed the settled bias at four crossings. Starting guesses for the start-up nodes (GOOD, TIMER, START, TACQ, ACQ) fixed every one. The benches that take an operating point now check that START and ACQ are low in it and fail otherwise.
 - **The bump circuit's idle nodes stopped the operating point at ss, 3.6 V and -40 C.** Once FAST is low the bump's tail is off, and its five nodes carry no current at all. An off sg13_hv device passes about 5 aA at ss and -40 C, so nothing else holds them. The gain bench failed gmin and source stepping, and the start-up bench failed from all three sets of guesses, even with guesses for every node taken from a converged run (scratch runs of both decks). 1 TOhm from each of the five nodes to VSS was enough, so the gain and start-up benches now give every node 100 TOhm to ground (`.option rshunt=1e14`). At tt and ss_cold that moved OUT - VREF by 10 to 13 uV and the start-up times by at most 0.1 us, and left gain and bandwidth as they were. The singular-matrix warning on two of the ladder's nets came in converging runs too, and was not the cause.
+- **One mismatch sample's operating point was too poorly conditioned at 100 TOhm.** Sample 10 of the gain bench at tt failed gmin and source stepping at the 30 step from all three sets of guesses, from guesses for every node taken from the nominal operating point and from the exact end state of a 1 ms power-up transient of the same sample, which had settled with OUT - VREF at 0.08 mV (scratch runs of the sample's deck). With the null loop opened by a source on the hold node the same deck converged at once. Nodes that only subthreshold leakage holds, such as the inner nodes of the bias's NAND stacks, moved by 0.1 V between the two shunts, and with 10 TOhm or 1 TOhm on every node the sample converged in a few seconds, while the nominal run failed at 10 TOhm and converged at 1 TOhm. No one shunt serves every run, so the gain and gain-change benches keep 100 TOhm and fall back to 10 and then 1 TOhm after their guesses, and every attempt is still checked for START and ACQ low. 1 TOhm moves OUT - VREF by 0.03 mV at 30 and 0.5 mV at 300 at tt, through the hold node's shunt. ngspice's own transient fallback was also tried with a 10 us ramp and 1.2 ms: it settled the sample at 30 with the same gain and bandwidth, but took 2 minutes a step and had not finished the 300 step after 6 minutes.
 - **A longer transient fallback was tried and dropped.** ngspice's `optran` with a 10 us ramp and 800 us of transient left the bias settled, but the gain bench's AC analysis on that state gave 36 kHz of bandwidth at ff, 3.6 V, -40 C.
 - **Whole-channel transient benches start from power-up.** The decode, decode_ripple and ripple benches ramp the rails in 10 us with `uic` and play the record or the ripple after the acquisition, so they never rest on the whole channel's operating point. The record's first reversal comes 1 ms after the rail reaches 95%, which also makes the decode bench the card that arrives 1 ms after power-up. The head record's PWL is zero until four cells before the first reversal, and the decoder's clock starts 50 us before the record, because PWL corners and clock edges set the time step (decode run from 290 s to about 240 s at tt).
 - **The offset bench missed its operating point on one sample from every set of guesses.** Sample 7 of 40 settled normally in a transient, while gmin and source stepping failed from three sets of starting guesses and from guesses taken at the end of that transient. The offset bench now also starts from power-up and takes its figures 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT (0.03 mV at the input).
