@@ -39,22 +39,28 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 .nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd} v(xpre.fade)=0
 .nodeset v(vref)={0.36*vdd} v(out)={0.36*vdd} v(xpre.plus)={0.36*vdd} v(xpre.minus)={0.36*vdd}
 .nodeset v(xpre.hold)={vdd - 1.65}
-.if (op_attempt == 2)
-.nodeset v(xpre.null_mirror)={vdd - 0.55} v(xpre.null_tail)={0.36*vdd - 0.55} v(xpre.int_ref)=0.6
-.endif
 
 * LEAKAGE FLOOR
 * Every node gets a shunt to ground. With FAST low the preamplifier's bump circuit carries no
 * current, and at ss, 3.6 V and -40 C its nodes are held by attoamps of leakage, which stopped gmin
-* and source stepping. The first two attempts use 100 TOhm, which moves OUT - VREF by about 10 uV.
-* Nodes that only subthreshold leakage holds (the inner nodes of the bias's NAND stacks, the bump
-* circuit) leave the DC problem so poorly conditioned that Newton iteration missed it on one
+* and source stepping. The first attempt uses 100 TOhm, which moves OUT - VREF by about 10 uV.
+* Nodes that only subthreshold leakage holds (the idle bump circuit, the inner nodes of the bias's
+* NAND stacks) leave the DC problem so poorly conditioned that Newton iteration missed it on one
 * mismatch sample from every guess, even from the end state of a power-up transient, while 10 TOhm
-* or 1 TOhm converged at once. So the third attempt uses 10 TOhm and the fourth 1 TOhm, which
-* moves OUT - VREF by 0.03 mV at 30 and 0.5 mV at 300 (tt) through the hold node's shunt, and
-* leaves the gain and bandwidth, read at 1 kHz and above, where they were. ngspice takes .option
-* lines before .if, so the control block sets the shunt after each reset.
+* converged at once, so the second attempt uses 10 TOhm (1 TOhm moved OUT - VREF by 0.5 mV at 300
+* at tt, through the hold node's shunt). ngspice takes .option lines before .if, so the control block sets it after the reset.
 .option rshunt=1e14
+
+* HELD LOOP
+* At ff, 3.6 V and -40 C both shunts failed, while the same deck converged with the null loop
+* opened at DC. So the third attempt holds the hold capacitor's node at a set voltage from its
+* replica through 1e15 H, which is a short at DC and open for the AC run (6e16 Ohm at 10 Hz), and
+* the control block moves that voltage until the source carries no current: the operating point
+* found is then the one without the source.
+.if (op_attempt == 3)
+Vpin pin xpre.rep dc 0
+Lpin pin xpre.hold 1e15
+.endif
 
 .control
 save out vref acq start vdda
@@ -67,28 +73,96 @@ optran 1 1 1 1n 10n 0
 * where the null loop's corner and the low-pass of the 300 step are both two decades away, and
 * at 10 kHz for 30, as before.
 foreach code 0 1 2
-  let attempt = 1
-  let settled = 0
-  while attempt < 5
+  set settled = 0
+  foreach attempt 1 2
     alterparam gain_code = $code
-    alterparam op_attempt = $&attempt
+    alterparam op_attempt = $attempt
     reset
-    if attempt = 3
+    if $attempt = 2
       option rshunt=1e13
-    end
-    if attempt = 4
-      option rshunt=1e12
     end
     op
     if v(vdda) > 1 & v(start) < 0.5*v(vdda) & v(acq) < 0.5*v(vdda)
-      let settled = 1
+      set settled = 1
       break
     end
-    let attempt = attempt + 1
   end
-  if settled = 0
-    echo "error: the operating point has not settled the bias"
-    quit 1
+  if $settled = 0
+    * Regula falsi with the Illinois step on the held voltage. The bracket starts 0.1 V either
+    * side of the replica (the trim's largest move in 10 samples was 61 mV) and widens to 0.3 V if
+    * the current keeps its sign; wider starts put OUT on a rail and each point took a minute.
+    * ngspice keeps a let vector in the plot that was current, and every op makes a new plot, so
+    * the search carries its figures in variables.
+    alterparam gain_code = $code
+    alterparam op_attempt = 3
+    reset
+    set found = 0
+    foreach reach 0.1 0.2 0.3
+      set x_low = -$reach
+      set x_high = $reach
+      alter Vpin dc = $x_low
+      op
+      if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
+        echo "error: the operating point has not settled the bias"
+        quit 1
+      end
+      let current = i(vpin)
+      set i_low = "$&current"
+      alter Vpin dc = $x_high
+      op
+      let current = i(vpin)
+      set i_high = "$&current"
+      let bracket = $i_low * $i_high
+      if bracket < 0
+        set found = 1
+        break
+      end
+    end
+    if $found = 0
+      echo "error: the held loop's current does not change sign within 0.3 V"
+      quit 1
+    end
+    set found = 0
+    set side = 0
+    repeat 40
+      let x_next = ($x_low*$i_high - $x_high*$i_low)/($i_high - $i_low)
+      set x_new = "$&x_next"
+      alter Vpin dc = $x_new
+      op
+      let current = i(vpin)
+      set i_new = "$&current"
+      let width = $x_high - $x_low
+      if abs(current) < 1e-13 | width < 1e-5
+        set found = 1
+        break
+      end
+      let same = $i_new * $i_high
+      if same > 0
+        set x_high = $x_new
+        set i_high = $i_new
+        if $side = 1
+          let half = $i_low/2
+          set i_low = "$&half"
+        end
+        set side = 1
+      else
+        set x_low = $x_new
+        set i_low = $i_new
+        if $side = -1
+          let half = $i_high/2
+          set i_high = "$&half"
+        end
+        set side = -1
+      end
+    end
+    if $found = 0
+      echo "error: the held loop's current did not reach zero"
+      quit 1
+    end
+    if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
+      echo "error: the operating point has not settled the bias"
+      quit 1
+    end
   end
   let offset = (v(out) - v(vref))*1000
   set offset_value = "$&offset"

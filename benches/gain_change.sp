@@ -39,11 +39,12 @@ Crx rx 0 2f
 Cready ready 0 2f
 
 * OPERATING POINT
-* Guesses as in the start-up bench, tried in three sets and dropped before the uic run that would
-* start from them. Every node has 100 TOhm to ground, as in the gain bench, where the idle bump
-* circuit's nodes stopped the operating point at ss, 3.6 V and -40 C. When the three sets fail,
-* the fourth and fifth attempts take the first set with 10 and then 1 TOhm, which the gain bench
-* needed on a mismatch sample whose DC problem was too poorly conditioned at 100 TOhm. 1 TOhm moves
+* Guesses as in the start-up bench, dropped before the uic run that would start from them. Every
+* node has 100 TOhm to ground, as in the gain bench, where the idle bump circuit's nodes stopped
+* the operating point at ss, 3.6 V and -40 C. When the first attempt fails, the second and third
+* take the same guesses with 10 and then 1 TOhm, which the gain bench needed on a mismatch sample
+* whose DC problem was too poorly conditioned at 100 TOhm, and the fourth and fifth take two
+* smaller sets of guesses at 100 TOhm, as the start-up bench does. 1 TOhm moves
 * the settled OUT - VREF by about 0.5 mV at 300 (tt), a tenth of the band that the post script
 * allows around it. ngspice takes .option lines before .if, so the control block sets the shunt
 * after each reset, and the uic run goes back to 100 TOhm.
@@ -53,11 +54,11 @@ Cready ready 0 2f
 .nodeset v(xchan.xbias.goodb)=0 v(xchan.xbias.timer)={vdd} v(xchan.xbias.startb)={vdd}
 .nodeset v(xchan.xbias.tacq)=0 v(xchan.xbias.acqb)={vdd} v(xchan.xpre.fade)=0
 .endif
-.if (op_guesses == 1 || op_guesses == 2 || op_guesses > 3)
+.if (op_guesses > 0 && op_guesses != 5)
 .nodeset v(xchan.vref)={0.36*vdd} v(xchan.out)={0.36*vdd} v(xchan.xpre.plus)={0.36*vdd}
 .nodeset v(xchan.xpre.minus)={0.36*vdd} v(xchan.xpre.hold)={vdd - 1.65}
 .endif
-.if (op_guesses == 1 || op_guesses > 3)
+.if (op_guesses > 0 && op_guesses < 4)
 .nodeset v(xchan.cmp)=0 v(xchan.xcmp.x1)=0 v(xchan.xcmp.x2)={vdd} v(xchan.xcmp.selh)={vdd}
 .nodeset v(xchan.xcmp.sell)=0
 .endif
@@ -80,14 +81,13 @@ optran 1 1 1 1n 10n 0
 * SETTLED CHANNEL AT EACH STEP
 foreach code 2 0
   alterparam op_code = $code
-  let guesses = 1
-  while guesses < 6
-    alterparam op_guesses = $&guesses
+  foreach guesses 1 2 3 4 5
+    alterparam op_guesses = $guesses
     reset
-    if guesses = 4
+    if $guesses = 2
       option rshunt=1e13
     end
-    if guesses = 5
+    if $guesses = 3
       option rshunt=1e12
     end
     op
@@ -99,7 +99,6 @@ foreach code 2 0
     if op_vdda > 1 & op_start < 0.1*op_vdda & op_acq < 0.1*op_vdda
       break
     end
-    let guesses = guesses + 1
   end
   if $code = 2
     wrdata gain_change_op_2.txt op_offset op_vdda op_start op_acq op_fast

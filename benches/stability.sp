@@ -40,6 +40,23 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 * and temperature and ngspice fell back to a transient that left START high.
 .nodeset v(start)=0 v(acq)=0 v(xbias.good)={vdd} v(xbias.goodb)=0 v(xbias.timer)={vdd}
 .nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd}
+* The integrator's common source
+.nodeset v(xpre.null_tail)={0.36*vdd - 0.45}
+
+* LEAKAGE FLOOR AND HELD LOOP
+* When an operating point fails the control block gives every node 10 TOhm to ground and then
+* holds the null loop open at DC, as the gain bench does: nodes that only
+* subthreshold leakage holds (the idle bump circuit, the inner nodes of the bias's NAND stacks)
+* leave the DC problem so poorly conditioned at -40 C that one shunt does not serve every run. At
+* ss, 3.6 V and -40 C this deck converged at 10 TOhm but not at 1 TOhm. The first attempt has no
+* shunt, as the deck had before the steps. ngspice takes .option lines before .if, so the shunt
+* is set after each reset. The held loop's source and its 1e15 H are in the circuit only for the
+* third attempt and for the fast mode, and the inductor is open for every AC run.
+.param op_attempt=1
+.if (op_attempt == 3)
+Vpin pin xpre.rep dc 0
+Lpin pin xpre.hold 1e15
+.endif
 
 * LOOP INJECTION
 * A current source across the output resistor acts as a voltage source in series with it, so the
@@ -54,9 +71,6 @@ save out vref xpre.amp_out vdda acq start
 * Every step is broken at the same point.
 foreach code 0 1 2
   alterparam gain_code = $code
-  reset
-  alter Vfast dc = 0
-  alter Vemf acmag = 0
   set pm_name = "phase_margin_deg"
   set null_pm_name = "null_loop_phase_margin_deg"
   set null_name = "null_loop_crossover_hz"
@@ -74,12 +88,102 @@ foreach code 0 1 2
   end
 
   * RESISTANCE OF THE BREAK
-  op
   * A failed operating point falls back to a short transient that leaves the bias starting, with
-  * the comparator held and the null loop in its fast mode.
-  if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
-    echo "error: the operating point has not settled the bias"
-    quit 1
+  * the comparator held and the null loop in its fast mode. That fallback's 10 us from zero
+  * always leaves START high, so it is cut to 10 ns, and the next attempt takes a smaller shunt.
+  optran 1 1 1 1n 10n 0
+  set settled = 0
+  foreach attempt 1 2
+    alterparam op_attempt = $attempt
+    reset
+    alter Vfast dc = 0
+    alter Vemf acmag = 0
+    if $attempt = 2
+      option rshunt=1e13
+    end
+    op
+    if v(vdda) > 1 & v(start) < 0.5*v(vdda) & v(acq) < 0.5*v(vdda)
+      set settled = 1
+      break
+    end
+  end
+  if $settled = 0
+    * Regula falsi with the Illinois step on the held voltage. The bracket starts 0.1 V either
+    * side of the replica (the trim's largest move in 10 samples was 61 mV) and widens to 0.3 V if
+    * the current keeps its sign; wider starts put OUT on a rail and each point took a minute.
+    * ngspice keeps a let vector in the plot that was current, and every op makes a new plot, so
+    * the search carries its figures in variables.
+    alterparam op_attempt = 3
+    reset
+    alter Vfast dc = 0
+    alter Vemf acmag = 0
+    set found = 0
+    foreach reach 0.1 0.2 0.3
+      set x_low = -$reach
+      set x_high = $reach
+      alter Vpin dc = $x_low
+      op
+      if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
+        echo "error: the operating point has not settled the bias"
+        quit 1
+      end
+      let current = i(vpin)
+      set i_low = "$&current"
+      alter Vpin dc = $x_high
+      op
+      let current = i(vpin)
+      set i_high = "$&current"
+      let bracket = $i_low * $i_high
+      if bracket < 0
+        set found = 1
+        break
+      end
+    end
+    if $found = 0
+      echo "error: the held loop's current does not change sign within 0.3 V"
+      quit 1
+    end
+    set found = 0
+    set side = 0
+    repeat 40
+      let x_next = ($x_low*$i_high - $x_high*$i_low)/($i_high - $i_low)
+      set x_new = "$&x_next"
+      alter Vpin dc = $x_new
+      op
+      let current = i(vpin)
+      set i_new = "$&current"
+      let width = $x_high - $x_low
+      if abs(current) < 1e-13 | width < 1e-5
+        set found = 1
+        break
+      end
+      let same = $i_new * $i_high
+      if same > 0
+        set x_high = $x_new
+        set i_high = $i_new
+        if $side = 1
+          let half = $i_low/2
+          set i_low = "$&half"
+        end
+        set side = 1
+      else
+        set x_low = $x_new
+        set i_low = $i_new
+        if $side = -1
+          let half = $i_high/2
+          set i_high = "$&half"
+        end
+        set side = -1
+      end
+    end
+    if $found = 0
+      echo "error: the held loop's current did not reach zero"
+      quit 1
+    end
+    if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
+      echo "error: the operating point has not settled the bias"
+      quit 1
+    end
   end
   let drop = v(out) - v(xpre.amp_out)
   set zero_plot = "$curplot"
@@ -170,7 +274,27 @@ foreach code 0 1 2
   end
   op
   let fast_high = v(vdda)
+  let hold_step = v(xpre.hold) - v(xpre.rep)
+  set slow_hold = "$&hold_step"
+  * The fast mode's own operating point had a false state at ff: with FAST forced high, Newton
+  * iteration put the integrator's common source at -0.56 V and OUT 31 mV above VREF, from every
+  * shunt and guess tried. So the fast mode is linearised with the hold node held at the slow
+  * loop's own voltage through the held loop's source and 1e15 H, which are open for the AC run;
+  * OUT then sits where the slow loop put it, and the bump and the integrator are biased there.
+  alterparam op_attempt = 3
+  reset
+  alter Vemf acmag = 1
   alter Vfast dc = $&fast_high
+  alter Vpin dc = $slow_hold
+  op
+  if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
+    echo "error: the fast mode's operating point has not settled the bias"
+    quit 1
+  end
+  if v(xpre.null_tail) < 0 | abs(v(out) - v(vref)) > 0.02
+    echo "error: the fast mode's operating point is not the settled loop"
+    quit 1
+  end
   ac dec 50 10m 1meg
   let response = v(out) - v(vref)
   let fast_loop = {$slow_plot}.flat/response - 1

@@ -329,16 +329,18 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="parallel runs, one core each")
     parser.add_argument("--report-only", action="store_true", help="write the table from the last runs")
+    parser.add_argument("--bench", action="append", choices=BLOCK_BENCHES,
+                        help="run only this bench again, and take the others from their last runs")
     args = parser.parse_args(argv[1:])
     os.chdir(ROOT)
 
     jobs = [(crossing, bench) for bench in BLOCK_BENCHES for crossing in CROSSINGS if bench in crossing.benches]
     start = time.monotonic()
-    if args.report_only:
-        codes = dict.fromkeys(jobs)
-    else:
+    codes = dict.fromkeys(jobs)
+    if not args.report_only:
+        todo = [job for job in jobs if not args.bench or job[1] in args.bench]
         with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 8))) as pool:
-            codes = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
+            codes.update(zip(todo, pool.map(lambda job: run(*job), todo)))
 
     rows = {config: load_rows(config) for config in (CHANNEL, SWEEPS)}
     drawn = drawn_cells(CHANNEL)

@@ -48,7 +48,9 @@ Failures met while building the channel, each with its cause and the fix that we
 - **The supply's 1 Ohm stopped gmin stepping.** With the rail behind 1 Ohm, seed 2 of the start-up bench still failed. Without it, all 20 mismatch runs and all eight corner runs converged. The start-up bench's rail has no series resistance, and its operating point takes the bench reference without its compliance clamp.
 - **The bias alone failed at ff, 3.6 V and -40 C.** The hysteresis bench (bias and comparator, before this work too) and the gain bench missed the settled bias at four crossings. Starting guesses for the start-up nodes (GOOD, TIMER, START, TACQ, ACQ) fixed every one. The benches that take an operating point now check that START and ACQ are low in it and fail otherwise.
 - **The bump circuit's idle nodes stopped the operating point at ss, 3.6 V and -40 C.** Once FAST is low the bump's tail is off, and its five nodes carry no current at all. An off sg13_hv device passes about 5 aA at ss and -40 C, so nothing else holds them. The gain bench failed gmin and source stepping, and the start-up bench failed from all three sets of guesses, even with guesses for every node taken from a converged run (scratch runs of both decks). 1 TOhm from each of the five nodes to VSS was enough, so the gain and start-up benches now give every node 100 TOhm to ground (`.option rshunt=1e14`). At tt and ss_cold that moved OUT - VREF by 10 to 13 uV and the start-up times by at most 0.1 us, and left gain and bandwidth as they were. The singular-matrix warning on two of the ladder's nets came in converging runs too, and was not the cause.
-- **One mismatch sample's operating point was too poorly conditioned at 100 TOhm.** Sample 10 of the gain bench at tt failed gmin and source stepping at the 30 step from all three sets of guesses, from guesses for every node taken from the nominal operating point and from the exact end state of a 1 ms power-up transient of the same sample, which had settled with OUT - VREF at 0.08 mV (scratch runs of the sample's deck). With the null loop opened by a source on the hold node the same deck converged at once. Nodes that only subthreshold leakage holds, such as the inner nodes of the bias's NAND stacks, moved by 0.1 V between the two shunts, and with 10 TOhm or 1 TOhm on every node the sample converged in a few seconds, while the nominal run failed at 10 TOhm and converged at 1 TOhm. No one shunt serves every run, so the gain and gain-change benches keep 100 TOhm and fall back to 10 and then 1 TOhm after their guesses, and every attempt is still checked for START and ACQ low. 1 TOhm moves OUT - VREF by 0.03 mV at 30 and 0.5 mV at 300 at tt, through the hold node's shunt. ngspice's own transient fallback was also tried with a 10 us ramp and 1.2 ms: it settled the sample at 30 with the same gain and bandwidth, but took 2 minutes a step and had not finished the 300 step after 6 minutes.
+- **One mismatch sample's operating point was too poorly conditioned at 100 TOhm.** Sample 10 of the gain bench at tt failed gmin and source stepping at the 30 step from all three sets of guesses, from guesses for every node taken from the nominal operating point and from the exact end state of a 1 ms power-up transient of the same sample, which had settled with OUT - VREF at 0.08 mV (scratch runs of the sample's deck). With the null loop opened by a source on the hold node the same deck converged at once. Nodes that only subthreshold leakage holds, such as the inner nodes of the bias's NAND stacks, moved by 0.1 V between shunts, and with 10 TOhm or 1 TOhm on every node the sample converged in a few seconds, while the nominal run failed at 10 TOhm and converged at 1 TOhm. ngspice's own transient fallback was also tried with a 10 us ramp and 1.2 ms: it settled the sample at 30 with the same gain and bandwidth, but took 2 minutes a step and had not finished the 300 step after 6 minutes.
+- **No shunt served the cold crossings.** With 100 TOhm, then 10 and 1 TOhm, the gain bench still failed at ff, 3.6 V and -40 C and the stability bench at four crossings at -40 C (make crossings, first run on these decks), and failed attempts there cost 2 to 4 minutes each. With the hold node held at a set voltage from its replica the same decks converged (45 s an operating point at ff, 3.6 V, -40 C). The gain bench now tries 100 TOhm, then 10 TOhm, and the stability bench no shunt and then 10 TOhm, and both then hold the loop open at DC through a source and 1e15 H, which is open for every AC run, and move the source's voltage by regula falsi until it carries under 0.1 pA: that is the operating point without the source, to about 10 uV on the hold node. 1 TOhm moved OUT - VREF by 0.5 mV at 300 at tt, so the gain bench no longer uses it; the gain-change bench keeps it among its five attempts, since its settled point only centres a 5 mV band.
+- **The fast mode's operating point had a false solution.** With FAST forced high at ff, 3.0 V and 85 C the stability bench's operating point put the integrator's common source at -0.56 V and OUT 31 mV above VREF, a state where no current can balance, and the fast loop had no unity crossing. Other shunts gave the same state, and a guess of VREF less 0.45 V for that node gave the settled loop, 93.9 degrees at 1.93 kHz, with the slow loop's figures unchanged (scratch run at that crossing). With 100 TOhm on every node the same guess still gave the false state there, so the stability bench takes its first attempt without a shunt, guesses that node, takes the fast mode's operating point again at 10 and then 1 TOhm when it lands in that state, and fails if none has the node above ground and OUT within 20 mV of VREF.
 - **A longer transient fallback was tried and dropped.** ngspice's `optran` with a 10 us ramp and 800 us of transient left the bias settled, but the gain bench's AC analysis on that state gave 36 kHz of bandwidth at ff, 3.6 V, -40 C.
 - **Whole-channel transient benches start from power-up.** The decode, decode_ripple and ripple benches ramp the rails in 10 us with `uic` and play the record or the ripple after the acquisition, so they never rest on the whole channel's operating point. The record's first reversal comes 1 ms after the rail reaches 95%, which also makes the decode bench the card that arrives 1 ms after power-up. The head record's PWL is zero until four cells before the first reversal, and the decoder's clock starts 50 us before the record, because PWL corners and clock edges set the time step (decode run from 290 s to about 240 s at tt).
 - **The offset bench missed its operating point on one sample from every set of guesses.** Sample 7 of 40 settled normally in a transient, while gmin and source stepping failed from three sets of starting guesses and from guesses taken at the end of that transient. The offset bench now also starts from power-up and takes its figures 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT (0.03 mV at the input).
