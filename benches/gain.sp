@@ -39,6 +39,9 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 .nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd} v(xpre.fade)=0
 .nodeset v(vref)={0.36*vdd} v(out)={0.36*vdd} v(xpre.plus)={0.36*vdd} v(xpre.minus)={0.36*vdd}
 .nodeset v(xpre.hold)={vdd - 1.65}
+.if (op_attempt == 2)
+.nodeset v(xpre.null_mirror)={vdd - 0.55} v(xpre.null_tail)={0.36*vdd - 0.55} v(xpre.int_ref)=0.6
+.endif
 
 * LEAKAGE FLOOR
 * Every node gets a shunt to ground. With FAST low the preamplifier's bump circuit carries no
@@ -47,17 +50,18 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 * Nodes that only subthreshold leakage holds (the idle bump circuit, the inner nodes of the bias's
 * NAND stacks) leave the DC problem so poorly conditioned that Newton iteration missed it on one
 * mismatch sample from every guess, even from the end state of a power-up transient, while 10 TOhm
-* converged at once, so the second attempt uses 10 TOhm (1 TOhm moved OUT - VREF by 0.5 mV at 300
+* converged at once. The second attempt adds guesses for the integrator's nodes, which a mismatch
+* sample needed at 100, and the third uses 10 TOhm (1 TOhm moved OUT - VREF by 0.5 mV at 300
 * at tt, through the hold node's shunt). ngspice takes .option lines before .if, so the control block sets it after the reset.
 .option rshunt=1e14
 
 * HELD LOOP
 * At ff, 3.6 V and -40 C both shunts failed, while the same deck converged with the null loop
-* opened at DC. So the third attempt holds the hold capacitor's node at a set voltage from its
+* opened at DC. So the last attempt holds the hold capacitor's node at a set voltage from its
 * replica through 1e15 H, which is a short at DC and open for the AC run (6e16 Ohm at 10 Hz), and
 * the control block moves that voltage until the source carries no current: the operating point
 * found is then the one without the source.
-.if (op_attempt == 3)
+.if (op_attempt == 4)
 Vpin pin xpre.rep dc 0
 Lpin pin xpre.hold 1e15
 .endif
@@ -74,11 +78,11 @@ optran 1 1 1 1n 10n 0
 * at 10 kHz for 30, as before.
 foreach code 0 1 2
   set settled = 0
-  foreach attempt 1 2
+  foreach attempt 1 2 3
     alterparam gain_code = $code
     alterparam op_attempt = $attempt
     reset
-    if $attempt = 2
+    if $attempt = 3
       option rshunt=1e13
     end
     op
@@ -94,7 +98,7 @@ foreach code 0 1 2
     * ngspice keeps a let vector in the plot that was current, and every op makes a new plot, so
     * the search carries its figures in variables.
     alterparam gain_code = $code
-    alterparam op_attempt = 3
+    alterparam op_attempt = 4
     reset
     set found = 0
     foreach reach 0.1 0.2 0.3

@@ -40,8 +40,6 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 * and temperature and ngspice fell back to a transient that left START high.
 .nodeset v(start)=0 v(acq)=0 v(xbias.good)={vdd} v(xbias.goodb)=0 v(xbias.timer)={vdd}
 .nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd}
-* The integrator's common source
-.nodeset v(xpre.null_tail)={0.36*vdd - 0.45}
 
 * LEAKAGE FLOOR AND HELD LOOP
 * When an operating point fails the control block gives every node 10 TOhm to ground and then

@@ -1,23 +1,34 @@
 # canary-stripe
 
-canary-stripe is the analog read channel and F-2F decoder of one track of a magnetic-stripe card reader on IHP SG13G2. A differential preamplifier with a gain of 30 amplifies the head's EMF against VREF (0.36 of the 3.3 V analog rail), and a continuous-time comparator with a 60 mV window turns over once at each flux reversal. A current-limited inverter on the 1.2 V rail hands the decision to standard cells, and a synthesisable SystemVerilog decoder clocked at 500 kHz recovers the bits. Every analog block is sg13_hv transistors with rppd resistors and cmim capacitors.
+canary-stripe is the analog read channel and F-2F decoder of one track of a magnetic-stripe card reader on IHP SG13G2. A differential preamplifier with a gain of 30, 100 or 300, which GAIN[1:0] from the logic selects (30 out of reset, the specification's channel), amplifies the head's EMF against VREF (0.36 of the 3.3 V analog rail), and a continuous-time comparator with a 60 mV window turns over once at each flux reversal. A current-limited inverter on the 1.2 V rail hands the decision to standard cells, and a synthesisable SystemVerilog decoder clocked at 500 kHz recovers the bits. Every analog block is sg13_hv transistors with rppd resistors and cmim capacitors.
 
 The comparator's window comes from a 10R, R/2, R/2, 10R rppd ladder. The classic channel (Analog Interface of an F-2F Decoder Integrated Circuit, section 2.3) hangs that ladder from VDD, so its window is VDD/21 and follows every supply disturbance. Here a matched 10 uA current source and sink drive the ladder and its midpoint sits on VREF, so the window is I·R (60 mV with R = 6 kOhm) and does not move with the rail.
 
 ```
- head EMF ─ Rh ─ Lh ─┬ INP ┌────────┐ OUT ┌────────────┐ CMP ┌──────────┐ DEC ┌──────────┐ RX ┌─────────┐
-                     │     │ preamp │────▶│ comparator │────▶│ level    │────▶│ sg13g2_  │───▶│ decoder │─▶ CARD_PRESENT
-                     └ INN │ gain 30│     │ + ladder   │     │ shifter  │     │ inv_1    │    │ (RTL)   │─▶ DATA, STROBE
-                           └───▲────┘     └──▲──▲──▲───┘     └────▲─────┘     └──────────┘    └────▲────┘
-                               │ VREF        │  │  │ LADP/LADN     │ ILS                            │ CLK 500 kHz
-                           ┌───┴─────────────┴──┴──┴───────────────┴──┐
-                  IREF ───▶│ bias: mirrors, START, ACQ, FAST, VREF    │
-                           └──────────────────────────────────────────┘
+ head EMF ─ Rh ─ Lh ─┬ INP ┌──────────┐ OUT ┌────────────┐ CMP ┌──────────┐ DEC ┌──────────┐ RX ┌─────────┐
+                     │     │ preamp   │────▶│ comparator │────▶│ level    │────▶│ sg13g2_  │───▶│ decoder │─▶ CARD_PRESENT
+                     └ INN │ 30, 100, │     │ + ladder   │     │ shifter  │     │ inv_1    │    │ (RTL)   │─▶ DATA, STROBE
+                           │ 300      │     └──▲──▲──▲───┘     └────▲─────┘     └──────────┘    └────▲────┘
+                           └─▲───▲────┘        │  │  │ LADP/LADN     │ ILS                            │ CLK 500 kHz
+                             │   │ VREF, FAST  │  │  │               │
+                G30, G100,   │ ┌─┴─────────────┴──┴──┴───────────────┴──┐    ┌──────────┐   ┌──────────┐
+                G300 ────────┴─│ bias: mirrors, START, ACQ, FAST, VREF, │───▶│ level    │──▶│ sg13g2_  │──▶ READY
+                     │         │ a hold timer for each step             │    │ shifter  │   │ inv_1    │
+                     │         └────────────────────▲───────────────────┘    └──────────┘   └──────────┘
+              ┌──────┴─────┐                        │ IREF
+ GAIN1, GAIN0▶│ level_up   │
+  (1.2 V)     └────────────┘
 ```
 
 ## Results
 
-All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/channel.toml`) at commit 38b7473, whose `signoff run signoff/channel.toml` ends SIGNOFF PASS. The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic", and its notes list bias, level_shifter and sg13g2_inv_1 as simulated from the SPICE netlist with no layout extracted. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. The channel benches start from a 10 us power-up of the rails and play the head record 1 ms after the rail reaches 95%.
+The figures below come from the sign-off run of `.ci/run` at commit 3e04a5b, in a clean clone with an empty HOME on 8 cores of an AMD EPYC machine, unless a row names a later run. That run did not pass: the channel configuration's spec check took 2935 s and ended with 42 of 53 items passed, and the run was stopped in the faults check about 60 minutes in, so the faults, the preamp and comparator configurations and the tests of that run gave no verdict. What failed there:
+
+- model_agreement gave no value at ss_cold and ff_hot: the model bench's transistor record starts from the whole channel's operating point, which fails there with the gain steps' preamplifier (open, signoff/pending, two attempts in doc/design_notes.md).
+- The stability bench gave no value at tt, because a guess for the integrator's common source, added for the fast mode at ff, stopped the 300 step's operating point. The guess is out again, and the same bench at tt then gave every stability row below (`signoff sim signoff/channel.toml stability --corner tt --samples 0`, after 3e04a5b).
+- output_offset_300_mismatch gave no value on sample 8, whose 100 step needed a set of guesses that the run's deck no longer tried. The deck tries it again after 3e04a5b, and the gain bench at tt then gave every row, all 10 samples included (`signoff sim signoff/channel.toml gain --corner tt`).
+
+The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, level_up, the level shifters and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic" for that reason. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. Every row of the specification runs at GAIN = 0.
 
 | Row | Limit | Result, core extracted | Bench |
 |---|---|---|---|
@@ -25,38 +36,50 @@ All figures below come from the sign-off run of `.ci/run` (`signoff run signoff/
 | decode | 0 bit errors at every corner | 0 at all four | decode |
 | decode_mismatch | 0 in 10 mismatch samples at tt | 0 in every sample | decode |
 | decode_10mv (stretch) | 0 at 10 mV peak | 0 at all four | decode |
-| supply_current | < 450 uA at tt | 152.8 uA (149.2 to 156.4 uA over corners) | decode |
-| gain | 28.5 to 31.5 V/V | 29.77 to 29.83 | gain |
-| bandwidth | >= 150 kHz | 272 to 363 kHz | gain |
-| offset | sigma < 1.5 mV, 40 samples | 0.028 mV with the null loop (the op-amp's own offset, which the loop removes: 0.84 mV sigma, 1.96 mV at worst) | offset |
-| phase_margin | >= 60 deg | 84.9 to 102.8 deg | stability |
-| null_loop_phase_margin | >= 60 deg | 89.9 to 90.0 deg | stability |
+| supply_current | < 450 uA at tt | 163.8 uA | decode |
+| gain | 28.5 to 31.5 V/V | 29.91 to 30.00 | gain |
+| bandwidth | >= 150 kHz | 363 to 479 kHz | gain |
+| offset | sigma < 1.5 mV, 40 samples | 0.025 mV with the null loop | offset |
+| phase_margin | >= 60 deg | 66.9 to 103.4 deg (tt 73.8 from the later run) | stability |
+| null_loop_phase_margin | >= 60 deg | 90.0 deg | stability |
 | hysteresis | 40 to 80 mV | 55.9 to 67.6 mV | hysteresis |
-| hysteresis_mismatch | 40 to 80 mV, 20 samples | 60.7 to 61.7 mV | hysteresis |
+| hysteresis_mismatch | 40 to 80 mV, 20 samples | 60.9 to 61.9 mV | hysteresis |
 | ripple | 0 edges in 200 us, from either comparator state | 0 | ripple |
 | ripple_applied | >= 100 mV p-p at the pin | 106.9 mV | ripple |
 | ripple_200mv (stretch) | 0 edges at 200 mV | 0 at all four | ripple |
-| startup | <= 100 us, 10 us and 1 ms ramps | 12.4 to 52.9 us | startup |
+| startup | <= 100 us, 10 us and 1 ms ramps | 12.4 to 52.5 us | startup |
 | startup_current | 9 to 11 uA | 9.92 to 10.04 uA | startup |
-| model_agreement | <= 2% of T0 | 0.66 to 0.82% | model |
+| model_agreement | <= 2% of T0 | 0.65% at tt, 0.55% at ss_hot; no value at ss_cold and ff_hot (open) | model |
 | logic_failures, logic_bits | 0 failures, >= 1000 bits | 0 failures, 1748 bits in Icarus and in Verilator | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns, >= 0 ns | 0, 1597.6 ns, 0.136 ns (hold at the fast corner) | flow |
 | decode_ripple (project row) | 0 bit errors with 100 mV ripple, every corner | 0 at all four | decode_ripple |
 | startup_release (project row) | START falls only once the ladder and VREF are usable | 0 errors, both ramps, all four | startup |
-| ready, ready_mismatch (project rows) | <= 1000 us from 95% of the rail until released and within 5 mV, both ramps, every corner and 10 samples | 0 to 450 us, 128 to 446 us in mismatch | startup |
+| ready, ready_mismatch (project rows) | <= 1000 us from 95% of the rail until released and within 5 mV, both ramps, every corner and 10 samples | 0 to 450 us, 127 to 441 us in mismatch | startup |
 | release_edges (project row) | no RX edge on a quiet head after the release | 0 | startup |
 | decode_powerup (project row) | 0 bit errors for a card 1 ms after 95% of the rail | 0 at all four | decode |
-| output_offset (project row) | OUT - VREF within 3 mV, null loop settled | -0.86 to -0.24 mV | gain |
-| null_loop_corner (project row) | <= 20 Hz in operation | 6.7 to 9.9 Hz | stability |
-| null_loop_fast_phase_margin (project row) | >= 60 deg in the fast mode at power-up | 93.8 to 95.4 deg | stability |
+| output_offset (project row) | OUT - VREF within 3 mV, null loop settled | -0.51 to -0.19 mV | gain |
+| null_loop_corner (project row) | <= 20 Hz in operation | 8.2 to 11.3 Hz | stability |
+| null_loop_fast_phase_margin (project row) | >= 60 deg in the fast mode at power-up | 93.7 to 94.0 deg | stability |
 | level_shifter_high, level_shifter_low (project rows) | >= 90% of VDDL, <= 100 mV | 100%, under 2 uV | level_shifter |
 | model_hysteresis (project row) | 40 to 80 mV between the model's trip points at tt | 61.1 mV | model |
+| gain_100, gain_300 (project rows) | 95 to 105 V/V, 285 to 315 V/V | 99.61 to 100.6, 294.6 to 303.0 | gain |
+| bandwidth_100, bandwidth_300 (project rows) | >= 60 kHz, >= 20 kHz | 75.3 to 94.0 kHz, 23.7 to 29.5 kHz | gain |
+| phase_margin_100, phase_margin_300 (project rows) | >= 60 deg, head and comparator attached | 97.4 to 122.2 deg, 112.6 to 126.4 deg | stability |
+| null_loop_corner_100, null_loop_corner_300 (project rows) | <= 20 Hz | 8.0 to 12.2 Hz, 7.9 to 11.8 Hz | stability |
+| null_loop_phase_margin_300 (project row) | >= 60 deg | 89.2 to 89.5 deg | stability |
+| output_offset_100, output_offset_300 (project rows) | within 3 mV | -0.76 to -0.21 mV, -1.92 to -0.27 mV | gain |
+| output_offset_300_mismatch (project row) | within 3 mV in 10 samples at tt | -0.95 to 0.80 mV (later run at tt; in the CI run sample 8 gave no value) | gain |
+| noise_300 (project row) | <= 10 uV rms at 300, 100 Hz to 100 kHz, tt, an estimate from .noise | 7.65 uV | noise |
+| ripple_300 (project row) | no RX edge at 300 with 100 mV ripple, from either state | 0 | ripple |
+| level_up_high, level_up_low, level_up_static_current (project rows) | >= 95% of VDDA, <= 100 mV, <= 10 nA | 100%, under 0.1 uV, 0.21 nA at most (ff_hot) | level_up |
+| gain_change_ready, gain_change_ready_mismatch (project rows) | <= 100 us from a change of GAIN (0 to 2 and back) until released and within 5 mV, every corner and 10 samples | 55.6 to 66.2 us, 58.0 to 67.2 us in mismatch | gain_change |
+| gain_change_edges (project row) | no RX edge on a quiet head after the release | 0 | gain_change |
 
-The drawn blocks also pass on their own (`signoff run signoff/preamp.toml` and `signoff/comparator.toml`, SIGNOFF PASS in the same CI run): DRC clean in the kit's deck, LVS matched, gain 29.82 to 29.88 V/V and window 55.8 to 67.8 mV at the four corners on Magic's unmerged extraction, no latch-up tie or wide-metal spacing violation (scripts/layout_rules.py), and one planted fault each caught (a missing via, LVS; a short input resistor, gain).
+The drawn blocks also have configurations of their own (signoff/preamp.toml and signoff/comparator.toml): DRC in the kit's deck, LVS, gain and window on Magic's unmerged extraction, the layout rules of scripts/layout_rules.py and one planted fault each. The CI run at 3e04a5b was stopped before them; `signoff run signoff/preamp.toml --only drc,lvs` at 9fc745a passed DRC and LVS for the redrawn preamplifier.
 
-Every row of the specification is met, and the channel, preamp and comparator configurations each end SIGNOFF PASS. Four planted faults are caught: in the channel a ladder unit drawn half as wide (XRH, which moves the upper trip point by 30 mV in the transistors and in the refitted model, caught by the hysteresis and model_hysteresis rows) and a slip at the decoder's 70% boundary (logic_failures), in the preamplifier a short input resistor (gain), and in the comparator a missing via (LVS). What is not met is listed in signoff/pending, which CI prints: `.ci/run` took 62.8 minutes (3768 s) on 8 cores in a clean clone with an empty HOME, at commit 38b7473, over the 30 minutes aimed at (pending row ci_wall_time, with the attempts in doc/design_notes.md), and 259 tests passed. The listed misses are two 40 mV testbench records of the decoder and 29 of the 120 long records on the model (doc/long_records.md). The longest runs are those of decode_ripple and ripple, and the model bench takes about 3.5 minutes a corner.
+Five planted faults stand in the configurations: in the channel a ladder unit drawn half as wide (hysteresis and model_hysteresis), a slip at the decoder's 70% boundary (logic_failures) and the plus side's 300 tap switch that never closes (gain_300; on a patched copy at tt gain_300 read 0.004 V/V), in the preamplifier a long input resistor (gain), and in the comparator a missing via (LVS). What is not met is listed in signoff/pending, which CI prints: ci_wall_time, model_agreement at ss_cold and ff_hot, the corner crossings, two 40 mV testbench records of the decoder and 29 of the 120 long records on the model (doc/long_records.md). Per-bench run times are printed after every sign-off run (scripts/bench_times.py). `make test` passed 302 tests on the final tree, run by hand outside CI.
 
-Two runs are kept outside CI and recorded in the datasheet: the blocks' benches on the extracted core at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md, about 20 minutes at two runs at a time), and a card already passing when the rail comes up, on schematics from before the layout (`make powerup-card`, about 4 minutes).
+Two runs are kept outside CI and recorded in the datasheet: the blocks' benches on the extracted core at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md), and a card already passing when the rail comes up, on schematics from before the layout (`make powerup-card`, about 4 minutes). The crossings were not rerun on the final decks (pending row corner_crossings).
 
 ## Set-up and use
 
@@ -73,7 +96,7 @@ The first command does all the set-up and the main job. It makes a venv in build
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit per block (bias, preamp, comparator, level_shifter) and the top level channel |
+| circuits/ | one SPICE subcircuit per block (bias, preamp, comparator, level_shifter, level_up) and the top level channel |
 | layout/ | one Magic Tcl script per drawn block (preamp, comparator) |
 | rtl/ | the F-2F decoder |
 | model/ | the real-number channel model and its record player |

@@ -16,6 +16,8 @@ The classic channel (Analog Interface of an F-2F Decoder Integrated Circuit, sec
 | IREF | input | 10 uA reference current into the IP |
 | INP, INN | input | head terminals; the head floats and takes its common mode from VREF |
 | RX | output | the comparator's decision on VDDL, high while the head's last pulse was positive |
+| GAIN1, GAIN0 | input | the gain step from the 1.2 V logic: 0 selects 30, 1 selects 100, 2 and 3 select 300, all from the head EMF; 0 out of reset |
+| READY | output | on VDDL, low while the comparator is held: through the acquisition at power-up and for about 60 us after every change of GAIN |
 
 The decoder has the ports below.
 
@@ -32,16 +34,18 @@ The decoder has the ports below.
 
 - **Bias.** IREF runs through two stacked NMOS diodes, which give both the mirror gate line and the cascode gate line, so no branch can rest at zero current and no injector is needed. Cascoded sinks feed 10 uA to the preamplifier and the comparator, cascoded sources feed the ladder top and the level shifter, and one long NMOS (80/8 um, moderate inversion) sinks the ladder bottom, where it holds its current down to 0.25 V. An rppd divider of 16 over 9 equal units makes VREF, filtered by 35 pF behind 75 kOhm.
 - **START.** START is high while the analog rail is below about 2.6 V (2.8 V at ss_cold and ss_hot, 2.4 V at ff_hot) and for about 14 us after the bias and the rail are good, so that VREF has settled behind its filter. The detector has hysteresis, so ripple on a good rail does not bring START back.
-- **ACQ and FAST.** A timer in the bias starts when START falls and runs for about 430 us (7.7 nA into 2 pF). ACQ is high from power-up to the end of that time and holds the comparator's output low. FAST is ACQ once START has fallen and puts the preamplifier's null loop into its fast mode.
-- **Preamplifier.** A two-stage Miller op-amp works as a difference amplifier with R1 = 11.25 kOhm and R2 = 341.25 kOhm, all from one rppd unit, so the gain from the EMF is 2·R2/(2·R1 + Rh) = 30 with Rh = 250 Ohm. An 8 pF and 22.5 kOhm snubber across INP and INN damps the head inductance above 1 MHz.
-- **Offset-null loop.** A gm-C integrator senses OUT against VREF and trims the non-inverting node, so the quiet OUT sits on VREF within the integrator's own offset. In operation its crossover, which is the channel's high-pass corner, is 7 to 10 Hz. The 80 pF hold capacitor sits on a replica of the trim's devices rather than on a rail, so at power-up it starts within a few mV of its settled voltage and only the op-amp's own offset is left to remove. While FAST is high a bump circuit adds up to 200 nA to the integrator's tail, which moves the crossover to about 2 kHz. The bump falls to half at about 150 mV from VREF, so the pulses of a card passing at power-up are integrated only near their zero crossings. The fast current fades out over about 30 us when FAST falls.
+- **ACQ and FAST.** A timer in the bias starts when START falls and runs for about 430 us (7.7 nA into 2 pF). ACQ is high from power-up to the end of that time, and during every change hold, and holds the comparator's output low. FAST is that timer once START has fallen, or the hold after a change to 300, and puts the preamplifier's null loop into its fast mode.
+- **Preamplifier.** A two-stage Miller op-amp works as a difference amplifier. Each side is one rppd string from the head pin to VREF or OUT, 94 units' worth, and the op-amp's input selects a tap of it through a switch that carries no signal current, so the switch's resistance stays out of the gain. With the tap at R1 from the pin the gain from the EMF is 2·(R - R1)/(2·R1 + Rh) with Rh = 250 Ohm: R1 is 7.53 kOhm plus two units at 30, 3.38 kOhm at 100 and 1.05 kOhm at 300. The input pair is 120/1.5 um a side, for its flicker noise at 300. An 8 pF and 22.5 kOhm snubber across INP and INN damps the head inductance above 1 MHz.
+- **Offset-null loop.** A gm-C integrator senses OUT against VREF and trims the op-amp's first stage: a current into the first stage's mirror diode, which acts as the op-amp's own offset does and reaches OUT with the noise gain, so one held voltage is right at every step and the quiet OUT sits on VREF within the integrator's own offset. The integrator's tail falls with the step (0.6 nA, 0.18 nA and 62 pA), so its crossover, the channel's high-pass corner, stays under 20 Hz at every step. The 80 pF hold capacitor sits on a replica of the trim's devices rather than on a rail, so at power-up it starts within tens of mV of its settled voltage and only the op-amp's own offset is left to remove. While FAST is high a bump circuit adds up to 200 nA to the integrator's tail, which moves the crossover to about 2 kHz. The bump falls to half at about 150 mV from VREF, so the pulses of a card passing at power-up are integrated only near their zero crossings. The fast current fades out over about 30 us when FAST falls, and 40 fF from FAST to the hold node takes back the charge that the integrator's mirror passes into it then.
+- **level_up.** Two cross-coupled shifters carry GAIN1 and GAIN0 from VDDL to the analog rail and a decoder makes three step selects, one high at a time. It draws no static current, and its pull-downs are sized for VDDL = 1.08 V at -40 C.
+- **Change hold and READY.** Every step select has its own timer in the bias: when a select rises, its hold goes low for about 60 us (1/600 of the reference current into 0.4 pF), which holds the comparator through ACQ while the switches' charge and the op-amp's recovery settle. A change to 300 also turns on the fast mode for the hold, because the integrator's own offset, held at OUT at every step, grows 301/31 times there. READY is the inverse of ACQ, carried to VDDL by a copy of the level shifter and an sg13g2_inv_1.
 - **Comparator.** A PMOS pair compares OUT with the tap that a Schmitt trigger on its output selects: Href while the output is low, Lref while it is high. Its output inverter is limited to 10 uA.
 - **Level shifter.** An hv inverter on VDDL whose pull-down is limited to the ILS copy. Its output reaches VDDL and VSS within 2 uV at every corner and crossing (level_shifter bench).
 - **Decoder.** A two-flop synchroniser follows RX through reset. T0 is the mean of the last four whole cells, and a transition closer to the last boundary than 70% of T0, less the polarity share of its interval, is a mid-cell transition. Until CARD_PRESENT rises, an interval more than 30% away from the one before restarts acquisition, so a stray edge before a card is dropped.
 
 ## Power-up
 
-The figures in this section come from the extracted core, in the sign-off run of `.ci/run` at commit 38b7473, unless a run is named. t95 is the time at which the analog rail reaches 95%.
+The figures in this section come from the extracted core, in the sign-off run of `.ci/run` at commit 38b7473, before the gain steps, unless a run is named. t95 is the time at which the analog rail reaches 95%.
 
 At power-up the bias starts and START falls 12 to 16 us after t95 on a 10 us ramp. The null loop's hold capacitor starts on the replica's voltage, so at tt OUT - VREF is within 3 mV of its settled value 10 us after t95 and within 0.3 mV of it from 20 us. In mismatch the fast mode still has the op-amp's own offset to remove, up to 1.96 mV at the input in 40 samples (about 60 mV at OUT). ACQ holds the comparator low meanwhile and falls about 430 us after START, after which the fast current fades out and the slow loop carries on from within about 2 mV of its own settled point.
 
@@ -56,7 +60,7 @@ We call the channel ready once the comparator is released and OUT - VREF stays w
 
 No RX edge follows the release on a quiet head in any of these runs (release_edges). A card whose first reversal comes 1 ms after t95 decodes without error at every corner and in every mismatch sample, because the decode benches start from power-up with no guesses for the null loop (decode and decode_powerup rows).
 
-The null loop's correction current flows into VREF through R2, so VREF moves by a few mV while a mismatched preamplifier is acquiring. In 6 of 10 mismatch samples VREF took 59 to 156 us after t95 to settle within 2 mV on the 10 us ramp. The bias settling row (at most 100 us) is judged at the corners without mismatch, where it is 12 to 52 us.
+The bias settling row (at most 100 us) is judged at the corners without mismatch.
 
 **A card already passing at power-up.** This case was run once at tt, on schematics before the layout (`make powerup-card`, bench powerup_card in sweeps/sweeps.toml). The rail ramps from 20 to 30 us while 30 leading zeros that began at 5 us pass the head, then come the data 10110010 and two zeros, then a quiet head to 30 ms.
 
@@ -77,7 +81,7 @@ The bump also limits what the fast mode can recover from. Beyond about 250 mV fr
 
 ## Performance
 
-Figures from the sign-off run of `.ci/run` (62.8 minutes (3768 s), commit 38b7473), with the preamplifier and comparator extracted, over tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The bench that printed each figure is named.
+Figures from the sign-off run of `.ci/run` at commit 38b7473 (62.8 minutes, 3768 s), before the gain steps, with the preamplifier and comparator extracted; the Gain steps section and the README give the run at 3e04a5b, over tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The bench that printed each figure is named.
 
 | Parameter | tt | Over corners | Bench |
 |---|---|---|---|
@@ -102,7 +106,7 @@ Figures from the sign-off run of `.ci/run` (62.8 minutes (3768 s), commit 38b747
 | Comparator edges with 100 mV ripple, from either state | 0 | 0 | ripple |
 | Level shifter output, high and low | 100% of VDDL, under 2 uV | | level_shifter |
 
-The op-amp's own offset is printed by the offset bench as null_correction_mv, its input difference referred to the head EMF. The loop takes it from a sigma of 0.84 mV to 0.028 mV at the output, referred to the input. The offset bench starts from power-up and reads both 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT.
+The offset bench prints offset_mv, OUT - VREF referred to the head EMF with the null loop running, and null_hold_mv, how far the loop moved the hold capacitor from its replica's voltage. The correction acts inside the op-amp's first stage, so the op-amp's own offset no longer shows between its inputs, and the hold's move stands for it. The bench starts from power-up and reads both 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT.
 
 signoff's own table of the same run follows as it printed it (build/signoff/channel/spec/table.md), one line per row with the worst value, where it fell and the range over corners, samples and conditions. It words every transistor row "met on the schematic" although the preamplifier and comparator are their merged extraction, and lists bias, level_shifter and sg13g2_inv_1 as the cells simulated from their SPICE netlists.
 
@@ -143,6 +147,44 @@ signoff's own table of the same run follows as it printed it (build/signoff/chan
 | High level of the shifted comparator decision, so the standard cells see a full one | at least 90 | 100 | % of VDDL | ff_hot | 100 | 100 | met on the schematic |
 | Low level of the shifted comparator decision, under 10% of the lowest VDDL | at most 100 | 0.0013641 | mV | ff_hot | 2.3322e-05 | 0.0013641 | met on the schematic |
 | Window between the model's two trip points, fitted from the comparator's block run | at least 40, at most 80 | 61.135 | mV | tt | 61.135 | 61.135 | met on the schematic |
+
+## Gain steps
+
+GAIN1 and GAIN0 select the preamplifier's gain from the head EMF: 30 (code 0, out of reset, the specification's channel), 100 (code 1) or 300 (codes 2 and 3). The comparator's window at OUT stays 60 mV, so each step lowers the head EMF that trips it: about 1 mV, 0.3 mV and 0.1 mV at the three steps. By the plan's arithmetic each step reads about 13:1 of head amplitude (1.5 to 20 mV at 30) and neighbouring steps overlap by 4:1; decoding at the slower rates that the higher steps serve is not yet run on transistors.
+
+- **Gain.** The step only moves the op-amp's input to another tap of the same two resistor strings, so R2 and R1 come from the same rppd units at every step, and the tap switches carry no signal current. The head's 250 Ohm is in the sizing: R1 is 1.05 kOhm at 300 and 3.38 kOhm at 100.
+- **Offset.** The null loop's correction is a current into the op-amp's first stage, so one held voltage is right at every step, and a change of step leaves OUT off by the integrator's own offset times the change in noise gain (301/31 from 30 to 300), a few mV. A change to 300 runs the fast mode for the hold, which removes it; a change down leaves less than the integrator's offset.
+- **Change hold.** A rising step select starts its own timer in the bias, which holds the comparator through ACQ for about 60 us, and READY is low for that time. The hold after a change up covers the switches' charge, which drives OUT about 45 mV from VREF for a few us, and the fast mode's settling.
+
+The rows below come from the sign-off run of `.ci/run` at commit 3e04a5b on the extracted core, over tt, ss_cold, ss_hot and ff_hot, except the stability rows at tt and the mismatch offset, which come from `signoff sim` runs of the stability and gain benches at tt after that commit (README, Results, says why).
+
+| Row | Limit | tt | Over corners | Bench |
+|---|---|---|---|---|
+| gain_100 (V/V) | 95 to 105 | 100.01 | 99.61 (ff_hot) to 100.6 (ss_hot) | gain |
+| gain_300 (V/V) | 285 to 315 | 298.3 | 294.6 (ff_hot) to 303.0 (ss_hot) | gain |
+| bandwidth_100 (kHz) | at least 60 | 86.4 | 75.3 (ss_hot) to 94.0 (ss_cold) | gain |
+| bandwidth_300 (kHz) | at least 20 | 27.7 | 23.7 (ss_hot) to 29.5 (ss_cold) | gain |
+| phase_margin_100 (deg) | at least 60 | 122.2 | 97.4 (ff_hot) to 122.2 | stability |
+| phase_margin_300 (deg) | at least 60 | 123.3 | 112.6 (ss_hot) to 126.4 (ff_hot) | stability |
+| null_loop_corner_100 (Hz) | at most 20 | 9.16 | 7.99 (ss_hot) to 12.2 (ff_hot) | stability |
+| null_loop_corner_300 (Hz) | at most 20 | 8.99 | 7.88 (ss_cold) to 11.8 (ff_hot) | stability |
+| null_loop_phase_margin_300 (deg) | at least 60 | 89.3 | 89.2 to 89.5 | stability |
+| output_offset_100 (mV) | within 3 | -0.27 | -0.76 (ss_hot) to -0.21 (ss_cold) | gain |
+| output_offset_300 (mV) | within 3 | -0.28 | -1.92 (ff_hot) to -0.27 (ss_cold) | gain |
+| output_offset_300_mismatch (mV), 10 samples at tt | within 3 | -0.95 to 0.80 | | gain |
+| noise_300 (uV rms), an estimate from .noise | at most 10 | 7.65 | tt only | noise |
+| ripple_300 (edges) | 0 | 0 | 0 | ripple |
+| level_up_high (% of VDDA) | at least 95 | 100 | 100 | level_up |
+| level_up_low (mV) | at most 100 | under 0.001 | under 0.0001 | level_up |
+| level_up_static_current (nA) | at most 10 | 0.0016 | up to 0.21 (ff_hot) | level_up |
+| gain_change_ready (us), 0 to 2 and 2 to 0 | at most 100 | 61.3 up, 58.9 down | 55.6 (ss_hot) to 66.2 (ff_hot) | gain_change |
+| gain_change_ready_mismatch (us), 10 samples at tt | at most 100 | 58.0 to 67.2 | | gain_change |
+| gain_change_edges | 0 | 0 | 0 | gain_change |
+
+
+The gain-change bench (benches/gain_change.sp) starts from power-up at GAIN = 0, changes GAIN1 at 800 us from 0 to 1 (code 2) and at 1300 us back, with a quiet head, and measures from each change until READY has risen and OUT - VREF is within 5 mV of the settled loop at the new step, which is the operating point of the same deck at that step. At tt the change up releases the comparator 59.0 us after the edge and OUT enters the band at 61.3 us, after a peak of 44.7 mV from VREF during the hold; the change down releases at 58.9 us with OUT already in the band (gain-change bench, tt, sign-off run at 3e04a5b).
+
+The input-referred noise at 300 is an estimate from .noise at tt over 100 Hz to 100 kHz (noise bench), as ngspice's devices are silent in transient; the pair's and its mirror's flicker noise make most of it.
 
 ## Channel model
 
@@ -242,3 +284,5 @@ Each block's shortest benches were run once on the extracted core, outside CI, a
 | Output offset (mV) | -1.10 to -0.23 | ss at 3.6 V and 85 C, ff at 3.6 V and -40 C |
 
 The crossings needed no change to the circuit. At four of them (ff at 3.6 V and -40 C, ss at 3.6 V and 85 C, and ff with wcs passives at both temperatures) ngspice first missed the settled bias in its operating point, and the benches now give starting guesses for the start-up nodes. At ss, 3.6 V and -40 C the gain and start-up benches' operating points still failed, because the idle bump circuit's nodes are held only by leakage there, and those two benches now give every node 100 TOhm to ground (design notes, whole-channel operating point).
+
+The table above comes from the crossings before the gain steps. On the gain steps' decks the crossings were run again at commit 9fc745a and in part after it; the last whole run met 253 of 328 rows and left 74 without a value, at -40 C and at ff, 3.0 V, where operating points failed, which the gain, stability and gain-change benches now meet with further attempts (design notes, whole-channel operating point). The crossings have not been rerun on those final decks, and the pending row corner_crossings stays open until they are.
