@@ -93,4 +93,4 @@ Failures met while building the channel, each with its cause and the fix that we
 - **The tails decide the edge error.** The comparator trips 14 us ahead of a pulse's peak, on its tail at 5% of the peak, so the edge time follows the response at a few kHz to tens of kHz more than the bandwidth. At tt the model's OUT - VREF runs 1 to 3.5 mV above the transistors' at the rising crossings later in the record, and the rising edges come up to 0.4 us early (0.8% of T0). A saturating null integrator (tanh over 20 to 200 mV) in place of the linear high-pass changed no edge by more than 0.03 us, so the model keeps the linear loop.
 - **The transistor record ran past 30 minutes at ss_cold.** From its operating point the record deck took 7.5 minutes at tt and was stopped by signoff's time-out at ss_cold, where 60 us took 165 s. ngspice's statistics for 20 us there showed 366 time points and no rejected ones, but 38 of the 42 s of transient time went into factoring the matrix, 52 ms each time (scratch run, ss_cold). With `.option klu` in that deck the same 20 us took 1.2 s with the same time points and iterations, and the whole model bench takes about 3.5 minutes at each corner. The PWL head record of the model bench also has points every 0.5 us instead of 0.25 us, which took the tt run from 7.5 to 4.6 minutes on SPARSE with the same largest edge difference (0.83% against 0.81% of T0). KLU went no further: over the whole configuration the start-up bench at tt and the stability bench at ss_cold lost their operating points with it, and a decode run at tt, which starts with uic, took 354 s with KLU against about 330 s without. A smooth head source (one B source of nineteen Lorentzian terms) was tried first and stopped at 336 us with 'trouble with node iref'.
 - **The model bench's record stopped under the ladder fault.** In the CI run at commit 3265109 the faulted copy's record run stopped at 86 us with 'Timestep too small ... trouble with node iref', so the fault was not caught (a crash is no catch). The deck had fed IREF from an ideal 10 uA source with 2 pF, as the gain bench does, and the same message had stopped the B-source trial. It now takes the decode benches' reference, 10 uA with 0.3 V of compliance behind 100 MOhm. The faulted copy's record then ran, its model window read 90.9 mV and model_hysteresis failed as it should, and the clean runs gave 0.66 to 0.82% of T0 at the four corners (signoff sim of the model bench at each corner, scratch folders).
-- **The transistor record lost its operating point with the gain steps.** In the sign-off run at commit 3e04a5b the model bench's record deck, which starts from the whole channel's operating point with KLU, failed at ss_cold and ff_hot: gmin and source stepping failed and the transient fallback left START high, so model_agreement had no value there (tt and ss_hot ran). Two attempts, both on a copy of the ss_cold deck: the operating point found first on its own with no shunt, 100 TOhm and 10 TOhm from every node to ground, all three failed; and then the null loop held open at DC with a search of the held voltage, as in the gain bench, whose first operating point failed too ('timestep too small' at INP, with KLU). Neither was kept, and the row stays open in signoff/pending. A record that starts from power-up with uic, as the decode benches do, is the next thing to try.
+- **The transistor record lost its operating point with the gain steps.** In the sign-off run at commit 3e04a5b the model bench's record deck, which starts from the whole channel's operating point with KLU, failed at ss_cold and ff_hot: gmin and source stepping failed and the transient fallback left START high, so model_agreement had no value there (tt and ss_hot ran). Two attempts on a copy of the ss_cold deck: the operating point found first on its own with no shunt, 100 TOhm and 10 TOhm from every node to ground, all three failed; and then the null loop held open at DC with a search of the held voltage, as in the gain bench, whose first operating point failed too ('timestep too small' at INP, with KLU). A third attempt started the transistor record from a 10 us power-up with uic, as the decode benches do, with the record 1 ms later than the model's copy: it stopped with too small a time step, at IREF at 1.34 ms at tt when the reference hung from VDDA, and at VDDA at 10.8 us (tt) and 1.54 ms (ss_cold) with the decode benches' separate reference rail and 1 Ohm rails (signoff sim of the model bench, scratch folders). None of the three was kept, and the row stays open in signoff/pending.
