@@ -25,7 +25,7 @@ The comparator's window comes from a 10R, R/2, R/2, 10R rppd ladder. The classic
 The figures below come from the sign-off run of `.ci/run` at commit 3e04a5b, in a clean clone with an empty HOME on 8 cores of an AMD EPYC machine, unless a row names a later run. That run did not pass: the channel configuration's spec check took 2935 s and ended with 42 of 53 items passed, and the run was stopped in the faults check about 60 minutes in, so the faults, the preamp and comparator configurations and the tests of that run gave no verdict. What failed there:
 
 - model_agreement gave no value at ss_cold and ff_hot: the model bench's transistor record starts from the whole channel's operating point, which fails there with the gain steps' preamplifier (open, signoff/pending, three attempts in doc/design_notes.md).
-- The stability bench gave no value at tt, because a guess for the integrator's common source, added for the fast mode at ff, stopped the 300 step's operating point. The guess is out again, and the same bench then gave every stability row at tt, ss_hot and ff_hot, with the same figures as the CI run at ss_hot and ff_hot (`signoff sim signoff/channel.toml stability --corner ... --samples 0`, after 3e04a5b); ss_cold was still running when this was written.
+- The stability bench gave no value at tt, because a guess for the integrator's common source, added for the fast mode at ff, stopped the 300 step's operating point. The guess is out again, and the same bench then met every stability row at all four corners, with the same figures as the CI run at ss_cold, ss_hot and ff_hot (`signoff sim signoff/channel.toml stability --corner ... --samples 0`, after 3e04a5b).
 - output_offset_300_mismatch gave no value on sample 8, whose 100 step needed a set of guesses that the run's deck no longer tried. The deck tries it again after 3e04a5b, and the gain bench at tt then gave every row, all 10 samples included (`signoff sim signoff/channel.toml gain --corner tt`).
 
 The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, level_up, the level shifters and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic" for that reason. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. Every row of the specification runs at GAIN = 0.
