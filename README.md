@@ -75,7 +75,7 @@ The preamplifier and comparator are simulated from their extracted layouts (layo
 | gain_change_ready, gain_change_ready_mismatch (project rows) | <= 100 us from a change of GAIN (0 to 2 and back) until released and within 5 mV, every corner and 10 samples | 55.6 to 66.2 us, 58.0 to 67.2 us in mismatch | gain_change |
 | gain_change_edges (project row) | no RX edge on a quiet head after the release | 0 | gain_change |
 
-The drawn blocks also have configurations of their own (signoff/preamp.toml and signoff/comparator.toml): DRC in the kit's deck, LVS, gain and window on Magic's unmerged extraction, the layout rules of scripts/layout_rules.py and one planted fault each. The CI run at 3e04a5b was stopped before them; `signoff run signoff/preamp.toml --only drc,lvs` at 9fc745a passed DRC and LVS for the redrawn preamplifier.
+The drawn blocks also have configurations of their own (signoff/preamp.toml and signoff/comparator.toml): DRC in the kit's deck, LVS, gain and window on Magic's unmerged extraction, the layout rules of scripts/layout_rules.py and one planted fault each. The CI run at 3e04a5b was stopped before them; `signoff run signoff/preamp.toml --only drc,lvs` on the redrawn preamplifier of commit 09db711 passed DRC and LVS.
 
 Five planted faults stand in the configurations: in the channel a ladder unit drawn half as wide (hysteresis and model_hysteresis), a slip at the decoder's 70% boundary (logic_failures) and the plus side's 300 tap switch that never closes (gain_300; on a patched copy at tt gain_300 read 0.004 V/V), in the preamplifier a long input resistor (gain), and in the comparator a missing via (LVS). What is not met is listed in signoff/pending, which CI prints: ci_wall_time, model_agreement at ss_cold and ff_hot, the corner crossings, two 40 mV testbench records of the decoder and 29 of the 120 long records on the model (doc/long_records.md). Per-bench run times are printed after every sign-off run (scripts/bench_times.py). `make test` passed 302 tests on the final tree, run by hand outside CI.
 
