@@ -52,7 +52,8 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 * mismatch sample from every guess, even from the end state of a power-up transient, while 10 TOhm
 * converged at once. The second attempt adds guesses for the integrator's nodes, which a mismatch
 * sample needed at 100, and the third uses 10 TOhm (1 TOhm moved OUT - VREF by 0.5 mV at 300
-* at tt, through the hold node's shunt). ngspice takes .option lines before .if, so the control block sets it after the reset.
+* at tt, through the hold node's shunt). ngspice takes .option lines before .if, so the control
+* block sets the shunt after the reset.
 .option rshunt=1e14
 
 * HELD LOOP

@@ -43,9 +43,9 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 
 * LEAKAGE FLOOR AND HELD LOOP
 * When an operating point fails the control block gives every node 10 TOhm to ground and then
-* holds the null loop open at DC, as the gain bench does: nodes that only
-* subthreshold leakage holds (the idle bump circuit, the inner nodes of the bias's NAND stacks)
-* leave the DC problem so poorly conditioned at -40 C that one shunt does not serve every run. At
+* holds the null loop open at DC, as the gain bench does: nodes that only subthreshold leakage
+* holds (the idle bump circuit, the inner nodes of the bias's NAND stacks) leave the DC problem so
+* poorly conditioned at -40 C that one shunt does not serve every run. At
 * ss, 3.6 V and -40 C this deck converged at 10 TOhm but not at 1 TOhm. The first attempt has no
 * shunt, as the deck had before the steps. ngspice takes .option lines before .if, so the shunt
 * is set after each reset. The held loop's source and its 1e15 H are in the circuit only for the
