@@ -56,6 +56,16 @@ Vpin pin xpre.rep dc 0
 Lpin pin xpre.hold 1e15
 .endif
 
+* OUTPUT RESISTOR
+* A copy of the preamplifier's output resistor (rppd, 1 by 1 um, third terminal on VSS), carrying
+* 10 uA at OUT's level, gives the resistance that the series source spans at the run's corner.
+* The bench read it from a second operating point with 10 uA in the series source before, but at
+* ff, 3.0 and 3.6 V and -40 C that operating point and a DC sweep of the source failed gmin and
+* source stepping, and the transient fallback then seeded the AC runs' operating points.
+Ircopy 0 rcopy dc 10u
+XRcopy rcopy rcopy_ref 0 rppd w=1u l=1u
+Vrcopy rcopy_ref 0 dc {0.36*vdd}
+
 * LOOP INJECTION
 * A current source across the output resistor acts as a voltage source in series with it, so the
 * loop is broken for AC only and keeps its operating point.
@@ -63,7 +73,7 @@ Iseries xpre.amp_out out dc 0 ac 0
 Ishunt 0 out dc 0 ac 0
 
 .control
-save out vref xpre.amp_out vdda acq start
+save out vref xpre.amp_out vdda acq start rcopy rcopy_ref
 
 * STEPS
 * Every step is broken at the same point.
@@ -106,90 +116,16 @@ foreach code 0 1 2
     end
   end
   if $settled = 0
-    * Regula falsi with the Illinois step on the held voltage. The bracket starts 0.1 V either
-    * side of the replica (the trim's largest move in 10 samples was 61 mV) and widens to 0.3 V if
-    * the current keeps its sign; wider starts put OUT on a rail and each point took a minute.
-    * ngspice keeps a let vector in the plot that was current, and every op makes a new plot, so
-    * the search carries its figures in variables.
     alterparam op_attempt = 3
     reset
     alter Vfast dc = 0
     alter Vemf acmag = 0
-    set found = 0
-    foreach reach 0.1 0.2 0.3
-      set x_low = -$reach
-      set x_high = $reach
-      alter Vpin dc = $x_low
-      op
-      if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
-        echo "error: the operating point has not settled the bias"
-        quit 1
-      end
-      let current = i(vpin)
-      set i_low = "$&current"
-      alter Vpin dc = $x_high
-      op
-      let current = i(vpin)
-      set i_high = "$&current"
-      let bracket = $i_low * $i_high
-      if bracket < 0
-        set found = 1
-        break
-      end
-    end
-    if $found = 0
-      echo "error: the held loop's current does not change sign within 0.3 V"
-      quit 1
-    end
-    set found = 0
-    set side = 0
-    repeat 40
-      let x_next = ($x_low*$i_high - $x_high*$i_low)/($i_high - $i_low)
-      set x_new = "$&x_next"
-      alter Vpin dc = $x_new
-      op
-      let current = i(vpin)
-      set i_new = "$&current"
-      let width = $x_high - $x_low
-      if abs(current) < 1e-13 | width < 1e-5
-        set found = 1
-        break
-      end
-      let same = $i_new * $i_high
-      if same > 0
-        set x_high = $x_new
-        set i_high = $i_new
-        if $side = 1
-          let half = $i_low/2
-          set i_low = "$&half"
-        end
-        set side = 1
-      else
-        set x_low = $x_new
-        set i_low = $i_new
-        if $side = -1
-          let half = $i_high/2
-          set i_high = "$&half"
-        end
-        set side = -1
-      end
-    end
-    if $found = 0
-      echo "error: the held loop's current did not reach zero"
-      quit 1
-    end
-    if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
-      echo "error: the operating point has not settled the bias"
-      quit 1
-    end
+    set held_start = "start"
+    set held_acq = "acq"
+    source $ROOT/benches/held_loop.ctl
   end
-  let drop = v(out) - v(xpre.amp_out)
-  set zero_plot = "$curplot"
-  alter Iseries dc = 10u
-  op
-  let rout = (v(out) - v(xpre.amp_out) - {$zero_plot}.drop)/10u
+  let rout = (v(rcopy) - v(rcopy_ref))/10u
   set rout_plot = "$curplot"
-  alter Iseries dc = 0
   if rout < 10
     echo "error: output resistor not found"
     quit 1

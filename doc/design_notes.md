@@ -51,6 +51,8 @@ Failures met while building the channel, each with its cause and the fix that we
 - **One mismatch sample's operating point was too poorly conditioned at 100 TOhm.** Sample 10 of the gain bench at tt failed gmin and source stepping at the 30 step from all three sets of guesses, from guesses for every node taken from the nominal operating point and from the exact end state of a 1 ms power-up transient of the same sample, which had settled with OUT - VREF at 0.08 mV (scratch runs of the sample's deck). With the null loop opened by a source on the hold node the same deck converged at once. Nodes that only subthreshold leakage holds, such as the inner nodes of the bias's NAND stacks, moved by 0.1 V between shunts, and with 10 TOhm or 1 TOhm on every node the sample converged in a few seconds, while the nominal run failed at 10 TOhm and converged at 1 TOhm. ngspice's own transient fallback was also tried with a 10 us ramp and 1.2 ms: it settled the sample at 30 with the same gain and bandwidth, but took 2 minutes a step and had not finished the 300 step after 6 minutes.
 - **No shunt served the cold crossings.** With 100 TOhm, then 10 and 1 TOhm, the gain bench still failed at ff, 3.6 V and -40 C and the stability bench at four crossings at -40 C (make crossings, first run on these decks), and failed attempts there cost 2 to 4 minutes each. With the hold node held at a set voltage from its replica the same decks converged (45 s an operating point at ff, 3.6 V, -40 C). The gain bench now tries 100 TOhm, then 10 TOhm, and the stability bench no shunt and then 10 TOhm, and both then hold the loop open at DC through a source and 1e15 H, which is open for every AC run, and move the source's voltage by regula falsi until it carries under 0.1 pA: that is the operating point without the source, to about 10 uV on the hold node. 1 TOhm moved OUT - VREF by 0.5 mV at 300 at tt, so the gain bench no longer uses it; the gain-change bench keeps it among its five attempts, since its settled point only centres a 5 mV band.
 - **The fast mode's operating point had a false solution.** With FAST forced high at ff, 3.0 V and 85 C the stability bench's operating point put the integrator's common source at -0.56 V and OUT 31 mV above VREF, a state where no current can balance, and the fast loop had no unity crossing. A guess for that node cured it on the deck without a shunt but not with 100 TOhm, and at ff_hot no shunt or guess did (scratch runs at both). The fast mode is now linearised with the hold node held at the slow loop's own voltage through the held loop's source, which gave 93.98 degrees at 1.98 kHz at ff_hot. The guess itself was taken out again after the sign-off run at commit 3e04a5b, where the 300 step's operating point at tt failed with it in the deck.
+- **A second operating point in the stability bench failed at -40 C.** The bench reads the output resistor from two operating points, with 0 and 10 uA in the series source. At ff, 3.0 and 3.6 V and -40 C the first converged and the second failed gmin and source stepping, and its 10 ns transient fallback left the node voltages from which the AC runs' own operating points then started, so they failed too and the main loop had no unity crossing (make crossings). A DC sweep of the source, whose second point would start from the first, failed the same way at 3.6 V. The bench now reads the resistance from a copy of the output resistor (rppd, 1 by 1 um, as in the preamplifier's extraction) carrying 10 uA at OUT's level, in the same operating point as the loop: at ff, 3.0 V and -40 C it gave the same phase margin as the two operating points had (57.66 degrees, signoff sim, scratch folders).
+- **The gain-change bench's 300 step failed every attempt at ss, 3.6 V and -40 C.** All five sets of guesses and shunts failed, the fallback left no rail, and the post script had no settled point (make crossings). Two attempts on copies of that run: the held loop of the gain bench, whose first operating point failed there too; and the settled point at 30, which converged, followed by GAIN1 raised and a second operating point from it, which failed. Each failed operating point there costs about 1.5 minutes. Neither was kept, and the crossing stays without a value (pending row corner_crossings). The held loop's search is now one ngspice script, benches/held_loop.ctl, which the gain and stability decks source, in place of a copy in each.
 - **A longer transient fallback was tried and dropped.** ngspice's `optran` with a 10 us ramp and 800 us of transient left the bias settled, but the gain bench's AC analysis on that state gave 36 kHz of bandwidth at ff, 3.6 V, -40 C.
 - **Whole-channel transient benches start from power-up.** The decode, decode_ripple and ripple benches ramp the rails in 10 us with `uic` and play the record or the ripple after the acquisition, so they never rest on the whole channel's operating point. The record's first reversal comes 1 ms after the rail reaches 95%, which also makes the decode bench the card that arrives 1 ms after power-up. The head record's PWL is zero until four cells before the first reversal, and the decoder's clock starts 50 us before the record, because PWL corners and clock edges set the time step (decode run from 290 s to about 240 s at tt).
 - **The offset bench missed its operating point on one sample from every set of guesses.** Sample 7 of 40 settled normally in a transient, while gmin and source stepping failed from three sets of starting guesses and from guesses taken at the end of that transient. The offset bench now also starts from power-up and takes its figures 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT (0.03 mV at the input).
@@ -93,4 +95,5 @@ Failures met while building the channel, each with its cause and the fix that we
 - **The tails decide the edge error.** The comparator trips 14 us ahead of a pulse's peak, on its tail at 5% of the peak, so the edge time follows the response at a few kHz to tens of kHz more than the bandwidth. At tt the model's OUT - VREF runs 1 to 3.5 mV above the transistors' at the rising crossings later in the record, and the rising edges come up to 0.4 us early (0.8% of T0). A saturating null integrator (tanh over 20 to 200 mV) in place of the linear high-pass changed no edge by more than 0.03 us, so the model keeps the linear loop.
 - **The transistor record ran past 30 minutes at ss_cold.** From its operating point the record deck took 7.5 minutes at tt and was stopped by signoff's time-out at ss_cold, where 60 us took 165 s. ngspice's statistics for 20 us there showed 366 time points and no rejected ones, but 38 of the 42 s of transient time went into factoring the matrix, 52 ms each time (scratch run, ss_cold). With `.option klu` in that deck the same 20 us took 1.2 s with the same time points and iterations, and the whole model bench takes about 3.5 minutes at each corner. The PWL head record of the model bench also has points every 0.5 us instead of 0.25 us, which took the tt run from 7.5 to 4.6 minutes on SPARSE with the same largest edge difference (0.83% against 0.81% of T0). KLU went no further: over the whole configuration the start-up bench at tt and the stability bench at ss_cold lost their operating points with it, and a decode run at tt, which starts with uic, took 354 s with KLU against about 330 s without. A smooth head source (one B source of nineteen Lorentzian terms) was tried first and stopped at 336 us with 'trouble with node iref'.
 - **The model bench's record stopped under the ladder fault.** In the CI run at commit 3265109 the faulted copy's record run stopped at 86 us with 'Timestep too small ... trouble with node iref', so the fault was not caught (a crash is no catch). The deck had fed IREF from an ideal 10 uA source with 2 pF, as the gain bench does, and the same message had stopped the B-source trial. It now takes the decode benches' reference, 10 uA with 0.3 V of compliance behind 100 MOhm. The faulted copy's record then ran, its model window read 90.9 mV and model_hysteresis failed as it should, and the clean runs gave 0.66 to 0.82% of T0 at the four corners (signoff sim of the model bench at each corner, scratch folders).
-- **The transistor record lost its operating point with the gain steps.** In the sign-off run at commit 3e04a5b the model bench's record deck, which starts from the whole channel's operating point with KLU, failed at ss_cold and ff_hot: gmin and source stepping failed and the transient fallback left START high, so model_agreement had no value there (tt and ss_hot ran). Two attempts on a copy of the ss_cold deck: the operating point found first on its own with no shunt, 100 TOhm and 10 TOhm from every node to ground, all three failed; and then the null loop held open at DC with a search of the held voltage, as in the gain bench, whose first operating point failed too ('timestep too small' at INP, with KLU). A third attempt started the transistor record from a 10 us power-up with uic, as the decode benches do, with the record 1 ms later than the model's copy: it stopped with too small a time step, at IREF at 1.34 ms at tt when the reference hung from VDDA, and at VDDA at 10.8 us (tt) and 1.54 ms (ss_cold) with the decode benches' separate reference rail and 1 Ohm rails (signoff sim of the model bench, scratch folders). None of the three was kept, and the row stays open in signoff/pending.
+- **The transistor record lost its operating point with the gain steps.** In the sign-off run at commit 3e04a5b the model bench's record deck, which starts from the whole channel's operating point with KLU, failed at ss_cold and ff_hot: gmin and source stepping failed and the transient fallback left START high, so model_agreement had no value there (tt and ss_hot ran). Two attempts on a copy of the ss_cold deck: the operating point found first on its own with no shunt, 100 TOhm and 10 TOhm from every node to ground, all three failed; and then the null loop held open at DC with a search of the held voltage, as in the gain bench, whose first operating point failed too ('timestep too small' at INP, with KLU). A third attempt started the transistor record from a 10 us power-up with uic, as the decode benches do, with the record 1 ms later than the model's copy: it stopped with too small a time step, at IREF at 1.34 ms at tt when the reference hung from VDDA, and at VDDA at 10.8 us (tt) and 1.54 ms (ss_cold) with the decode benches' separate reference rail and 1 Ohm rails (signoff sim of the model bench, scratch folders). None of the three was kept, and the row was left open in signoff/pending.
+- **The record now starts from an operating point found without KLU.** On a copy of the ss_cold deck the whole channel's operating point converged with ngspice's default solver at the first set of guesses (80 s), and the same deck with KLU, given every channel node's voltage from it as a .nodeset, converged at once. So the model bench runs two decks: one finds the operating point with the default solver, with the gain bench's three attempts, and prints every node voltage; the record deck takes them as guesses and keeps KLU for its transient. KLU cannot add a matrix element for a guess on a node that has none on its diagonal, which the nodes between the bias's series resistors lack, so the record deck keeps the 100 TOhm floor of the gain bench. At ss_hot the default solver found the comparator high, which its window allows at zero input, while the model starts low: with the comparator's inner nodes guessed low the operating point was still high, and guesses of the low state over the high state's other nodes made KLU fail. The operating-point deck now holds CMP at ground through 1e15 H; the comparator's own output stage holds it there in the low state, so the source carries 2.4 pA (ss_hot) and the point is the low state without it, which the deck checks to 1 nA. The model bench then gave 0.55% of T0 at ss_hot, as before the steps.
