@@ -55,6 +55,11 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 * at tt, through the hold node's shunt). ngspice takes .option lines before .if, so the control
 * block sets the shunt after the reset.
 .option rshunt=1e14
+* SPARSE takes a pivot under pivtol (1e-13 by default) as zero, and the shunt's 1e-14 S is under
+* it. At ss, 3.6 V and -40 C the operating points then failed gmin and source stepping after
+* minutes; with pivtol at 1e-15 or 1e-20 the first set of guesses converged in 2.4 s (scratch
+* runs).
+.option pivtol=1e-20
 
 * HELD LOOP
 * At ff, 3.6 V and -40 C both shunts failed, while the same deck converged with the null loop

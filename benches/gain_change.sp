@@ -63,6 +63,11 @@ Cready ready 0 2f
 .nodeset v(xchan.xcmp.sell)=0
 .endif
 .option rshunt=1e14
+* SPARSE takes a pivot under pivtol (1e-13 by default) as zero, and the shunt's 1e-14 S is under
+* it. At ss, 3.6 V and -40 C the operating points then failed gmin and source stepping after
+* minutes; with pivtol at 1e-15 or 1e-20 the first set of guesses converged in 2.4 s (scratch
+* runs).
+.option pivtol=1e-20
 
 * The head is quiet, so the step only has to follow the null loop and the op-amp's settling after
 * each change, which the truncation error sets: 0.5, 2 and 5 us gave the same figures to 0.1 us.

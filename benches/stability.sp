@@ -29,7 +29,10 @@ Xpre vdda 0 inp inn vref out ipre fast_pre g30 g100 g300 preamp
 Vfast fast_pre 0 dc 0
 Xcmp vdda 0 out vref ladp ladn icmp acq cmp_out comparator
 Xls vddl 0 cmp_out ils ls_out level_shifter
-.nodeset v(cmp_out)=0
+* The comparator's latch low, as in the gain-change bench: with these and the 100 TOhm shunt the
+* first attempt converged at ss, 3.6 V and -40 C and at ff, 3.6 V and -40 C at 100; the shunt
+* alone failed at the second and the guesses alone at the first (scratch runs).
+.nodeset v(cmp_out)=0 v(xcmp.x1)=0 v(xcmp.x2)={vdd} v(xcmp.selh)={vdd} v(xcmp.sell)=0
 
 * STARTING POINT
 * The null loop holds nA currents behind an 80 pF node, and Newton iteration from zero often
@@ -42,14 +45,19 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 .nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd}
 
 * LEAKAGE FLOOR AND HELD LOOP
-* When an operating point fails the control block gives every node 10 TOhm to ground and then
-* holds the null loop open at DC, as the gain bench does: nodes that only subthreshold leakage
-* holds (the idle bump circuit, the inner nodes of the bias's NAND stacks) leave the DC problem so
-* poorly conditioned at -40 C that one shunt does not serve every run. At
-* ss, 3.6 V and -40 C this deck converged at 10 TOhm but not at 1 TOhm. The first attempt has no
-* shunt, as the deck had before the steps. ngspice takes .option lines before .if, so the shunt
-* is set after each reset. The held loop's source and its 1e15 H are in the circuit only for the
-* third attempt and for the fast mode, and the inductor is open for every AC run.
+* Every node has 100 TOhm to ground, as in the gain bench. When an operating point fails the
+* control block gives every node 10 TOhm and then holds the null loop open at DC, as the gain bench
+* does: nodes that only subthreshold leakage holds (the idle bump circuit, the inner nodes of the
+* bias's NAND stacks) leave the DC problem poorly conditioned at -40 C. ngspice takes .option
+* lines before .if, so the smaller shunt is set after each reset. The held loop's source and its
+* 1e15 H are in the circuit only for the third attempt and for the fast mode, and the inductor is
+* open for every AC run.
+* SPARSE takes a pivot under pivtol (1e-13 by default) as zero, and the shunt's 1e-14 S is under
+* it. At ss, 3.6 V and -40 C the whole channel's operating points then failed gmin and source
+* stepping; with pivtol at 1e-20 and the 100 TOhm shunt the first attempt converged in 2.2 s, and
+* without the shunt it still failed, since leakage alone left smaller pivots (scratch runs).
+.option pivtol=1e-20
+.option rshunt=1e14
 .param op_attempt=1
 .if (op_attempt == 3)
 Vpin pin xpre.rep dc 0
