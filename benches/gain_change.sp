@@ -44,9 +44,11 @@ Cready ready 0 2f
 * the operating point at ss, 3.6 V and -40 C. When the first attempt fails, the second and third
 * take the same guesses with 10 and then 1 TOhm, which the gain bench needed on a mismatch sample
 * whose DC problem was too poorly conditioned at 100 TOhm, and the fourth and fifth take two
-* smaller sets of guesses at 100 TOhm, as the start-up bench does. 1 TOhm moves
-* the settled OUT - VREF by about 0.5 mV at 300 (tt), a tenth of the band that the post script
-* allows around it. ngspice takes .option lines before .if, so the control block sets the shunt
+* smaller sets of guesses at 100 TOhm, as the start-up bench does. The sixth leaves out the
+* comparator's inner nodes, as the gain bench does: with the snubber of twelve units the 300 step
+* at ss, 3.6 V and -40 C converged that way and failed from every other set (scratch runs). 1 TOhm
+* moves the settled OUT - VREF by about 0.5 mV at 300 (tt), a tenth of the band that the post
+* script allows around it. ngspice takes .option lines before .if, so the control block sets the shunt
 * after each reset, and the uic run goes back to 100 TOhm.
 .param op_guesses=1
 .if (op_guesses > 0)
@@ -61,6 +63,20 @@ Cready ready 0 2f
 .if (op_guesses > 0 && op_guesses < 4)
 .nodeset v(xchan.cmp)=0 v(xchan.xcmp.x1)=0 v(xchan.xcmp.x2)={vdd} v(xchan.xcmp.selh)={vdd}
 .nodeset v(xchan.xcmp.sell)=0
+.endif
+.if (op_guesses == 6)
+.nodeset v(xchan.cmp)=0
+.endif
+* HELD LOOP
+* The last attempt holds the null loop open at DC, as the gain bench does, through a source and
+* 1e15 H that are in the circuit only for it, and moves the source's voltage until it carries no
+* current (benches/held_loop.ctl). With the sixth set of guesses it converged at 300 at ff, 3.6 V
+* and -40 C in 7 s, where all six attempts without it and the held loop with the full guesses
+* failed (scratch runs).
+.param op_held=0
+.if (op_held == 1)
+Vpin pin xchan.xpre.rep dc 0
+Lpin pin xchan.xpre.hold 1e15
 .endif
 .option rshunt=1e14
 * SPARSE takes a pivot under pivtol (1e-13 by default) as zero, and the shunt's 1e-14 S is under
@@ -86,7 +102,8 @@ optran 1 1 1 1n 10n 0
 * SETTLED CHANNEL AT EACH STEP
 foreach code 2 0
   alterparam op_code = $code
-  foreach guesses 1 2 3 4 5
+  set settled = 0
+  foreach guesses 1 2 3 4 5 6
     alterparam op_guesses = $guesses
     reset
     if $guesses = 2
@@ -102,8 +119,23 @@ foreach code 2 0
     let op_acq = v(xchan.acq)
     let op_fast = v(xchan.fast)
     if op_vdda > 1 & op_start < 0.1*op_vdda & op_acq < 0.1*op_vdda
+      set settled = 1
       break
     end
+  end
+  if $settled = 0
+    alterparam op_guesses = 6
+    alterparam op_held = 1
+    reset
+    set held_start = "xchan.start"
+    set held_acq = "xchan.acq"
+    source $ROOT/benches/held_loop.ctl
+    alterparam op_held = 0
+    let op_offset = v(xchan.out) - v(xchan.vref)
+    let op_vdda = v(vdda)
+    let op_start = v(xchan.start)
+    let op_acq = v(xchan.acq)
+    let op_fast = v(xchan.fast)
   end
   if $code = 2
     wrdata gain_change_op_2.txt op_offset op_vdda op_start op_acq op_fast

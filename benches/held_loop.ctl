@@ -1,6 +1,6 @@
 *ng_script
 * HELD NULL LOOP
-* Sourced by the gain and stability decks when their operating-point attempts fail.
+* Sourced by the gain, stability and gain-change decks when their operating-point attempts fail.
 * The deck holds the hold capacitor's node at a set voltage from its replica through a source Vpin
 * and 1e15 H, which is a short at DC and open for an AC run (6e16 Ohm at 10 Hz), resets, sets its
 * own sources, and names START and ACQ in the variables held_start and held_acq. This script moves
@@ -66,7 +66,7 @@ repeat 40
   end
   let current = i(vpin)
   set i_new = "$&current"
-  let width = $x_high - $x_low
+  let width = abs($x_high - $x_low)
   if abs(current) < 1e-13 | width < 1e-5
     set found = 1
     break

@@ -22,17 +22,27 @@ Egain0 gain0 0 vddl 0 {gain_code - 2 * floor(gain_code / 2)}
 Xup vddl 0 vdda gain1 gain0 g30 g100 g300 level_up
 
 * CHANNEL FRONT END
+.param op_attempt=1
 Xbias vdda 0 iref vref ipre icmp ladp ladn ils start acq fast g30 g100 g300 readya irs bias
 Rirs irs 0 10k
+* The null loop's mode is set by the bench: slow as in operation, then fast as at power-up. The
+* fifth to eighth attempts take FAST from the bias, as the gain bench does, which is low at DC.
+.if (op_attempt >= 5)
+Xpre vdda 0 inp inn vref out ipre fast g30 g100 g300 preamp
+.else
 Xpre vdda 0 inp inn vref out ipre fast_pre g30 g100 g300 preamp
-* The null loop's mode is set by the bench: slow as in operation, then fast as at power-up.
+.endif
 Vfast fast_pre 0 dc 0
 Xcmp vdda 0 out vref ladp ladn icmp acq cmp_out comparator
 Xls vddl 0 cmp_out ils ls_out level_shifter
 * The comparator's latch low, as in the gain-change bench: with these and the 100 TOhm shunt the
 * first attempt converged at ss, 3.6 V and -40 C and at ff, 3.6 V and -40 C at 100; the shunt
-* alone failed at the second and the guesses alone at the first (scratch runs).
-.nodeset v(cmp_out)=0 v(xcmp.x1)=0 v(xcmp.x2)={vdd} v(xcmp.selh)={vdd} v(xcmp.sell)=0
+* alone failed at the second and the guesses alone at the first (scratch runs). The held loop
+* (third attempt) and the fourth, sixth and seventh attempts leave the inner nodes out.
+.nodeset v(cmp_out)=0
+.if (op_attempt < 3 || op_attempt == 5 || op_attempt == 8)
+.nodeset v(xcmp.x1)=0 v(xcmp.x2)={vdd} v(xcmp.selh)={vdd} v(xcmp.sell)=0
+.endif
 
 * STARTING POINT
 * The null loop holds nA currents behind an 80 pF node, and Newton iteration from zero often
@@ -45,11 +55,11 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 .nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd}
 
 * LEAKAGE FLOOR AND HELD LOOP
-* Every node has 100 TOhm to ground, as in the gain bench. When an operating point fails the
-* control block gives every node 10 TOhm and then holds the null loop open at DC, as the gain bench
-* does: nodes that only subthreshold leakage holds (the idle bump circuit, the inner nodes of the
-* bias's NAND stacks) leave the DC problem poorly conditioned at -40 C. ngspice takes .option
-* lines before .if, so the smaller shunt is set after each reset. The held loop's source and its
+* Every node has 100 TOhm to ground, as in the gain bench; two attempts take 20 TOhm, and the
+* last holds the null loop open at DC, as the gain bench does: nodes that only subthreshold
+* leakage holds (the idle bump circuit, the inner nodes of the bias's NAND stacks) leave the DC
+* problem poorly conditioned at -40 C. An option line in the control block takes effect at once,
+* and a reset brings back the deck's 100 TOhm. The held loop's source and its
 * 1e15 H are in the circuit only for the third attempt and for the fast mode, and the inductor is
 * open for every AC run.
 * SPARSE takes a pivot under pivtol (1e-13 by default) as zero, and the shunt's 1e-14 S is under
@@ -58,7 +68,6 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 * without the shunt it still failed, since leakage alone left smaller pivots (scratch runs).
 .option pivtol=1e-20
 .option rshunt=1e14
-.param op_attempt=1
 .if (op_attempt == 3)
 Vpin pin xpre.rep dc 0
 Lpin pin xpre.hold 1e15
@@ -106,16 +115,23 @@ foreach code 0 1 2
   * RESISTANCE OF THE BREAK
   * A failed operating point falls back to a short transient that leaves the bias starting, with
   * the comparator held and the null loop in its fast mode. That fallback's 10 us from zero
-  * always leaves START high, so it is cut to 10 ns, and the next attempt takes a smaller shunt.
+  * always leaves START high, so it is cut to 10 ns. Whether an attempt converges at -40 C turned
+  * on small changes (the comparator's inner guesses, FAST from a source or from the bias, even the
+  * output resistor's copy beside the circuit, scratch runs), so the attempts vary them: the fourth
+  * leaves out the comparator's inner nodes, the fifth and sixth take FAST from the bias with and
+  * without them, the seventh and eighth repeat those with 20 TOhm (the seventh converged at 300 at
+  * ff, 3.6 V and -40 C where the others and the held loop failed), and the third is the held loop.
+  * A second attempt with 10 TOhm was dropped: at ff, 3.6 V and -40 C its fallback transient ran
+  * into NaN twice, and ngspice's error there failed the whole run.
   optran 1 1 1 1n 10n 0
   set settled = 0
-  foreach attempt 1 2
+  foreach attempt 1 4 5 6 7 8
     alterparam op_attempt = $attempt
     reset
     alter Vfast dc = 0
     alter Vemf acmag = 0
-    if $attempt = 2
-      option rshunt=1e13
+    if $attempt > 6
+      option rshunt=5e13
     end
     op
     if v(vdda) > 1 & v(start) < 0.5*v(vdda) & v(acq) < 0.5*v(vdda)

@@ -25,14 +25,23 @@ XRout amp_out OUT VSS rppd w=1u l=1u ; break point of the stability testbench
 * HEAD SNUBBER
 * Above about 1 MHz the head inductance opens the R1 path and the feedback factor rises towards
 * one, which gives a second unity crossing near 5 MHz with little margin. The damped capacitor
-* across the pins shorts the head there and keeps the noise gain near 31.
+* across the pins shorts the head there and keeps the noise gain near 31. Twelve units (45 kOhm)
+* damp it: with six the phase margin at 30 was 57.4 to 58.9 deg at ff, -40 C and at ss with bcs
+* passives, -40 C, and twelve gave 68.7 to 71.0 deg there, with the bandwidth at 30 at 325 kHz at
+* ss_hot (make crossings, then copies of those runs with the units lengthened).
 XCsnubber INP snubber cap_cmim w=29.45u l=29.45u m=6 ; 8 pF, six units
 XRsnubber1 snubber snubber_1 VSS rppd w=1u l=14.3u
 XRsnubber2 snubber_1 snubber_2 VSS rppd w=1u l=14.3u
 XRsnubber3 snubber_2 snubber_3 VSS rppd w=1u l=14.3u
 XRsnubber4 snubber_3 snubber_4 VSS rppd w=1u l=14.3u
 XRsnubber5 snubber_4 snubber_5 VSS rppd w=1u l=14.3u
-XRsnubber6 snubber_5 INN VSS rppd w=1u l=14.3u
+XRsnubber6 snubber_5 snubber_6 VSS rppd w=1u l=14.3u
+XRsnubber7 snubber_6 snubber_7 VSS rppd w=1u l=14.3u
+XRsnubber8 snubber_7 snubber_8 VSS rppd w=1u l=14.3u
+XRsnubber9 snubber_8 snubber_9 VSS rppd w=1u l=14.3u
+XRsnubber10 snubber_9 snubber_10 VSS rppd w=1u l=14.3u
+XRsnubber11 snubber_10 snubber_11 VSS rppd w=1u l=14.3u
+XRsnubber12 snubber_11 INN VSS rppd w=1u l=14.3u
 
 * GAIN RESISTORS
 * Each side is one string of 94 units' worth from the head pin to VREF or OUT, and the op-amp input

@@ -455,16 +455,19 @@ pin VSS pad $x $x $low300 -1
 
 # SNUBBER AND SINGLE RESISTORS
 set rowS [expr {$rowR1 + 20.0}]
-set xsnubber 120.0
-place rppd xrsnubber $xsnubber $rowS w 1.0 l 14.3 nx 8 bar 0 guard 0
-proc snubberunit {i} { return [expr {$::xsnubber + ($i - 3.5) * $::unitpitch}] }
-foreach {i face} {1 -1 2 1 3 -1 4 1 5 -1} {
+set xsnubber 115.56
+# twelve units in series with a dummy at each end, joined top and bottom in turn; the row grew to
+# the left, as the columns right of it carry the bump circuit's wires
+place rppd xrsnubber $xsnubber $rowS w 1.0 l 14.3 nx 14 bar 0 guard 0
+proc snubberunit {i} { return [expr {$::xsnubber + ($i - 6.5) * $::unitpitch}] }
+for {set i 1} {$i < 12} {incr i} {
+    set face [expr {$i % 2 ? -1 : 1}]
     set pad [expr {$rowS + $face * 7.39}]
     rect m1 [snubberunit $i] [expr {$pad - 0.145}] [snubberunit [expr {$i + 1}]] [expr {$pad + 0.145}]
 }
 pin snubber pad [snubberunit 1] [snubberunit 1] [expr {$rowS + 7.39}] 1
-pin INN pad [snubberunit 6] [snubberunit 6] [expr {$rowS + 7.39}] 1
-foreach i {0 7} {
+pin INN pad [snubberunit 12] [snubberunit 12] [expr {$rowS + 7.39}] 1
+foreach i {0 13} {
     set x [snubberunit $i]
     rect m1 [expr {$x - 0.3}] [expr {$rowS - 7.5}] [expr {$x + 0.3}] [expr {$rowS + 7.5}]
     pin VSS pad $x $x [expr {$rowS - 7.39}] -1

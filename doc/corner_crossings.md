@@ -28,166 +28,344 @@ A crossing made with `--at` moves only the keys that it names, so the logic rail
 
 ## Results
 
-159 of 159 rows are met, and 0 have no value.
+310 of 328 rows are met, and 18 have no value.
 
 | Crossing | Bench | Row | Figure | Worst | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| ss_cold | startup | startup | startup.settle_us | 50.89 us (ramp_us=1000) | at most 100 | met |
-| ss_cold | startup | startup_current | startup.ladder_ua | 9.9161 uA (ramp_us=10) | at least 9, at most 11 | met |
+| ss_cold | startup | startup | startup.settle_us | 51.52 us (ramp_us=1000) | at most 100 | met |
+| ss_cold | startup | startup_current | startup.ladder_ua | 9.9162 uA (ramp_us=10) | at least 9, at most 11 | met |
 | ss_cold | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
-| ss_cold | startup | ready | startup.ready_us | 449.92 us (ramp_us=10) | at most 1000 | met |
+| ss_cold | startup | ready | startup.ready_us | 450.15 us (ramp_us=10) | at most 1000 | met |
 | ss_cold | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
+| ss_cold | gain_change | gain_change_ready | gain_change.gain_change_us | 61.827 us | at most 100 | met |
+| ss_cold | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ss_cold | hysteresis | hysteresis | hysteresis.window_mv | 66.248 mV | at least 40, at most 80 | met |
-| ss_cold | stability | phase_margin | stability.phase_margin_deg | 102.48 deg | at least 60 | met |
-| ss_cold | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.937 deg | at least 60 | met |
-| ss_cold | stability | null_loop_corner | stability.null_loop_crossover_hz | 9.9425 Hz | at most 20 | met |
-| ss_cold | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 95.435 deg | at least 60 | met |
-| ss_cold | gain | gain | gain.gain | 29.77 V/V | at least 28.5, at most 31.5 | met |
-| ss_cold | gain | bandwidth | gain.f3db_khz | 362.55 kHz | at least 150 | met |
-| ss_cold | gain | output_offset | gain.offset_mv | -0.2542 mV | at least -3, at most 3 | met |
+| ss_cold | stability | phase_margin | stability.phase_margin_deg | 101.58 deg | at least 60 | met |
+| ss_cold | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.025 deg | at least 60 | met |
+| ss_cold | stability | null_loop_corner | stability.null_loop_crossover_hz | 8.7112 Hz | at most 20 | met |
+| ss_cold | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.657 deg | at least 60 | met |
+| ss_cold | stability | phase_margin_100 | stability.phase_margin_100_deg | 120.53 deg | at least 60 | met |
+| ss_cold | stability | phase_margin_300 | stability.phase_margin_300_deg | 123.67 deg | at least 60 | met |
+| ss_cold | stability | null_loop_corner_100 | stability.null_loop_crossover_100_hz | 8.0127 Hz | at most 20 | met |
+| ss_cold | stability | null_loop_corner_300 | stability.null_loop_crossover_300_hz | 7.8792 Hz | at most 20 | met |
+| ss_cold | stability | null_loop_phase_margin_300 | stability.null_loop_phase_margin_300_deg | 89.458 deg | at least 60 | met |
+| ss_cold | gain | gain | gain.gain | 29.994 V/V | at least 28.5, at most 31.5 | met |
+| ss_cold | gain | bandwidth | gain.f3db_khz | 403.25 kHz | at least 150 | met |
+| ss_cold | gain | output_offset | gain.offset_mv | -0.1919 mV | at least -3, at most 3 | met |
+| ss_cold | gain | gain_100 | gain.gain_100 | 100.36 V/V | at least 95, at most 105 | met |
+| ss_cold | gain | gain_300 | gain.gain_300 | 301.48 V/V | at least 285, at most 315 | met |
+| ss_cold | gain | bandwidth_100 | gain.f3db_100_khz | 94.107 kHz | at least 60 | met |
+| ss_cold | gain | bandwidth_300 | gain.f3db_300_khz | 29.5 kHz | at least 20 | met |
+| ss_cold | gain | output_offset_100 | gain.offset_100_mv | -0.17435 mV | at least -3, at most 3 | met |
+| ss_cold | gain | output_offset_300 | gain.offset_300_mv | -0.15798 mV | at least -3, at most 3 | met |
 | ss_cold | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ss_cold | level_shifter | level_shifter_low | level_shifter.low_mv | 2.3322e-05 mV | at most 100 | met |
-| ss_cold_3v6 | startup | startup | startup.settle_us | 51.442 us (ramp_us=1000) | at most 100 | met |
-| ss_cold_3v6 | startup | startup_current | startup.ladder_ua | 9.9798 uA (ramp_us=10) | at least 9, at most 11 | met |
-| ss_cold_3v6 | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
-| ss_cold_3v6 | startup | ready | startup.ready_us | 547.41 us (ramp_us=10) | at most 1000 | met |
-| ss_cold_3v6 | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
+| ss_cold | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ss_cold | level_up | level_up_low | level_up.low_mv | 5.1334e-06 mV | at most 100 | met |
+| ss_cold | level_up | level_up_static_current | level_up.static_na | 0.002993 nA | at most 10 | met |
+| ss_cold_3v6 | startup | startup | startup.settle_us | no value | at most 100 | **not met** (not measured) |
+| ss_cold_3v6 | startup | startup_current | startup.ladder_ua | no value | at least 9, at most 11 | **not met** (not measured) |
+| ss_cold_3v6 | startup | startup_release | startup.release_errors | no value | at most 0 | **not met** (not measured) |
+| ss_cold_3v6 | startup | ready | startup.ready_us | no value | at most 1000 | **not met** (not measured) |
+| ss_cold_3v6 | startup | release_edges | startup.release_edges | no value | at most 0 | **not met** (not measured) |
+| ss_cold_3v6 | gain_change | gain_change_ready | gain_change.gain_change_us | no value | at most 100 | **not met** (not measured) |
+| ss_cold_3v6 | gain_change | gain_change_edges | gain_change.gain_change_edges | no value | at most 0 | **not met** (not measured) |
 | ss_cold_3v6 | hysteresis | hysteresis | hysteresis.window_mv | 66.512 mV | at least 40, at most 80 | met |
-| ss_cold_3v6 | stability | phase_margin | stability.phase_margin_deg | 102.56 deg | at least 60 | met |
-| ss_cold_3v6 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.938 deg | at least 60 | met |
-| ss_cold_3v6 | stability | null_loop_corner | stability.null_loop_crossover_hz | 10.175 Hz | at most 20 | met |
-| ss_cold_3v6 | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 95.616 deg | at least 60 | met |
-| ss_cold_3v6 | gain | gain | gain.gain | 29.787 V/V | at least 28.5, at most 31.5 | met |
-| ss_cold_3v6 | gain | bandwidth | gain.f3db_khz | 363.13 kHz | at least 150 | met |
-| ss_cold_3v6 | gain | output_offset | gain.offset_mv | -0.30706 mV | at least -3, at most 3 | met |
+| ss_cold_3v6 | stability | phase_margin | stability.phase_margin_deg | 101.98 deg | at least 60 | met |
+| ss_cold_3v6 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.024 deg | at least 60 | met |
+| ss_cold_3v6 | stability | null_loop_corner | stability.null_loop_crossover_hz | 8.8473 Hz | at most 20 | met |
+| ss_cold_3v6 | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.745 deg | at least 60 | met |
+| ss_cold_3v6 | stability | phase_margin_100 | stability.phase_margin_100_deg | 121.52 deg | at least 60 | met |
+| ss_cold_3v6 | stability | phase_margin_300 | stability.phase_margin_300_deg | 123.75 deg | at least 60 | met |
+| ss_cold_3v6 | stability | null_loop_corner_100 | stability.null_loop_crossover_100_hz | 8.1362 Hz | at most 20 | met |
+| ss_cold_3v6 | stability | null_loop_corner_300 | stability.null_loop_crossover_300_hz | 8.0036 Hz | at most 20 | met |
+| ss_cold_3v6 | stability | null_loop_phase_margin_300 | stability.null_loop_phase_margin_300_deg | 89.456 deg | at least 60 | met |
+| ss_cold_3v6 | gain | gain | gain.gain | 29.996 V/V | at least 28.5, at most 31.5 | met |
+| ss_cold_3v6 | gain | bandwidth | gain.f3db_khz | 401.95 kHz | at least 150 | met |
+| ss_cold_3v6 | gain | output_offset | gain.offset_mv | -0.21511 mV | at least -3, at most 3 | met |
+| ss_cold_3v6 | gain | gain_100 | gain.gain_100 | 100.37 V/V | at least 95, at most 105 | met |
+| ss_cold_3v6 | gain | gain_300 | gain.gain_300 | 301.59 V/V | at least 285, at most 315 | met |
+| ss_cold_3v6 | gain | bandwidth_100 | gain.f3db_100_khz | 94.187 kHz | at least 60 | met |
+| ss_cold_3v6 | gain | bandwidth_300 | gain.f3db_300_khz | 29.507 kHz | at least 20 | met |
+| ss_cold_3v6 | gain | output_offset_100 | gain.offset_100_mv | -0.18567 mV | at least -3, at most 3 | met |
+| ss_cold_3v6 | gain | output_offset_300 | gain.offset_300_mv | -0.1515 mV | at least -3, at most 3 | met |
 | ss_cold_3v6 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ss_cold_3v6 | level_shifter | level_shifter_low | level_shifter.low_mv | 2.3206e-05 mV | at most 100 | met |
-| ss_hot_3v6 | startup | startup | startup.settle_us | 51.693 us (ramp_us=1000) | at most 100 | met |
+| ss_cold_3v6 | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ss_cold_3v6 | level_up | level_up_low | level_up.low_mv | 4.6683e-06 mV | at most 100 | met |
+| ss_cold_3v6 | level_up | level_up_static_current | level_up.static_na | 0.0029607 nA | at most 10 | met |
+| ss_hot_3v6 | startup | startup | startup.settle_us | 52.225 us (ramp_us=1000) | at most 100 | met |
 | ss_hot_3v6 | startup | startup_current | startup.ladder_ua | 10.002 uA (ramp_us=10) | at least 9, at most 11 | met |
 | ss_hot_3v6 | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
-| ss_hot_3v6 | startup | ready | startup.ready_us | 505.77 us (ramp_us=10) | at most 1000 | met |
+| ss_hot_3v6 | startup | ready | startup.ready_us | 506.06 us (ramp_us=10) | at most 1000 | met |
 | ss_hot_3v6 | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
+| ss_hot_3v6 | gain_change | gain_change_ready | gain_change.gain_change_us | 80.03 us | at most 100 | met |
+| ss_hot_3v6 | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ss_hot_3v6 | hysteresis | hysteresis | hysteresis.window_mv | 67.893 mV | at least 40, at most 80 | met |
-| ss_hot_3v6 | stability | phase_margin | stability.phase_margin_deg | 102.83 deg | at least 60 | met |
-| ss_hot_3v6 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.953 deg | at least 60 | met |
-| ss_hot_3v6 | stability | null_loop_corner | stability.null_loop_crossover_hz | 6.8353 Hz | at most 20 | met |
-| ss_hot_3v6 | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 94.293 deg | at least 60 | met |
-| ss_hot_3v6 | gain | gain | gain.gain | 29.844 V/V | at least 28.5, at most 31.5 | met |
-| ss_hot_3v6 | gain | bandwidth | gain.f3db_khz | 272.73 kHz | at least 150 | met |
-| ss_hot_3v6 | gain | output_offset | gain.offset_mv | -1.1047 mV | at least -3, at most 3 | met |
+| ss_hot_3v6 | stability | phase_margin | stability.phase_margin_deg | 101.75 deg | at least 60 | met |
+| ss_hot_3v6 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.033 deg | at least 60 | met |
+| ss_hot_3v6 | stability | null_loop_corner | stability.null_loop_crossover_hz | 8.3577 Hz | at most 20 | met |
+| ss_hot_3v6 | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.96 deg | at least 60 | met |
+| ss_hot_3v6 | stability | phase_margin_100 | stability.phase_margin_100_deg | 110.81 deg | at least 60 | met |
+| ss_hot_3v6 | stability | phase_margin_300 | stability.phase_margin_300_deg | 112.59 deg | at least 60 | met |
+| ss_hot_3v6 | stability | null_loop_corner_100 | stability.null_loop_crossover_100_hz | 8.16 Hz | at most 20 | met |
+| ss_hot_3v6 | stability | null_loop_corner_300 | stability.null_loop_crossover_300_hz | 8.0983 Hz | at most 20 | met |
+| ss_hot_3v6 | stability | null_loop_phase_margin_300 | stability.null_loop_phase_margin_300_deg | 89.293 deg | at least 60 | met |
+| ss_hot_3v6 | gain | gain | gain.gain | 30.006 V/V | at least 28.5, at most 31.5 | met |
+| ss_hot_3v6 | gain | bandwidth | gain.f3db_khz | 323.45 kHz | at least 150 | met |
+| ss_hot_3v6 | gain | output_offset | gain.offset_mv | -0.48558 mV | at least -3, at most 3 | met |
+| ss_hot_3v6 | gain | gain_100 | gain.gain_100 | 100.66 V/V | at least 95, at most 105 | met |
+| ss_hot_3v6 | gain | gain_300 | gain.gain_300 | 303.2 V/V | at least 285, at most 315 | met |
+| ss_hot_3v6 | gain | bandwidth_100 | gain.f3db_100_khz | 75.355 kHz | at least 60 | met |
+| ss_hot_3v6 | gain | bandwidth_300 | gain.f3db_300_khz | 23.712 kHz | at least 20 | met |
+| ss_hot_3v6 | gain | output_offset_100 | gain.offset_100_mv | -0.82873 mV | at least -3, at most 3 | met |
+| ss_hot_3v6 | gain | output_offset_300 | gain.offset_300_mv | -1.822 mV | at least -3, at most 3 | met |
 | ss_hot_3v6 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ss_hot_3v6 | level_shifter | level_shifter_low | level_shifter.low_mv | 6.2209e-05 mV | at most 100 | met |
-| ff_cold_3v0 | startup | startup | startup.settle_us | 49.836 us (ramp_us=1000) | at most 100 | met |
-| ff_cold_3v0 | startup | startup_current | startup.ladder_ua | 9.9713 uA (ramp_us=10) | at least 9, at most 11 | met |
+| ss_hot_3v6 | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ss_hot_3v6 | level_up | level_up_low | level_up.low_mv | 1.5247e-05 mV | at most 100 | met |
+| ss_hot_3v6 | level_up | level_up_static_current | level_up.static_na | 0.023172 nA | at most 10 | met |
+| ff_cold_3v0 | startup | startup | startup.settle_us | 50.1 us (ramp_us=1000) | at most 100 | met |
+| ff_cold_3v0 | startup | startup_current | startup.ladder_ua | 9.9714 uA (ramp_us=10) | at least 9, at most 11 | met |
 | ff_cold_3v0 | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
-| ff_cold_3v0 | startup | ready | startup.ready_us | 378.76 us (ramp_us=10) | at most 1000 | met |
+| ff_cold_3v0 | startup | ready | startup.ready_us | 378.91 us (ramp_us=10) | at most 1000 | met |
 | ff_cold_3v0 | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
+| ff_cold_3v0 | gain_change | gain_change_ready | gain_change.gain_change_us | 52.522 us | at most 100 | met |
+| ff_cold_3v0 | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ff_cold_3v0 | hysteresis | hysteresis | hysteresis.window_mv | 54.581 mV | at least 40, at most 80 | met |
-| ff_cold_3v0 | stability | phase_margin | stability.phase_margin_deg | 71.471 deg | at least 60 | met |
-| ff_cold_3v0 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.947 deg | at least 60 | met |
-| ff_cold_3v0 | stability | null_loop_corner | stability.null_loop_crossover_hz | 10.715 Hz | at most 20 | met |
-| ff_cold_3v0 | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 94.862 deg | at least 60 | met |
-| ff_cold_3v0 | gain | gain | gain.gain | 29.743 V/V | at least 28.5, at most 31.5 | met |
-| ff_cold_3v0 | gain | bandwidth | gain.f3db_khz | 373.62 kHz | at least 150 | met |
-| ff_cold_3v0 | gain | output_offset | gain.offset_mv | -0.23123 mV | at least -3, at most 3 | met |
+| ff_cold_3v0 | stability | phase_margin | stability.phase_margin_deg | 69.266 deg | at least 60 | met |
+| ff_cold_3v0 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.022 deg | at least 60 | met |
+| ff_cold_3v0 | stability | null_loop_corner | stability.null_loop_crossover_hz | 11.157 Hz | at most 20 | met |
+| ff_cold_3v0 | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.701 deg | at least 60 | met |
+| ff_cold_3v0 | stability | phase_margin_100 | stability.phase_margin_100_deg | 101.88 deg | at least 60 | met |
+| ff_cold_3v0 | stability | phase_margin_300 | stability.phase_margin_300_deg | 116.6 deg | at least 60 | met |
+| ff_cold_3v0 | stability | null_loop_corner_100 | stability.null_loop_crossover_100_hz | 10.175 Hz | at most 20 | met |
+| ff_cold_3v0 | stability | null_loop_corner_300 | stability.null_loop_crossover_300_hz | 9.7843 Hz | at most 20 | met |
+| ff_cold_3v0 | stability | null_loop_phase_margin_300 | stability.null_loop_phase_margin_300_deg | 89.348 deg | at least 60 | met |
+| ff_cold_3v0 | gain | gain | gain.gain | no value | at least 28.5, at most 31.5 | **not met** (not measured) |
+| ff_cold_3v0 | gain | bandwidth | gain.f3db_khz | no value | at least 150 | **not met** (not measured) |
+| ff_cold_3v0 | gain | output_offset | gain.offset_mv | no value | at least -3, at most 3 | **not met** (not measured) |
+| ff_cold_3v0 | gain | gain_100 | gain.gain_100 | no value | at least 95, at most 105 | **not met** (not measured) |
+| ff_cold_3v0 | gain | gain_300 | gain.gain_300 | no value | at least 285, at most 315 | **not met** (not measured) |
+| ff_cold_3v0 | gain | bandwidth_100 | gain.f3db_100_khz | no value | at least 60 | **not met** (not measured) |
+| ff_cold_3v0 | gain | bandwidth_300 | gain.f3db_300_khz | no value | at least 20 | **not met** (not measured) |
+| ff_cold_3v0 | gain | output_offset_100 | gain.offset_100_mv | no value | at least -3, at most 3 | **not met** (not measured) |
+| ff_cold_3v0 | gain | output_offset_300 | gain.offset_300_mv | no value | at least -3, at most 3 | **not met** (not measured) |
 | ff_cold_3v0 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ff_cold_3v0 | level_shifter | level_shifter_low | level_shifter.low_mv | 0.00045935 mV | at most 100 | met |
-| ff_cold_3v6 | startup | startup | startup.settle_us | 50.561 us (ramp_us=1000) | at most 100 | met |
+| ff_cold_3v0 | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ff_cold_3v0 | level_up | level_up_low | level_up.low_mv | 4.2219e-06 mV | at most 100 | met |
+| ff_cold_3v0 | level_up | level_up_static_current | level_up.static_na | 0.0066172 nA | at most 10 | met |
+| ff_cold_3v6 | startup | startup | startup.settle_us | 50.486 us (ramp_us=1000) | at most 100 | met |
 | ff_cold_3v6 | startup | startup_current | startup.ladder_ua | 10.027 uA (ramp_us=1000) | at least 9, at most 11 | met |
 | ff_cold_3v6 | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
-| ff_cold_3v6 | startup | ready | startup.ready_us | 461.38 us (ramp_us=10) | at most 1000 | met |
+| ff_cold_3v6 | startup | ready | startup.ready_us | 461.49 us (ramp_us=10) | at most 1000 | met |
 | ff_cold_3v6 | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
-| ff_cold_3v6 | hysteresis | hysteresis | hysteresis.window_mv | 54.806 mV | at least 40, at most 80 | met |
-| ff_cold_3v6 | stability | phase_margin | stability.phase_margin_deg | 71.595 deg | at least 60 | met |
-| ff_cold_3v6 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.95 deg | at least 60 | met |
-| ff_cold_3v6 | stability | null_loop_corner | stability.null_loop_crossover_hz | 11.028 Hz | at most 20 | met |
-| ff_cold_3v6 | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 95.008 deg | at least 60 | met |
-| ff_cold_3v6 | gain | gain | gain.gain | 29.758 V/V | at least 28.5, at most 31.5 | met |
-| ff_cold_3v6 | gain | bandwidth | gain.f3db_khz | 374.09 kHz | at least 150 | met |
-| ff_cold_3v6 | gain | output_offset | gain.offset_mv | -0.22995 mV | at least -3, at most 3 | met |
+| ff_cold_3v6 | gain_change | gain_change_ready | gain_change.gain_change_us | no value | at most 100 | **not met** (not measured) |
+| ff_cold_3v6 | gain_change | gain_change_edges | gain_change.gain_change_edges | no value | at most 0 | **not met** (not measured) |
+| ff_cold_3v6 | hysteresis | hysteresis | hysteresis.window_mv | 54.807 mV | at least 40, at most 80 | met |
+| ff_cold_3v6 | stability | phase_margin | stability.phase_margin_deg | 69.46 deg | at least 60 | met |
+| ff_cold_3v6 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.024 deg | at least 60 | met |
+| ff_cold_3v6 | stability | null_loop_corner | stability.null_loop_crossover_hz | 11.361 Hz | at most 20 | met |
+| ff_cold_3v6 | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.781 deg | at least 60 | met |
+| ff_cold_3v6 | stability | phase_margin_100 | stability.phase_margin_100_deg | 98.898 deg | at least 60 | met |
+| ff_cold_3v6 | stability | phase_margin_300 | stability.phase_margin_300_deg | 116.71 deg | at least 60 | met |
+| ff_cold_3v6 | stability | null_loop_corner_100 | stability.null_loop_crossover_100_hz | 10.462 Hz | at most 20 | met |
+| ff_cold_3v6 | stability | null_loop_corner_300 | stability.null_loop_crossover_300_hz | 10.039 Hz | at most 20 | met |
+| ff_cold_3v6 | stability | null_loop_phase_margin_300 | stability.null_loop_phase_margin_300_deg | 89.347 deg | at least 60 | met |
+| ff_cold_3v6 | gain | gain | gain.gain | 29.895 V/V | at least 28.5, at most 31.5 | met |
+| ff_cold_3v6 | gain | bandwidth | gain.f3db_khz | 420.5 kHz | at least 150 | met |
+| ff_cold_3v6 | gain | output_offset | gain.offset_mv | -0.20225 mV | at least -3, at most 3 | met |
+| ff_cold_3v6 | gain | gain_100 | gain.gain_100 | 99.221 V/V | at least 95, at most 105 | met |
+| ff_cold_3v6 | gain | gain_300 | gain.gain_300 | 292.54 V/V | at least 285, at most 315 | met |
+| ff_cold_3v6 | gain | bandwidth_100 | gain.f3db_100_khz | 98.442 kHz | at least 60 | met |
+| ff_cold_3v6 | gain | bandwidth_300 | gain.f3db_300_khz | 32.128 kHz | at least 20 | met |
+| ff_cold_3v6 | gain | output_offset_100 | gain.offset_100_mv | -0.21168 mV | at least -3, at most 3 | met |
+| ff_cold_3v6 | gain | output_offset_300 | gain.offset_300_mv | -0.17142 mV | at least -3, at most 3 | met |
 | ff_cold_3v6 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ff_cold_3v6 | level_shifter | level_shifter_low | level_shifter.low_mv | 0.00046969 mV | at most 100 | met |
-| ff_hot_3v0 | startup | startup | startup.settle_us | 50.258 us (ramp_us=1000) | at most 100 | met |
-| ff_hot_3v0 | startup | startup_current | startup.ladder_ua | 9.9969 uA (ramp_us=1000) | at least 9, at most 11 | met |
+| ff_cold_3v6 | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ff_cold_3v6 | level_up | level_up_low | level_up.low_mv | 4.098e-06 mV | at most 100 | met |
+| ff_cold_3v6 | level_up | level_up_static_current | level_up.static_na | 0.010619 nA | at most 10 | met |
+| ff_hot_3v0 | startup | startup | startup.settle_us | 50.3 us (ramp_us=1000) | at most 100 | met |
+| ff_hot_3v0 | startup | startup_current | startup.ladder_ua | 9.997 uA (ramp_us=1000) | at least 9, at most 11 | met |
 | ff_hot_3v0 | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
-| ff_hot_3v0 | startup | ready | startup.ready_us | 350.18 us (ramp_us=10) | at most 1000 | met |
+| ff_hot_3v0 | startup | ready | startup.ready_us | 350.36 us (ramp_us=10) | at most 1000 | met |
 | ff_hot_3v0 | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
-| ff_hot_3v0 | hysteresis | hysteresis | hysteresis.window_mv | 55.667 mV | at least 40, at most 80 | met |
-| ff_hot_3v0 | stability | phase_margin | stability.phase_margin_deg | 84.792 deg | at least 60 | met |
-| ff_hot_3v0 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.972 deg | at least 60 | met |
-| ff_hot_3v0 | stability | null_loop_corner | stability.null_loop_crossover_hz | 7.5381 Hz | at most 20 | met |
-| ff_hot_3v0 | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.691 deg | at least 60 | met |
-| ff_hot_3v0 | gain | gain | gain.gain | 29.802 V/V | at least 28.5, at most 31.5 | met |
-| ff_hot_3v0 | gain | bandwidth | gain.f3db_khz | 294.95 kHz | at least 150 | met |
-| ff_hot_3v0 | gain | output_offset | gain.offset_mv | -0.74562 mV | at least -3, at most 3 | met |
+| ff_hot_3v0 | gain_change | gain_change_ready | gain_change.gain_change_us | 50.185 us | at most 100 | met |
+| ff_hot_3v0 | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
+| ff_hot_3v0 | hysteresis | hysteresis | hysteresis.window_mv | 55.666 mV | at least 40, at most 80 | met |
+| ff_hot_3v0 | stability | phase_margin | stability.phase_margin_deg | 96.69 deg | at least 60 | met |
+| ff_hot_3v0 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.037 deg | at least 60 | met |
+| ff_hot_3v0 | stability | null_loop_corner | stability.null_loop_crossover_hz | 10.808 Hz | at most 20 | met |
+| ff_hot_3v0 | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.912 deg | at least 60 | met |
+| ff_hot_3v0 | stability | phase_margin_100 | stability.phase_margin_100_deg | 124.3 deg | at least 60 | met |
+| ff_hot_3v0 | stability | phase_margin_300 | stability.phase_margin_300_deg | 125.21 deg | at least 60 | met |
+| ff_hot_3v0 | stability | null_loop_corner_100 | stability.null_loop_crossover_100_hz | 11.016 Hz | at most 20 | met |
+| ff_hot_3v0 | stability | null_loop_corner_300 | stability.null_loop_crossover_300_hz | 10.71 Hz | at most 20 | met |
+| ff_hot_3v0 | stability | null_loop_phase_margin_300 | stability.null_loop_phase_margin_300_deg | 89.17 deg | at least 60 | met |
+| ff_hot_3v0 | gain | gain | gain.gain | 29.912 V/V | at least 28.5, at most 31.5 | met |
+| ff_hot_3v0 | gain | bandwidth | gain.f3db_khz | 350.16 kHz | at least 150 | met |
+| ff_hot_3v0 | gain | output_offset | gain.offset_mv | -0.45567 mV | at least -3, at most 3 | met |
+| ff_hot_3v0 | gain | gain_100 | gain.gain_100 | 99.559 V/V | at least 95, at most 105 | met |
+| ff_hot_3v0 | gain | gain_300 | gain.gain_300 | 294.25 V/V | at least 285, at most 315 | met |
+| ff_hot_3v0 | gain | bandwidth_100 | gain.f3db_100_khz | 81.611 kHz | at least 60 | met |
+| ff_hot_3v0 | gain | bandwidth_300 | gain.f3db_300_khz | 26.682 kHz | at least 20 | met |
+| ff_hot_3v0 | gain | output_offset_100 | gain.offset_100_mv | -0.70025 mV | at least -3, at most 3 | met |
+| ff_hot_3v0 | gain | output_offset_300 | gain.offset_300_mv | -1.839 mV | at least -3, at most 3 | met |
 | ff_hot_3v0 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ff_hot_3v0 | level_shifter | level_shifter_low | level_shifter.low_mv | 0.0012977 mV | at most 100 | met |
-| ss_bcs_cold | startup | startup | startup.settle_us | 49.34 us (ramp_us=1000) | at most 100 | met |
-| ss_bcs_cold | startup | startup_current | startup.ladder_ua | 9.9513 uA (ramp_us=10) | at least 9, at most 11 | met |
+| ff_hot_3v0 | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ff_hot_3v0 | level_up | level_up_low | level_up.low_mv | 5.597e-05 mV | at most 100 | met |
+| ff_hot_3v0 | level_up | level_up_static_current | level_up.static_na | 0.16263 nA | at most 10 | met |
+| ss_bcs_cold | startup | startup | startup.settle_us | 50.191 us (ramp_us=1000) | at most 100 | met |
+| ss_bcs_cold | startup | startup_current | startup.ladder_ua | 9.9514 uA (ramp_us=10) | at least 9, at most 11 | met |
 | ss_bcs_cold | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
-| ss_bcs_cold | startup | ready | startup.ready_us | 370.22 us (ramp_us=10) | at most 1000 | met |
+| ss_bcs_cold | startup | ready | startup.ready_us | 370.4 us (ramp_us=10) | at most 1000 | met |
 | ss_bcs_cold | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
+| ss_bcs_cold | gain_change | gain_change_ready | gain_change.gain_change_us | 51.288 us | at most 100 | met |
+| ss_bcs_cold | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ss_bcs_cold | hysteresis | hysteresis | hysteresis.window_mv | 54.622 mV | at least 40, at most 80 | met |
-| ss_bcs_cold | stability | phase_margin | stability.phase_margin_deg | 73.725 deg | at least 60 | met |
-| ss_bcs_cold | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.949 deg | at least 60 | met |
-| ss_bcs_cold | stability | null_loop_corner | stability.null_loop_crossover_hz | 9.9813 Hz | at most 20 | met |
-| ss_bcs_cold | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 94.537 deg | at least 60 | met |
-| ss_bcs_cold | gain | gain | gain.gain | 29.747 V/V | at least 28.5, at most 31.5 | met |
-| ss_bcs_cold | gain | bandwidth | gain.f3db_khz | 361.87 kHz | at least 150 | met |
-| ss_bcs_cold | gain | output_offset | gain.offset_mv | -0.25367 mV | at least -3, at most 3 | met |
+| ss_bcs_cold | stability | phase_margin | stability.phase_margin_deg | 71.735 deg | at least 60 | met |
+| ss_bcs_cold | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.024 deg | at least 60 | met |
+| ss_bcs_cold | stability | null_loop_corner | stability.null_loop_crossover_hz | 10.589 Hz | at most 20 | met |
+| ss_bcs_cold | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.621 deg | at least 60 | met |
+| ss_bcs_cold | stability | phase_margin_100 | stability.phase_margin_100_deg | 107.41 deg | at least 60 | met |
+| ss_bcs_cold | stability | phase_margin_300 | stability.phase_margin_300_deg | 128.02 deg | at least 60 | met |
+| ss_bcs_cold | stability | null_loop_corner_100 | stability.null_loop_crossover_100_hz | 9.656 Hz | at most 20 | met |
+| ss_bcs_cold | stability | null_loop_corner_300 | stability.null_loop_crossover_300_hz | 9.3172 Hz | at most 20 | met |
+| ss_bcs_cold | stability | null_loop_phase_margin_300 | stability.null_loop_phase_margin_300_deg | 89.367 deg | at least 60 | met |
+| ss_bcs_cold | gain | gain | gain.gain | 29.892 V/V | at least 28.5, at most 31.5 | met |
+| ss_bcs_cold | gain | bandwidth | gain.f3db_khz | 412.81 kHz | at least 150 | met |
+| ss_bcs_cold | gain | output_offset | gain.offset_mv | -0.19162 mV | at least -3, at most 3 | met |
+| ss_bcs_cold | gain | gain_100 | gain.gain_100 | 99.189 V/V | at least 95, at most 105 | met |
+| ss_bcs_cold | gain | gain_300 | gain.gain_300 | 292.37 V/V | at least 285, at most 315 | met |
+| ss_bcs_cold | gain | bandwidth_100 | gain.f3db_100_khz | 96.513 kHz | at least 60 | met |
+| ss_bcs_cold | gain | bandwidth_300 | gain.f3db_300_khz | 31.517 kHz | at least 20 | met |
+| ss_bcs_cold | gain | output_offset_100 | gain.offset_100_mv | -0.17407 mV | at least -3, at most 3 | met |
+| ss_bcs_cold | gain | output_offset_300 | gain.offset_300_mv | -0.1577 mV | at least -3, at most 3 | met |
 | ss_bcs_cold | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ss_bcs_cold | level_shifter | level_shifter_low | level_shifter.low_mv | 2.3322e-05 mV | at most 100 | met |
-| ss_bcs_hot | startup | startup | startup.settle_us | 50.301 us (ramp_us=1000) | at most 100 | met |
-| ss_bcs_hot | startup | startup_current | startup.ladder_ua | 9.9794 uA (ramp_us=10) | at least 9, at most 11 | met |
+| ss_bcs_cold | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ss_bcs_cold | level_up | level_up_low | level_up.low_mv | 5.1334e-06 mV | at most 100 | met |
+| ss_bcs_cold | level_up | level_up_static_current | level_up.static_na | 0.002993 nA | at most 10 | met |
+| ss_bcs_hot | startup | startup | startup.settle_us | 50.477 us (ramp_us=1000) | at most 100 | met |
+| ss_bcs_hot | startup | startup_current | startup.ladder_ua | 9.9795 uA (ramp_us=10) | at least 9, at most 11 | met |
 | ss_bcs_hot | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
-| ss_bcs_hot | startup | ready | startup.ready_us | 344.36 us (ramp_us=10) | at most 1000 | met |
+| ss_bcs_hot | startup | ready | startup.ready_us | 344.59 us (ramp_us=10) | at most 1000 | met |
 | ss_bcs_hot | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
+| ss_bcs_hot | gain_change | gain_change_ready | gain_change.gain_change_us | 48.719 us | at most 100 | met |
+| ss_bcs_hot | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ss_bcs_hot | hysteresis | hysteresis | hysteresis.window_mv | 55.692 mV | at least 40, at most 80 | met |
-| ss_bcs_hot | stability | phase_margin | stability.phase_margin_deg | 88.358 deg | at least 60 | met |
-| ss_bcs_hot | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.969 deg | at least 60 | met |
-| ss_bcs_hot | stability | null_loop_corner | stability.null_loop_crossover_hz | 6.6958 Hz | at most 20 | met |
-| ss_bcs_hot | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.489 deg | at least 60 | met |
-| ss_bcs_hot | gain | gain | gain.gain | 29.801 V/V | at least 28.5, at most 31.5 | met |
-| ss_bcs_hot | gain | bandwidth | gain.f3db_khz | 285.53 kHz | at least 150 | met |
-| ss_bcs_hot | gain | output_offset | gain.offset_mv | -0.80474 mV | at least -3, at most 3 | met |
+| ss_bcs_hot | stability | phase_margin | stability.phase_margin_deg | 99.909 deg | at least 60 | met |
+| ss_bcs_hot | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.029 deg | at least 60 | met |
+| ss_bcs_hot | stability | null_loop_corner | stability.null_loop_crossover_hz | 9.9785 Hz | at most 20 | met |
+| ss_bcs_hot | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.855 deg | at least 60 | met |
+| ss_bcs_hot | stability | phase_margin_100 | stability.phase_margin_100_deg | 123.14 deg | at least 60 | met |
+| ss_bcs_hot | stability | phase_margin_300 | stability.phase_margin_300_deg | 123.77 deg | at least 60 | met |
+| ss_bcs_hot | stability | null_loop_corner_100 | stability.null_loop_crossover_100_hz | 9.6377 Hz | at most 20 | met |
+| ss_bcs_hot | stability | null_loop_corner_300 | stability.null_loop_crossover_300_hz | 9.3872 Hz | at most 20 | met |
+| ss_bcs_hot | stability | null_loop_phase_margin_300 | stability.null_loop_phase_margin_300_deg | 89.184 deg | at least 60 | met |
+| ss_bcs_hot | gain | gain | gain.gain | 29.91 V/V | at least 28.5, at most 31.5 | met |
+| ss_bcs_hot | gain | bandwidth | gain.f3db_khz | 342.79 kHz | at least 150 | met |
+| ss_bcs_hot | gain | output_offset | gain.offset_mv | -0.4664 mV | at least -3, at most 3 | met |
+| ss_bcs_hot | gain | gain_100 | gain.gain_100 | 99.518 V/V | at least 95, at most 105 | met |
+| ss_bcs_hot | gain | gain_300 | gain.gain_300 | 294.09 V/V | at least 285, at most 315 | met |
+| ss_bcs_hot | gain | bandwidth_100 | gain.f3db_100_khz | 79.991 kHz | at least 60 | met |
+| ss_bcs_hot | gain | bandwidth_300 | gain.f3db_300_khz | 26.168 kHz | at least 20 | met |
+| ss_bcs_hot | gain | output_offset_100 | gain.offset_100_mv | -0.76171 mV | at least -3, at most 3 | met |
+| ss_bcs_hot | gain | output_offset_300 | gain.offset_300_mv | -1.6931 mV | at least -3, at most 3 | met |
 | ss_bcs_hot | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ss_bcs_hot | level_shifter | level_shifter_low | level_shifter.low_mv | 6.21e-05 mV | at most 100 | met |
-| ff_wcs_cold | startup | startup | startup.settle_us | 50.794 us (ramp_us=1000) | at most 100 | met |
-| ff_wcs_cold | startup | startup_current | startup.ladder_ua | 9.9348 uA (ramp_us=10) | at least 9, at most 11 | met |
+| ss_bcs_hot | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ss_bcs_hot | level_up | level_up_low | level_up.low_mv | 1.6935e-05 mV | at most 100 | met |
+| ss_bcs_hot | level_up | level_up_static_current | level_up.static_na | 0.021449 nA | at most 10 | met |
+| ff_wcs_cold | startup | startup | startup.settle_us | 51.295 us (ramp_us=1000) | at most 100 | met |
+| ff_wcs_cold | startup | startup_current | startup.ladder_ua | 9.9349 uA (ramp_us=10) | at least 9, at most 11 | met |
 | ff_wcs_cold | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
-| ff_wcs_cold | startup | ready | startup.ready_us | 460.18 us (ramp_us=10) | at most 1000 | met |
+| ff_wcs_cold | startup | ready | startup.ready_us | 460.37 us (ramp_us=10) | at most 1000 | met |
 | ff_wcs_cold | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
+| ff_wcs_cold | gain_change | gain_change_ready | gain_change.gain_change_us | 63.838 us | at most 100 | met |
+| ff_wcs_cold | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ff_wcs_cold | hysteresis | hysteresis | hysteresis.window_mv | 66.237 mV | at least 40, at most 80 | met |
-| ff_wcs_cold | stability | phase_margin | stability.phase_margin_deg | 98.597 deg | at least 60 | met |
-| ff_wcs_cold | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.935 deg | at least 60 | met |
-| ff_wcs_cold | stability | null_loop_corner | stability.null_loop_crossover_hz | 10.671 Hz | at most 20 | met |
-| ff_wcs_cold | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 95.822 deg | at least 60 | met |
-| ff_wcs_cold | gain | gain | gain.gain | 29.765 V/V | at least 28.5, at most 31.5 | met |
-| ff_wcs_cold | gain | bandwidth | gain.f3db_khz | 376.74 kHz | at least 150 | met |
-| ff_wcs_cold | gain | output_offset | gain.offset_mv | -0.23179 mV | at least -3, at most 3 | met |
+| ff_wcs_cold | stability | phase_margin | stability.phase_margin_deg | 99.821 deg | at least 60 | met |
+| ff_wcs_cold | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.023 deg | at least 60 | met |
+| ff_wcs_cold | stability | null_loop_corner | stability.null_loop_crossover_hz | 9.1792 Hz | at most 20 | met |
+| ff_wcs_cold | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.741 deg | at least 60 | met |
+| ff_wcs_cold | stability | phase_margin_100 | stability.phase_margin_100_deg | 122.62 deg | at least 60 | met |
+| ff_wcs_cold | stability | phase_margin_300 | stability.phase_margin_300_deg | 124.98 deg | at least 60 | met |
+| ff_wcs_cold | stability | null_loop_corner_100 | stability.null_loop_crossover_100_hz | 8.4433 Hz | at most 20 | met |
+| ff_wcs_cold | stability | null_loop_corner_300 | stability.null_loop_crossover_300_hz | 8.2724 Hz | at most 20 | met |
+| ff_wcs_cold | stability | null_loop_phase_margin_300 | stability.null_loop_phase_margin_300_deg | 89.441 deg | at least 60 | met |
+| ff_wcs_cold | gain | gain | gain.gain | 29.997 V/V | at least 28.5, at most 31.5 | met |
+| ff_wcs_cold | gain | bandwidth | gain.f3db_khz | 410.39 kHz | at least 150 | met |
+| ff_wcs_cold | gain | output_offset | gain.offset_mv | -0.20595 mV | at least -3, at most 3 | met |
+| ff_wcs_cold | gain | gain_100 | gain.gain_100 | 100.37 V/V | at least 95, at most 105 | met |
+| ff_wcs_cold | gain | gain_300 | gain.gain_300 | 301.53 V/V | at least 285, at most 315 | met |
+| ff_wcs_cold | gain | bandwidth_100 | gain.f3db_100_khz | 96.36 kHz | at least 60 | met |
+| ff_wcs_cold | gain | bandwidth_300 | gain.f3db_300_khz | 30.186 kHz | at least 20 | met |
+| ff_wcs_cold | gain | output_offset_100 | gain.offset_100_mv | -0.18659 mV | at least -3, at most 3 | met |
+| ff_wcs_cold | gain | output_offset_300 | gain.offset_300_mv | -0.16537 mV | at least -3, at most 3 | met |
 | ff_wcs_cold | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ff_wcs_cold | level_shifter | level_shifter_low | level_shifter.low_mv | 0.00023234 mV | at most 100 | met |
-| ff_wcs_hot | startup | startup | startup.settle_us | 53.421 us (ramp_us=1000) | at most 100 | met |
-| ff_wcs_hot | startup | startup_current | startup.ladder_ua | 9.9673 uA (ramp_us=1000) | at least 9, at most 11 | met |
+| ff_wcs_cold | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ff_wcs_cold | level_up | level_up_low | level_up.low_mv | 4.2221e-06 mV | at most 100 | met |
+| ff_wcs_cold | level_up | level_up_static_current | level_up.static_na | 0.0055636 nA | at most 10 | met |
+| ff_wcs_hot | startup | startup | startup.settle_us | 52.394 us (ramp_us=1000) | at most 100 | met |
+| ff_wcs_hot | startup | startup_current | startup.ladder_ua | 9.9675 uA (ramp_us=10) | at least 9, at most 11 | met |
 | ff_wcs_hot | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
-| ff_wcs_hot | startup | ready | startup.ready_us | 425.45 us (ramp_us=10) | at most 1000 | met |
+| ff_wcs_hot | startup | ready | startup.ready_us | 425.72 us (ramp_us=10) | at most 1000 | met |
 | ff_wcs_hot | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
+| ff_wcs_hot | gain_change | gain_change_ready | gain_change.gain_change_us | 61.548 us | at most 100 | met |
+| ff_wcs_hot | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ff_wcs_hot | hysteresis | hysteresis | hysteresis.window_mv | 67.584 mV | at least 40, at most 80 | met |
-| ff_wcs_hot | stability | phase_margin | stability.phase_margin_deg | 104.07 deg | at least 60 | met |
-| ff_wcs_hot | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 89.956 deg | at least 60 | met |
-| ff_wcs_hot | stability | null_loop_corner | stability.null_loop_crossover_hz | 7.5198 Hz | at most 20 | met |
-| ff_wcs_hot | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 94.433 deg | at least 60 | met |
-| ff_wcs_hot | gain | gain | gain.gain | 29.834 V/V | at least 28.5, at most 31.5 | met |
-| ff_wcs_hot | gain | bandwidth | gain.f3db_khz | 282.74 kHz | at least 150 | met |
-| ff_wcs_hot | gain | output_offset | gain.offset_mv | -0.74669 mV | at least -3, at most 3 | met |
+| ff_wcs_hot | stability | phase_margin | stability.phase_margin_deg | 102.46 deg | at least 60 | met |
+| ff_wcs_hot | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.039 deg | at least 60 | met |
+| ff_wcs_hot | stability | null_loop_corner | stability.null_loop_crossover_hz | 8.8929 Hz | at most 20 | met |
+| ff_wcs_hot | stability | null_loop_fast_phase_margin | stability.null_loop_fast_phase_margin_deg | 93.947 deg | at least 60 | met |
+| ff_wcs_hot | stability | phase_margin_100 | stability.phase_margin_100_deg | 111.79 deg | at least 60 | met |
+| ff_wcs_hot | stability | phase_margin_300 | stability.phase_margin_300_deg | 113.75 deg | at least 60 | met |
+| ff_wcs_hot | stability | null_loop_corner_100 | stability.null_loop_crossover_100_hz | 9.1348 Hz | at most 20 | met |
+| ff_wcs_hot | stability | null_loop_corner_300 | stability.null_loop_crossover_300_hz | 9.0476 Hz | at most 20 | met |
+| ff_wcs_hot | stability | null_loop_phase_margin_300 | stability.null_loop_phase_margin_300_deg | 89.289 deg | at least 60 | met |
+| ff_wcs_hot | gain | gain | gain.gain | 30.006 V/V | at least 28.5, at most 31.5 | met |
+| ff_wcs_hot | gain | bandwidth | gain.f3db_khz | 332.8 kHz | at least 150 | met |
+| ff_wcs_hot | gain | output_offset | gain.offset_mv | -0.45586 mV | at least -3, at most 3 | met |
+| ff_wcs_hot | gain | gain_100 | gain.gain_100 | 100.67 V/V | at least 95, at most 105 | met |
+| ff_wcs_hot | gain | gain_300 | gain.gain_300 | 303.09 V/V | at least 285, at most 315 | met |
+| ff_wcs_hot | gain | bandwidth_100 | gain.f3db_100_khz | 77.139 kHz | at least 60 | met |
+| ff_wcs_hot | gain | bandwidth_300 | gain.f3db_300_khz | 24.27 kHz | at least 20 | met |
+| ff_wcs_hot | gain | output_offset_100 | gain.offset_100_mv | -0.70039 mV | at least -3, at most 3 | met |
+| ff_wcs_hot | gain | output_offset_300 | gain.offset_300_mv | -1.839 mV | at least -3, at most 3 | met |
 | ff_wcs_hot | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ff_wcs_hot | level_shifter | level_shifter_low | level_shifter.low_mv | 0.0006715 mV | at most 100 | met |
+| ff_wcs_hot | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ff_wcs_hot | level_up | level_up_low | level_up.low_mv | 5.597e-05 mV | at most 100 | met |
+| ff_wcs_hot | level_up | level_up_static_current | level_up.static_na | 0.16191 nA | at most 10 | met |
 | ss_cold_vddl_1v32 | hysteresis | hysteresis | hysteresis.window_mv | 66.248 mV | at least 40, at most 80 | met |
 | ss_cold_vddl_1v32 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ss_cold_vddl_1v32 | level_shifter | level_shifter_low | level_shifter.low_mv | 4.7979e-05 mV | at most 100 | met |
+| ss_cold_vddl_1v32 | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ss_cold_vddl_1v32 | level_up | level_up_low | level_up.low_mv | 5.1328e-06 mV | at most 100 | met |
+| ss_cold_vddl_1v32 | level_up | level_up_static_current | level_up.static_na | 0.0042842 nA | at most 10 | met |
 | ss_hot_vddl_1v32 | hysteresis | hysteresis | hysteresis.window_mv | 67.602 mV | at least 40, at most 80 | met |
 | ss_hot_vddl_1v32 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ss_hot_vddl_1v32 | level_shifter | level_shifter_low | level_shifter.low_mv | 0.00012602 mV | at most 100 | met |
+| ss_hot_vddl_1v32 | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ss_hot_vddl_1v32 | level_up | level_up_low | level_up.low_mv | 1.6934e-05 mV | at most 100 | met |
+| ss_hot_vddl_1v32 | level_up | level_up_static_current | level_up.static_na | 0.021654 nA | at most 10 | met |
 | ff_hot_vddl_1v08 | hysteresis | hysteresis | hysteresis.window_mv | 55.9 mV | at least 40, at most 80 | met |
 | ff_hot_vddl_1v08 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ff_hot_vddl_1v08 | level_shifter | level_shifter_low | level_shifter.low_mv | 0.00073032 mV | at most 100 | met |
+| ff_hot_vddl_1v08 | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
+| ff_hot_vddl_1v08 | level_up | level_up_low | level_up.low_mv | 7.553e-05 mV | at most 100 | met |
+| ff_hot_vddl_1v08 | level_up | level_up_static_current | level_up.static_na | 0.21373 nA | at most 10 | met |
+
+## Rows not met
+
+Each reason is signoff's own line for the row, or the reason why the run gave no table.
+
+- ss_cold_3v6, startup (startup, startup_current, startup_release, ready, release_edges): 1 of 2 runs gave no value: at ss_cold ramp_us=1000 vdd=3.6, ngspice: exit code -15; see build/crossings/ss_cold_3v6/startup/spec/startup/ss_cold_ramp_us_1000_vdd_3.6/run.log
+- ss_cold_3v6, gain_change (gain_change_ready, gain_change_edges): 1 of 1 runs gave no value: at ss_cold vdd=3.6, the post of bench gain_change exited with 1: post_gain_change: the operating point has no rail (0 V); see build/crossings/ss_cold_3v6/gain_change/spec/gain_change/ss_cold_vdd_3.6/post.log
+- ff_cold_3v0, gain (gain, bandwidth, output_offset, gain_100, gain_300, bandwidth_100, bandwidth_300, output_offset_100, output_offset_300): 1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=3.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/ff_cold_3v0/gain/spec/gain/ff_hot_temp_-40.0_vdd_3.0/run.log
+- ff_cold_3v6, gain_change (gain_change_ready, gain_change_edges): 1 of 1 runs gave no value: at ff_hot temp=-40.0, the post of bench gain_change exited with 1: post_gain_change: the operating point has no rail (0 V); see build/crossings/ff_cold_3v6/gain_change/spec/gain_change/ff_hot_temp_-40.0/post.log

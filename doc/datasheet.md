@@ -35,7 +35,7 @@ The decoder has the ports below.
 - **Bias.** IREF runs through two stacked NMOS diodes, which give both the mirror gate line and the cascode gate line, so no branch can rest at zero current and no injector is needed. Cascoded sinks feed 10 uA to the preamplifier and the comparator, cascoded sources feed the ladder top and the level shifter, and one long NMOS (80/8 um, moderate inversion) sinks the ladder bottom, where it holds its current down to 0.25 V. An rppd divider of 16 over 9 equal units makes VREF, filtered by 35 pF behind 75 kOhm.
 - **START.** START is high while the analog rail is below about 2.6 V (2.8 V at ss_cold and ss_hot, 2.4 V at ff_hot) and for about 14 us after the bias and the rail are good, so that VREF has settled behind its filter. The detector has hysteresis, so ripple on a good rail does not bring START back.
 - **ACQ and FAST.** A timer in the bias starts when START falls and runs for about 430 us (7.7 nA into 2 pF). ACQ is high from power-up to the end of that time, and during every change hold, and holds the comparator's output low. FAST is that timer once START has fallen, or the hold after a change to 300, and puts the preamplifier's null loop into its fast mode.
-- **Preamplifier.** A two-stage Miller op-amp works as a difference amplifier. Each side is one rppd string from the head pin to VREF or OUT, 94 units' worth, and the op-amp's input selects a tap of it through a switch that carries no signal current, so the switch's resistance stays out of the gain. With the tap at R1 from the pin the gain from the EMF is 2·(R - R1)/(2·R1 + Rh) with Rh = 250 Ohm: R1 is 7.53 kOhm plus two units at 30, 3.38 kOhm at 100 and 1.05 kOhm at 300. The input pair is 120/1.5 um a side, for its flicker noise at 300. An 8 pF and 22.5 kOhm snubber across INP and INN damps the head inductance above 1 MHz.
+- **Preamplifier.** A two-stage Miller op-amp works as a difference amplifier. Each side is one rppd string from the head pin to VREF or OUT, 94 units' worth, and the op-amp's input selects a tap of it through a switch that carries no signal current, so the switch's resistance stays out of the gain. With the tap at R1 from the pin the gain from the EMF is 2·(R - R1)/(2·R1 + Rh) with Rh = 250 Ohm: R1 is 7.53 kOhm plus two units at 30, 3.38 kOhm at 100 and 1.05 kOhm at 300. The input pair is 120/1.5 um a side, for its flicker noise at 300. An 8 pF and 45 kOhm snubber across INP and INN damps the head inductance above 1 MHz.
 - **Offset-null loop.** A gm-C integrator senses OUT against VREF and trims the op-amp's first stage: a current into the first stage's mirror diode, which acts as the op-amp's own offset does and reaches OUT with the noise gain, so one held voltage is right at every step and the quiet OUT sits on VREF within the integrator's own offset. The integrator's tail falls with the step (0.6 nA, 0.18 nA and 62 pA), so its crossover, the channel's high-pass corner, stays under 20 Hz at every step. The 80 pF hold capacitor sits on a replica of the trim's devices rather than on a rail, so at power-up it starts within tens of mV of its settled voltage and only the op-amp's own offset is left to remove. While FAST is high a bump circuit adds up to 200 nA to the integrator's tail, which moves the crossover to about 2 kHz. The bump falls to half at about 150 mV from VREF, so the pulses of a card passing at power-up are integrated only near their zero crossings. The fast current fades out over about 30 us when FAST falls, and 40 fF from FAST to the hold node takes back the charge that the integrator's mirror passes into it then.
 - **level_up.** Two cross-coupled shifters carry GAIN1 and GAIN0 from VDDL to the analog rail and a decoder makes three step selects, one high at a time. It draws no static current, and its pull-downs are sized for VDDL = 1.08 V at -40 C.
 - **Change hold and READY.** Every step select has its own timer in the bias: when a select rises, its hold goes low for about 60 us (1/600 of the reference current into 0.4 pF), which holds the comparator through ACQ while the switches' charge and the op-amp's recovery settle. A change to 300 also turns on the fast mode for the hold, because the integrator's own offset, held at OUT at every step, grows 301/31 times there. READY is the inverse of ACQ, carried to VDDL by a copy of the level shifter and an sg13g2_inv_1.

@@ -17,6 +17,7 @@ Failures met while building the channel, each with its cause and the fix that we
 ## Preamplifier
 
 - **Second unity crossing near 5 MHz.** With Lh in the loop, the loop gain rose again above 1 MHz, because Lh opens the R1 path and the feedback factor tends to one, and the op-amp is only stable at a noise gain of 31. It crossed unity near 5.5 MHz with 19 degrees. An 8 pF and 22.5 kOhm snubber across INP and INN leaves one crossing, and it raised f3dB too.
+- **Phase margin at 30 under 60 degrees at three cold crossings.** The first make crossings on the final decks gave 57.38 degrees at ff, 3.6 V, -40 C, 57.66 at ff, 3.0 V, -40 C and 58.85 at ss with bcs passives, -40 C, with the least margin near 1.3 MHz, where the head inductance raises the feedback factor; at 100 and 300 the margin stayed above 72 degrees. Copies of the ff, 3.6 V, -40 C run with the extraction edited (scratch runs): the second stage and its load 1.5 times wider, 60.9 degrees (twice as wide, 63.0); the zero resistor twice as long, 60.2; both, 63.6; the Miller capacitor 1.5 times, 74.8, but that lowers every step's bandwidth and bandwidth_300 was 23.7 kHz against 20 at ss_hot; the snubber capacitor 9 and 12 units, 65.7 and 69.3, with no room for more units in the capacitor rows; the snubber resistor 1.5 and 2 times, 65.6 and 68.7 (half, 40.0). Twice the snubber resistor gave 69.1 and 71.0 degrees at the other two crossings, left the bandwidth at 100 and 300 at ss_hot as it was (75.3 and 23.7 kHz) and took the bandwidth at 30 there from 362.6 to 325.2 kHz against 150. The snubber is now twelve units in series, 45 kOhm, in a row of fourteen with its dummies that grew to the left.
 - **Phase margin read at the first crossing only.** That measure hid the failure above. The stability bench now checks every crossing and keeps the smallest margin.
 - **Operating point failed with a gate resistor in the null loop.** A 330 Ohm break resistor beside the integrator's hold node, whose only DC conductance is about 1e-11 S, gave 'Pivot not found'. It was removed, and the null loop's margin is taken from its closed-loop response instead, which agreed with the voltage-injection result (8.31 Hz against 8.30 Hz).
 - **Silent transient fallback in mismatch runs.** In 9 of the first 40 offset samples the operating point failed and the transient fallback left the null loop unsettled (readings near -11 mV). Nodesets on VREF, OUT, both op-amp inputs and the hold node gave 0 failures in 40. The benches that take an operating point carry the same nodesets.
@@ -55,6 +56,8 @@ Failures met while building the channel, each with its cause and the fix that we
 - **The gain-change bench's 300 step failed every attempt at ss, 3.6 V and -40 C.** All five sets of guesses and shunts failed, the fallback left no rail, and the post script had no settled point (make crossings). Attempts on copies of that run, each an operating point at 300 (scratch runs): the held loop of the gain bench at the replica's voltage, with the full guesses, with the smaller set and with none; the settled point at 30, which converged, followed by GAIN1 raised and a second operating point from it; 1000 Newton iterations (itl1); 200 gmin and 200 source steps; and ngspice's transient fallback run for 300 us. All failed, each after 1.5 to 5 minutes. The deck's transient of that run was sound: after the change to 300 OUT - VREF went to 2.9 mV and drifted to 1.4 mV, and READY was released, so only the settled point that centres the band is missing. None was kept; the cause was the pivot tolerance, in the next note. The held loop's search is now one ngspice script, benches/held_loop.ctl, which the gain and stability decks source, in place of a copy in each.
 - **The cold operating points failed on SPARSE's pivot tolerance.** ngspice's SPARSE solver takes a pivot under pivtol, 1e-13 by default, as zero. At -40 C the nodes that only leakage holds, and the nodes that the 100 TOhm shunt holds (1e-14 S), have smaller pivots, so every shunt from 100 down to 10 TOhm left the matrix near singular there, and 1 TOhm only sometimes served. Tried on copies of the gain-change bench's operating point at 300, ss, 3.6 V and -40 C (scratch runs): 1 GOhm from the level_up's two NOR stack nodes to VDDA converged in 24 s, but the same nodes held low by added transistors failed, and so did ideal sources in place of level_up with the full guesses, so the stack nodes were not the cause and level_up was left as it was; a DC sweep of GAIN1 from the settled point at 30 failed at its second step, 20 mV on; KLU failed in 7 s; pivrel 0.1 failed; reltol 1e-3 failed; a settled point from the end of a power-up held at 300 sat 0.62 mV from the operating point at tt and its transient stopped on too small a time step at ss, 3.6 V and -40 C. pivtol 1e-15 and 1e-20 converged from the first set of guesses in 2.4 and 2.0 s, and the smaller set of guesses then failed in 8 s instead of minutes. The gain, stability and gain-change decks now set pivtol to 1e-20, under any node's leakage.
 - **The held loop's first point was 0.1 V off the replica.** At ff, 3.6 V and -40 C the gain bench's held loop stopped at its first operating point, with the hold node 0.1 V below the replica. Single operating points of the 100 step there converged at the replica's own voltage (OUT 5.9 mV above VREF, 22 pA in the source) and 30 mV above it (-103 pA), but not 30 mV below it (scratch runs). The search now starts at the replica and steps away from it in growing steps, in the direction that the current's sign gives, until the sign changes, and checks the bias at every point.
+- **The held loop stopped after one step when it searched downwards.** The search that starts at the replica's voltage kept the last two points as its bracket in the order found, so when it stepped below the replica the bracket's width came out negative and passed the 10 uV test at once. On mismatch sample 4 at tt the gain bench then gave 6.82 mV at 300 (output_offset_300_mismatch missed), with 6.8 pA still in the source, where a scan of the held voltage put the zero 1 mV from VREF (scratch runs). The width is now taken as a magnitude, and the same sample gave 0.91 mV with -0.005 pA in the source.
+- **Operating points at -40 C turned on small changes.** After the snubber grew to twelve units, the 300 step's operating point in the gain-change bench failed again at ss, 3.6 V and -40 C from all five attempts, and the stability bench's at ff, 3.6 V and -40 C; which attempts converged changed with the comparator's inner guesses, with FAST from a source or from the bias, and even with the output resistor's copy beside the circuit (copies of those runs, scratch runs). The gain-change bench gained a sixth set of guesses without the comparator's inner nodes and then the held loop, and the stability bench tries eight variants of guesses, shunt and FAST before its held loop. Its 10 TOhm attempt was dropped, as its fallback transient ran into NaN at ff, 3.6 V and -40 C and ngspice's error there failed the run. A DC sweep of the temperature from 27 C down to -40 C reached the settled point from every set of guesses, but the AC analysis's own operating point after it fell into another state (START high), so it was not used.
 - **A longer transient fallback was tried and dropped.** ngspice's `optran` with a 10 us ramp and 800 us of transient left the bias settled, but the gain bench's AC analysis on that state gave 36 kHz of bandwidth at ff, 3.6 V, -40 C.
 - **Whole-channel transient benches start from power-up.** The decode, decode_ripple and ripple benches ramp the rails in 10 us with `uic` and play the record or the ripple after the acquisition, so they never rest on the whole channel's operating point. The record's first reversal comes 1 ms after the rail reaches 95%, which also makes the decode bench the card that arrives 1 ms after power-up. The head record's PWL is zero until four cells before the first reversal, and the decoder's clock starts 50 us before the record, because PWL corners and clock edges set the time step (decode run from 290 s to about 240 s at tt).
 - **The offset bench missed its operating point on one sample from every set of guesses.** Sample 7 of 40 settled normally in a transient, while gmin and source stepping failed from three sets of starting guesses and from guesses taken at the end of that transient. The offset bench now also starts from power-up and takes its figures 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT (0.03 mV at the input).
