@@ -51,9 +51,11 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 * NAND stacks) leave the DC problem so poorly conditioned that Newton iteration missed it on one
 * mismatch sample from every guess, even from the end state of a power-up transient, while 10 TOhm
 * converged at once. The second attempt adds guesses for the integrator's nodes, which a mismatch
-* sample needed at 100, and the third uses 10 TOhm (1 TOhm moved OUT - VREF by 0.5 mV at 300
-* at tt, through the hold node's shunt). ngspice takes .option lines before .if, so the control
-* block sets the shunt after the reset.
+* sample needed at 100, and the third uses 20 TOhm (1 TOhm moved OUT - VREF by 0.5 mV at 300
+* at tt, through the hold node's shunt). It used 10 TOhm until its fallback transient ran into NaN
+* at ff, 3.0 V and -40 C, where ngspice's error failed the whole run, as it had twice in the
+* stability bench (make crossings). An option line in the control block takes effect at once, and
+* a reset brings back the deck's 100 TOhm.
 .option rshunt=1e14
 * SPARSE takes a pivot under pivtol (1e-13 by default) as zero, and the shunt's 1e-14 S is under
 * it. At ss, 3.6 V and -40 C the operating points then failed gmin and source stepping after
@@ -89,7 +91,7 @@ foreach code 0 1 2
     alterparam op_attempt = $attempt
     reset
     if $attempt = 3
-      option rshunt=1e13
+      option rshunt=5e13
     end
     op
     if v(vdda) > 1 & v(start) < 0.5*v(vdda) & v(acq) < 0.5*v(vdda)

@@ -41,15 +41,16 @@ Cready ready 0 2f
 * OPERATING POINT
 * Guesses as in the start-up bench, dropped before the uic run that would start from them. Every
 * node has 100 TOhm to ground, as in the gain bench, where the idle bump circuit's nodes stopped
-* the operating point at ss, 3.6 V and -40 C. When the first attempt fails, the second and third
-* take the same guesses with 10 and then 1 TOhm, which the gain bench needed on a mismatch sample
-* whose DC problem was too poorly conditioned at 100 TOhm, and the fourth and fifth take two
+* the operating point at ss, 3.6 V and -40 C. When the first attempt fails, the second takes the
+* same guesses with 20 TOhm, as the gain bench does on a mismatch sample whose DC problem was too
+* poorly conditioned at 100 TOhm (10 and 1 TOhm attempts were dropped, as a fallback transient
+* after 10 TOhm ran into NaN three times in the other benches and ngspice's error there failed the
+* whole run), and the fourth and fifth take two
 * smaller sets of guesses at 100 TOhm, as the start-up bench does. The sixth leaves out the
 * comparator's inner nodes, as the gain bench does: with the snubber of twelve units the 300 step
-* at ss, 3.6 V and -40 C converged that way and failed from every other set (scratch runs). 1 TOhm
-* moves the settled OUT - VREF by about 0.5 mV at 300 (tt), a tenth of the band that the post
-* script allows around it. ngspice takes .option lines before .if, so the control block sets the shunt
-* after each reset, and the uic run goes back to 100 TOhm.
+* at ss, 3.6 V and -40 C converged that way and failed from every other set (scratch runs). An
+* option line in the control block takes effect at once, and a reset brings back the deck's
+* 100 TOhm, so the uic run has it.
 .param op_guesses=1
 .if (op_guesses > 0)
 .nodeset v(xchan.start)=0 v(xchan.acq)=0 v(xchan.fast)=0 v(xchan.xbias.good)={vdd}
@@ -103,14 +104,11 @@ optran 1 1 1 1n 10n 0
 foreach code 2 0
   alterparam op_code = $code
   set settled = 0
-  foreach guesses 1 2 3 4 5 6
+  foreach guesses 1 2 4 5 6
     alterparam op_guesses = $guesses
     reset
     if $guesses = 2
-      option rshunt=1e13
-    end
-    if $guesses = 3
-      option rshunt=1e12
+      option rshunt=5e13
     end
     op
     let op_offset = v(xchan.out) - v(xchan.vref)

@@ -1,6 +1,7 @@
 *ng_script
 * HELD NULL LOOP
-* Sourced by the gain, stability and gain-change decks when their operating-point attempts fail.
+* Sourced by the gain, stability, gain-change and model preamp_ac decks when their operating-point
+* attempts fail.
 * The deck holds the hold capacitor's node at a set voltage from its replica through a source Vpin
 * and 1e15 H, which is a short at DC and open for an AC run (6e16 Ohm at 10 Hz), resets, sets its
 * own sources, and names START and ACQ in the variables held_start and held_acq. This script moves

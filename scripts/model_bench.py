@@ -168,7 +168,7 @@ def spiceinit(folder):
 
 def simulate(folder, name, deck, includes, params=None):
     """Run a deck body behind the corner's header and netlist; return its log."""
-    body = deck.read_text().split("\n", 1)[1]
+    body = deck.read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
     lines = [f"{name} for the channel model", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".include {path}" for path in includes]

@@ -32,19 +32,50 @@ Xls vddl 0 cmp_out ils ls_out level_shifter
 .nodeset v(cmp_out)=0
 
 * STARTING POINT
+* The operating point's attempts are the gain bench's: with the snubber of twelve units this
+* deck's single operating point failed at ff_hot (signoff sim of the model bench). 100 TOhm from
+* every node and SPARSE's pivot tolerance under its 1e-14 S, then guesses for the integrator's
+* nodes, then 20 TOhm, then the null loop held open at DC through 1e15 H, open for the AC run.
+.param op_attempt=1
 .nodeset v(vref)={0.36*vdd} v(out)={0.36*vdd} v(xpre.plus)={0.36*vdd} v(xpre.minus)={0.36*vdd}
 .nodeset v(xpre.hold)={vdd - 1.65} v(xpre.fade)=0
 .nodeset v(start)=0 v(acq)=0 v(xbias.good)={vdd} v(xbias.goodb)=0 v(xbias.timer)={vdd}
 .nodeset v(xbias.startb)={vdd} v(xbias.tacq)=0 v(xbias.acqb)={vdd}
+.if (op_attempt == 2)
+.nodeset v(xpre.null_mirror)={vdd - 0.55} v(xpre.null_tail)={0.36*vdd - 0.55} v(xpre.int_ref)=0.6
+.endif
+.option rshunt=1e14
+.option pivtol=1e-20
+.if (op_attempt == 4)
+Vpin pin xpre.rep dc 0
+Lpin pin xpre.hold 1e15
+.endif
 
 .control
 set num_threads=1
 save out vref acq start vdda inp inn vsense#branch
 
-op
-if v(vdda) < 1 | v(start) > 0.5*v(vdda) | v(acq) > 0.5*v(vdda)
-  echo "error: the operating point has not settled the bias"
-  quit 1
+* A failed attempt ends in ngspice's transient fallback, cut to 10 ns as in the gain bench.
+optran 1 1 1 1n 10n 0
+set settled = 0
+foreach attempt 1 2 3
+  alterparam op_attempt = $attempt
+  reset
+  if $attempt = 3
+    option rshunt=5e13
+  end
+  op
+  if v(vdda) > 1 & v(start) < 0.5*v(vdda) & v(acq) < 0.5*v(vdda)
+    set settled = 1
+    break
+  end
+end
+if $settled = 0
+  alterparam op_attempt = 4
+  reset
+  set held_start = "start"
+  set held_acq = "acq"
+  source $ROOT/benches/held_loop.ctl
 end
 let offset_mv = (v(out) - v(vref))*1000
 echo "offset_mv = $&offset_mv"

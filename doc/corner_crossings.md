@@ -28,7 +28,7 @@ A crossing made with `--at` moves only the keys that it names, so the logic rail
 
 ## Results
 
-310 of 328 rows are met, and 18 have no value.
+328 of 328 rows are met, and 0 have no value.
 
 | Crossing | Bench | Row | Figure | Worst | Limit | Verdict |
 |---|---|---|---|---|---|---|
@@ -63,13 +63,13 @@ A crossing made with `--at` moves only the keys that it names, so the logic rail
 | ss_cold | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
 | ss_cold | level_up | level_up_low | level_up.low_mv | 5.1334e-06 mV | at most 100 | met |
 | ss_cold | level_up | level_up_static_current | level_up.static_na | 0.002993 nA | at most 10 | met |
-| ss_cold_3v6 | startup | startup | startup.settle_us | no value | at most 100 | **not met** (not measured) |
-| ss_cold_3v6 | startup | startup_current | startup.ladder_ua | no value | at least 9, at most 11 | **not met** (not measured) |
-| ss_cold_3v6 | startup | startup_release | startup.release_errors | no value | at most 0 | **not met** (not measured) |
-| ss_cold_3v6 | startup | ready | startup.ready_us | no value | at most 1000 | **not met** (not measured) |
-| ss_cold_3v6 | startup | release_edges | startup.release_edges | no value | at most 0 | **not met** (not measured) |
-| ss_cold_3v6 | gain_change | gain_change_ready | gain_change.gain_change_us | no value | at most 100 | **not met** (not measured) |
-| ss_cold_3v6 | gain_change | gain_change_edges | gain_change.gain_change_edges | no value | at most 0 | **not met** (not measured) |
+| ss_cold_3v6 | startup | startup | startup.settle_us | 51.863 us (ramp_us=1000) | at most 100 | met |
+| ss_cold_3v6 | startup | startup_current | startup.ladder_ua | 9.9799 uA (ramp_us=10) | at least 9, at most 11 | met |
+| ss_cold_3v6 | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
+| ss_cold_3v6 | startup | ready | startup.ready_us | 547.6 us (ramp_us=10) | at most 1000 | met |
+| ss_cold_3v6 | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
+| ss_cold_3v6 | gain_change | gain_change_ready | gain_change.gain_change_us | 78.097 us | at most 100 | met |
+| ss_cold_3v6 | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ss_cold_3v6 | hysteresis | hysteresis | hysteresis.window_mv | 66.512 mV | at least 40, at most 80 | met |
 | ss_cold_3v6 | stability | phase_margin | stability.phase_margin_deg | 101.98 deg | at least 60 | met |
 | ss_cold_3v6 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.024 deg | at least 60 | met |
@@ -99,7 +99,7 @@ A crossing made with `--at` moves only the keys that it names, so the logic rail
 | ss_hot_3v6 | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
 | ss_hot_3v6 | startup | ready | startup.ready_us | 506.06 us (ramp_us=10) | at most 1000 | met |
 | ss_hot_3v6 | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
-| ss_hot_3v6 | gain_change | gain_change_ready | gain_change.gain_change_us | 80.03 us | at most 100 | met |
+| ss_hot_3v6 | gain_change | gain_change_ready | gain_change.gain_change_us | 79.43 us | at most 100 | met |
 | ss_hot_3v6 | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ss_hot_3v6 | hysteresis | hysteresis | hysteresis.window_mv | 67.893 mV | at least 40, at most 80 | met |
 | ss_hot_3v6 | stability | phase_margin | stability.phase_margin_deg | 101.75 deg | at least 60 | met |
@@ -142,15 +142,15 @@ A crossing made with `--at` moves only the keys that it names, so the logic rail
 | ff_cold_3v0 | stability | null_loop_corner_100 | stability.null_loop_crossover_100_hz | 10.175 Hz | at most 20 | met |
 | ff_cold_3v0 | stability | null_loop_corner_300 | stability.null_loop_crossover_300_hz | 9.7843 Hz | at most 20 | met |
 | ff_cold_3v0 | stability | null_loop_phase_margin_300 | stability.null_loop_phase_margin_300_deg | 89.348 deg | at least 60 | met |
-| ff_cold_3v0 | gain | gain | gain.gain | no value | at least 28.5, at most 31.5 | **not met** (not measured) |
-| ff_cold_3v0 | gain | bandwidth | gain.f3db_khz | no value | at least 150 | **not met** (not measured) |
-| ff_cold_3v0 | gain | output_offset | gain.offset_mv | no value | at least -3, at most 3 | **not met** (not measured) |
-| ff_cold_3v0 | gain | gain_100 | gain.gain_100 | no value | at least 95, at most 105 | **not met** (not measured) |
-| ff_cold_3v0 | gain | gain_300 | gain.gain_300 | no value | at least 285, at most 315 | **not met** (not measured) |
-| ff_cold_3v0 | gain | bandwidth_100 | gain.f3db_100_khz | no value | at least 60 | **not met** (not measured) |
-| ff_cold_3v0 | gain | bandwidth_300 | gain.f3db_300_khz | no value | at least 20 | **not met** (not measured) |
-| ff_cold_3v0 | gain | output_offset_100 | gain.offset_100_mv | no value | at least -3, at most 3 | **not met** (not measured) |
-| ff_cold_3v0 | gain | output_offset_300 | gain.offset_300_mv | no value | at least -3, at most 3 | **not met** (not measured) |
+| ff_cold_3v0 | gain | gain | gain.gain | 29.894 V/V | at least 28.5, at most 31.5 | met |
+| ff_cold_3v0 | gain | bandwidth | gain.f3db_khz | 418.87 kHz | at least 150 | met |
+| ff_cold_3v0 | gain | output_offset | gain.offset_mv | -0.20568 mV | at least -3, at most 3 | met |
+| ff_cold_3v0 | gain | gain_100 | gain.gain_100 | 99.203 V/V | at least 95, at most 105 | met |
+| ff_cold_3v0 | gain | gain_300 | gain.gain_300 | 292.42 V/V | at least 285, at most 315 | met |
+| ff_cold_3v0 | gain | bandwidth_100 | gain.f3db_100_khz | 98.396 kHz | at least 60 | met |
+| ff_cold_3v0 | gain | bandwidth_300 | gain.f3db_300_khz | 32.125 kHz | at least 20 | met |
+| ff_cold_3v0 | gain | output_offset_100 | gain.offset_100_mv | -0.18633 mV | at least -3, at most 3 | met |
+| ff_cold_3v0 | gain | output_offset_300 | gain.offset_300_mv | -0.14874 mV | at least -3, at most 3 | met |
 | ff_cold_3v0 | level_shifter | level_shifter_high | level_shifter.high_pct | 100 % of VDDL | at least 90 | met |
 | ff_cold_3v0 | level_shifter | level_shifter_low | level_shifter.low_mv | 0.00045935 mV | at most 100 | met |
 | ff_cold_3v0 | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
@@ -161,8 +161,8 @@ A crossing made with `--at` moves only the keys that it names, so the logic rail
 | ff_cold_3v6 | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
 | ff_cold_3v6 | startup | ready | startup.ready_us | 461.49 us (ramp_us=10) | at most 1000 | met |
 | ff_cold_3v6 | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
-| ff_cold_3v6 | gain_change | gain_change_ready | gain_change.gain_change_us | no value | at most 100 | **not met** (not measured) |
-| ff_cold_3v6 | gain_change | gain_change_edges | gain_change.gain_change_edges | no value | at most 0 | **not met** (not measured) |
+| ff_cold_3v6 | gain_change | gain_change_ready | gain_change.gain_change_us | 65.177 us | at most 100 | met |
+| ff_cold_3v6 | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ff_cold_3v6 | hysteresis | hysteresis | hysteresis.window_mv | 54.807 mV | at least 40, at most 80 | met |
 | ff_cold_3v6 | stability | phase_margin | stability.phase_margin_deg | 69.46 deg | at least 60 | met |
 | ff_cold_3v6 | stability | null_loop_phase_margin | stability.null_loop_phase_margin_deg | 90.024 deg | at least 60 | met |
@@ -223,7 +223,7 @@ A crossing made with `--at` moves only the keys that it names, so the logic rail
 | ss_bcs_cold | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
 | ss_bcs_cold | startup | ready | startup.ready_us | 370.4 us (ramp_us=10) | at most 1000 | met |
 | ss_bcs_cold | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
-| ss_bcs_cold | gain_change | gain_change_ready | gain_change.gain_change_us | 51.288 us | at most 100 | met |
+| ss_bcs_cold | gain_change | gain_change_ready | gain_change.gain_change_us | 51.208 us | at most 100 | met |
 | ss_bcs_cold | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ss_bcs_cold | hysteresis | hysteresis | hysteresis.window_mv | 54.622 mV | at least 40, at most 80 | met |
 | ss_bcs_cold | stability | phase_margin | stability.phase_margin_deg | 71.735 deg | at least 60 | met |
@@ -285,7 +285,7 @@ A crossing made with `--at` moves only the keys that it names, so the logic rail
 | ff_wcs_cold | startup | startup_release | startup.release_errors | 0 errors (ramp_us=10) | at most 0 | met |
 | ff_wcs_cold | startup | ready | startup.ready_us | 460.37 us (ramp_us=10) | at most 1000 | met |
 | ff_wcs_cold | startup | release_edges | startup.release_edges | 0 edges (ramp_us=10) | at most 0 | met |
-| ff_wcs_cold | gain_change | gain_change_ready | gain_change.gain_change_us | 63.838 us | at most 100 | met |
+| ff_wcs_cold | gain_change | gain_change_ready | gain_change.gain_change_us | 63.462 us | at most 100 | met |
 | ff_wcs_cold | gain_change | gain_change_edges | gain_change.gain_change_edges | 0 edges | at most 0 | met |
 | ff_wcs_cold | hysteresis | hysteresis | hysteresis.window_mv | 66.237 mV | at least 40, at most 80 | met |
 | ff_wcs_cold | stability | phase_margin | stability.phase_margin_deg | 99.821 deg | at least 60 | met |
@@ -360,12 +360,3 @@ A crossing made with `--at` moves only the keys that it names, so the logic rail
 | ff_hot_vddl_1v08 | level_up | level_up_high | level_up.high_pct | 100 % of VDDA | at least 95 | met |
 | ff_hot_vddl_1v08 | level_up | level_up_low | level_up.low_mv | 7.553e-05 mV | at most 100 | met |
 | ff_hot_vddl_1v08 | level_up | level_up_static_current | level_up.static_na | 0.21373 nA | at most 10 | met |
-
-## Rows not met
-
-Each reason is signoff's own line for the row, or the reason why the run gave no table.
-
-- ss_cold_3v6, startup (startup, startup_current, startup_release, ready, release_edges): 1 of 2 runs gave no value: at ss_cold ramp_us=1000 vdd=3.6, ngspice: exit code -15; see build/crossings/ss_cold_3v6/startup/spec/startup/ss_cold_ramp_us_1000_vdd_3.6/run.log
-- ss_cold_3v6, gain_change (gain_change_ready, gain_change_edges): 1 of 1 runs gave no value: at ss_cold vdd=3.6, the post of bench gain_change exited with 1: post_gain_change: the operating point has no rail (0 V); see build/crossings/ss_cold_3v6/gain_change/spec/gain_change/ss_cold_vdd_3.6/post.log
-- ff_cold_3v0, gain (gain, bandwidth, output_offset, gain_100, gain_300, bandwidth_100, bandwidth_300, output_offset_100, output_offset_300): 1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=3.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/ff_cold_3v0/gain/spec/gain/ff_hot_temp_-40.0_vdd_3.0/run.log
-- ff_cold_3v6, gain_change (gain_change_ready, gain_change_edges): 1 of 1 runs gave no value: at ff_hot temp=-40.0, the post of bench gain_change exited with 1: post_gain_change: the operating point has no rail (0 V); see build/crossings/ff_cold_3v6/gain_change/spec/gain_change/ff_hot_temp_-40.0/post.log

@@ -269,20 +269,21 @@ The drawn blocks are in doc/preamp.png and doc/comparator.png, made from their G
 
 ## Corner crossings
 
-Each block's shortest benches were run once on the extracted core, outside CI, at the crossings of the supply and temperature ranges, of the passives against the transistors, and of the logic rail against the analog one (`make crossings`, results in doc/corner_crossings.md). With ss_hot and ff_hot, the supply and temperature crossings cover ss and ff transistors at both rails and both ends of the temperature range. All 159 rows were met at the thirteen crossings. The extremes over the crossings are below.
+Each block's shortest benches were run once on the extracted core, outside CI, at the crossings of the supply and temperature ranges, of the passives against the transistors, and of the logic rail against the analog one (`make crossings` at commit 5d99689 with the gain and gain-change benches of the commit after it, results in doc/corner_crossings.md). With ss_hot and ff_hot, the supply and temperature crossings cover ss and ff transistors at both analog rails (3.0 and 3.6 V) and both ends of the temperature range, eight combinations in all. All 328 rows were met at the thirteen crossings, and every run gave its figures. The extremes over the crossings are below, from the extracted preamplifier and comparator.
 
 | Figure | Range over the crossings | Where the extremes fall |
 |---|---|---|
-| Bias settling (us) | 49.3 to 53.4 | ss with bcs passives at -40 C, ff with wcs passives at 85 C |
-| Ready after 95% of the rail (us) | 344 to 547 | ss with bcs passives at 85 C, ss at 3.6 V and -40 C |
+| Bias settling (us) | 50.1 to 52.4 | ff at 3.0 V and -40 C, ff with wcs passives at 85 C |
+| Ready after 95% of the rail (us) | 345 to 548 | ss with bcs passives at 85 C, ss at 3.6 V and -40 C |
 | Hysteresis window (mV) | 54.6 to 67.9 | ff at 3.0 V and -40 C, ss at 3.6 V and 85 C |
-| Phase margin (deg) | 71.5 to 104.1 | ff at 3.0 V and -40 C, ff with wcs passives at 85 C |
-| Null-loop crossover in operation (Hz) | 6.7 to 11.0 | ss with bcs passives at 85 C, ff at 3.6 V and -40 C |
-| Fast-mode phase margin (deg) | 93.5 to 95.8 | |
-| Gain (V/V) | 29.74 to 29.84 | |
-| Bandwidth (kHz) | 273 to 377 | ss at 3.6 V and 85 C, ff with wcs passives at -40 C |
-| Output offset (mV) | -1.10 to -0.23 | ss at 3.6 V and 85 C, ff at 3.6 V and -40 C |
+| Phase margin at 30 (deg) | 69.3 to 102.5 | ff at 3.0 V and -40 C, ff with wcs passives at 85 C |
+| Phase margin at 100 and 300 (deg) | 98.9 to 128.0 | ff at 3.6 V and -40 C (100), ss with bcs passives at -40 C (300) |
+| Null-loop crossover in operation, 30, 100 and 300 (Hz) | 7.9 to 11.4 | ss at -40 C (300), ff at 3.6 V and -40 C (30) |
+| Fast-mode phase margin (deg) | 93.6 to 94.0 | |
+| Gain at 30, 100, 300 (V/V) | 29.89 to 30.01, 99.19 to 100.7, 292.4 to 303.2 | ss with bcs passives at -40 C, ff with wcs passives at 85 C, ss at 3.6 V and 85 C |
+| Bandwidth at 30, 100, 300 (kHz) | 323 to 421, 75.4 to 98.4, 23.7 to 32.1 | ss at 3.6 V and 85 C, ff at 3.6 V and -40 C |
+| Output offset at 30, 100, 300 (mV) | -0.49 to -0.19, -0.83 to -0.17, -1.84 to -0.15 | |
+| Time from a change of GAIN until ready (us) | 48.7 to 79.4 | ss with bcs passives at 85 C, ss at 3.6 V and 85 C |
+| level_up static current (nA) | 0.003 to 0.21 | ss at 3.6 V and -40 C, ff at 3.6 V and 85 C with a 1.08 V logic rail |
 
-The crossings needed no change to the circuit. At four of them (ff at 3.6 V and -40 C, ss at 3.6 V and 85 C, and ff with wcs passives at both temperatures) ngspice first missed the settled bias in its operating point, and the benches now give starting guesses for the start-up nodes. At ss, 3.6 V and -40 C the gain and start-up benches' operating points still failed, because the idle bump circuit's nodes are held only by leakage there, and those two benches now give every node 100 TOhm to ground (design notes, whole-channel operating point).
-
-The table above comes from the crossings before the gain steps. On the gain steps' decks the crossings were run again at commit 9fc745a and in part after it; the last whole run met 253 of 328 rows and left 74 without a value, at -40 C and at ff, 3.0 V, where operating points failed, which the gain, stability and gain-change benches now meet with further attempts (design notes, whole-channel operating point). The crossings have not been rerun on those final decks, and the pending row corner_crossings stays open until they are.
+The crossings at -40 C changed the design twice. The phase margin at 30 was 57.4 to 58.9 degrees at ff and -40 C and at ss with bcs passives and -40 C, where the head inductance raises the feedback factor near 1.3 MHz; the head snubber's resistor is now twelve units, 45 kOhm, which gave 69.3 degrees at the worst crossing (design notes, phase margin at 30). The operating points at -40 C had failed on SPARSE's pivot tolerance, which takes the 100 TOhm shunt's 1e-14 S as zero; the gain, stability, gain-change and model decks now set it to 1e-20 and try several variants of guesses before holding the null loop open at DC (design notes, cold operating points).
