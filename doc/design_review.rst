@@ -127,7 +127,7 @@ The review also noted that the model is fitted again from a faulted netlist, so 
 Review of the hand-swipe range
 ------------------------------
 
-The plan for the gain steps, automatic ranging and the drawn blocks was reviewed once more. The rows below keep that review's own numbers, 14 to 18, which are not those of the table above. Findings 14, 15 and 18 are built here, and findings 16 and 17 shaped the interface: READY, and GAIN at 0 out of reset. State says what the sign-off run of `.ci/run` at commit 3e04a5b shows on the extracted preamplifier and comparator. That run was stopped in its faults check (README, Results), and a later run is named where it stands in.
+The plan for the gain steps, automatic ranging and the drawn blocks was reviewed once more. The rows below keep that review's own numbers, 14 to 18, which are not those of the table above. Findings 14, 15 and 18 are built here, and findings 16 and 17 shaped the interface: READY, and GAIN at 0 out of reset. State says what the sign-off run of `.ci/run` at commit 88148d1 shows on the extracted preamplifier and comparator (SIGNOFF PASS on all three configurations, README, Results).
 
 .. list-table::
    :header-rows: 1
@@ -144,19 +144,19 @@ The plan for the gain steps, automatic ranging and the drawn blocks was reviewed
      - high
      - Each side of the preamplifier is one rppd string from the head pin to VREF or OUT, and the op-amp's input selects a tap of it: R1 is the string up to the tap (1.05, 3.38 and 7.53 kOhm plus two units for 300, 100 and 30), sized with the head's 250 Ohm, and the tap switch carries no signal current, so its resistance is out of the gain.
      - rows gain, gain_100 and gain_300 at every corner; the planted fault preamp_open_switch_300 (the plus side's 300 switch never closes), caught by gain_300
-     - gain_100 99.61 to 100.6 V/V and gain_300 294.6 to 303.0 V/V at the four corners; the fault was not reached in that run, and on a patched copy at tt gain_300 read 0.004 V/V
+     - gain_100 99.61 to 100.63 V/V and gain_300 294.6 to 303.0 V/V at the four corners; the fault was caught (on a patched copy at tt gain_300 read 0.004 V/V)
    * - 15
      - The correction was a current into the non-inverting node, which moves OUT by I·R2 at every step, while the op-amp's offset lands on OUT as (1 + G)·Vos: a hold voltage right at 30 is 270·Vos wrong at 300, 227 mV at one sigma.
      - high
      - The correction is a current into the first stage's mirror diode, so it acts as the op-amp's own offset does and reaches OUT with the noise gain: one hold voltage is right at every step. The integrator's tail falls with the step (0.6 nA, 0.18 nA, 62 pA) so that its corner stays under 20 Hz, and after a change to 300 the hold turns on the fast mode to remove the integrator's own offset times 301/31.
      - rows gain_change_ready and gain_change_ready_mismatch (both directions, 10 samples), gain_change_edges, output_offset_100, output_offset_300, output_offset_300_mismatch, null_loop_corner_100 and null_loop_corner_300
-     - gain_change_ready 55.6 to 66.2 us at the corners and 58.0 to 67.2 us in 10 samples, 0 edges; output_offset_300 -1.92 to -0.27 mV; null_loop_corner_300 7.9 to 11.8 Hz; output_offset_300_mismatch -0.95 to 0.80 mV in a later gain run at tt (sample 8 gave no value in the CI run)
+     - gain_change_ready 55.6 to 66.5 us at the corners and 58.0 to 68.7 us in 10 samples, 0 edges; output_offset_300 -1.84 to -0.16 mV; null_loop_corner_300 7.9 to 11.8 Hz; output_offset_300_mismatch -1.04 to 0.86 mV in 10 samples
    * - 16
      - Automatic ranging cannot re-acquire inside a 12-zero lead at 20 kbit/s if a change of step holds the channel for a new acquisition of 430 us.
      - high
      - A change holds the comparator only for the switching transient, a timer of about 60 us in the bias for each step, and the hold reaches the logic as READY on the 1.2 V rail. The decoder's use of READY and the ranging itself are not built here.
      - row gain_change_ready (at most 100 us); the row auto_decode_fast is not built yet
-     - the hold ends 55.6 to 66.2 us after a change at the four corners; the decoder side is not built
+     - the hold ends 55.6 to 66.5 us after a change at the four corners; the decoder side is not built
    * - 17
      - With automatic ranging as the default, the specification's own record, with four leading zeros, would not decode.
      - high
@@ -168,4 +168,4 @@ The plan for the gain steps, automatic ranging and the drawn blocks was reviewed
      - medium
      - The new rows are short benches (AC runs, and one gain-change transient that serves three rows); the mismatch rows at 300 are the offset and gain-change rows and not a decode; the 300 step's fault aims at the gain bench. CI prints a table of each bench's summed run time after every sign-off run (scripts/bench_times.py). The decoder's clock stays an analog source with real edges through a source impedance, as the specification asks of every bench.
      - `.ci/run`'s time in the README and its per-bench table
-     - not met: the run was stopped about 60 minutes in, with the channel's spec check alone at 2935 s (pending row ci_wall_time); the per-bench table is printed after every sign-off run
+     - not met: the run took 37.9 minutes (2272 s) alone on 8 cores of an AMD EPYC machine, the channel's spec check 1776 s of it (pending row ci_wall_time); the per-bench table is printed after every sign-off run, and decode, ripple and decode_ripple cost the most

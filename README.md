@@ -22,11 +22,7 @@ The comparator's window comes from a 10R, R/2, R/2, 10R rppd ladder. The classic
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` at commit 3e04a5b, in a clean clone with an empty HOME on 8 cores of an AMD EPYC machine, unless a row names a later run. That run did not pass: the channel configuration's spec check took 2935 s and ended with 42 of 53 items passed, and the run was stopped in the faults check about 60 minutes in, so the faults, the preamp and comparator configurations and the tests of that run gave no verdict. What failed there:
-
-- model_agreement gave no value at ss_cold and ff_hot: the model bench's transistor record starts from the whole channel's operating point, which fails there with the gain steps' preamplifier (open, signoff/pending, three attempts in doc/design_notes.md).
-- The stability bench gave no value at tt, because a guess for the integrator's common source, added for the fast mode at ff, stopped the 300 step's operating point. The guess is out again, and the same bench then met every stability row at all four corners, with the same figures as the CI run at ss_cold, ss_hot and ff_hot (`signoff sim signoff/channel.toml stability --corner ... --samples 0`, after 3e04a5b).
-- output_offset_300_mismatch gave no value on sample 8, whose 100 step needed a set of guesses that the run's deck no longer tried. The deck tries it again after 3e04a5b, and the gain bench at tt then gave every row, all 10 samples included (`signoff sim signoff/channel.toml gain --corner tt`).
+The figures below come from the sign-off run of `.ci/run` at commit 88148d1, in a clean clone with an empty HOME, alone on 8 cores of an AMD EPYC machine. It took 2272 s (37.9 minutes) from the build to the tests and ended SIGNOFF PASS on all three configurations: the channel's spec check met 53 of 53 items in 1776 s and its faults check caught 4 of 4 faults, the preamplifier and the comparator passed DRC, LVS, extraction, spec and faults, and `make test` passed 309 tests.
 
 The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, level_up, the level shifters and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic" for that reason. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. Every row of the specification runs at GAIN = 0.
 
@@ -38,18 +34,18 @@ The preamplifier and comparator are simulated from their extracted layouts (layo
 | decode_10mv (stretch) | 0 at 10 mV peak | 0 at all four | decode |
 | supply_current | < 450 uA at tt | 163.8 uA | decode |
 | gain | 28.5 to 31.5 V/V | 29.91 to 30.00 | gain |
-| bandwidth | >= 150 kHz | 363 to 479 kHz | gain |
-| offset | sigma < 1.5 mV, 40 samples | 0.025 mV with the null loop | offset |
-| phase_margin | >= 60 deg | 66.9 to 103.4 deg (tt 73.8 from the later run) | stability |
+| bandwidth | >= 150 kHz | 325 to 403 kHz | gain |
+| offset | sigma < 1.5 mV, 40 samples | 0.026 mV with the null loop | offset |
+| phase_margin | >= 60 deg | 94.7 to 102.4 deg | stability |
 | null_loop_phase_margin | >= 60 deg | 90.0 deg | stability |
 | hysteresis | 40 to 80 mV | 55.9 to 67.6 mV | hysteresis |
 | hysteresis_mismatch | 40 to 80 mV, 20 samples | 60.9 to 61.9 mV | hysteresis |
 | ripple | 0 edges in 200 us, from either comparator state | 0 | ripple |
-| ripple_applied | >= 100 mV p-p at the pin | 106.9 mV | ripple |
+| ripple_applied | >= 100 mV p-p at the pin | 106.8 to 106.9 mV | ripple |
 | ripple_200mv (stretch) | 0 edges at 200 mV | 0 at all four | ripple |
-| startup | <= 100 us, 10 us and 1 ms ramps | 12.4 to 52.5 us | startup |
+| startup | <= 100 us, 10 us and 1 ms ramps | 12.4 to 52.6 us | startup |
 | startup_current | 9 to 11 uA | 9.92 to 10.04 uA | startup |
-| model_agreement | <= 2% of T0 | 0.65% at tt, 0.55% at ss_hot; no value at ss_cold and ff_hot (open) | model |
+| model_agreement | <= 2% of T0 | 0.51 to 0.71% | model |
 | logic_failures, logic_bits | 0 failures, >= 1000 bits | 0 failures, 1748 bits in Icarus and in Verilator | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns, >= 0 ns | 0, 1597.6 ns, 0.136 ns (hold at the fast corner) | flow |
 | decode_ripple (project row) | 0 bit errors with 100 mV ripple, every corner | 0 at all four | decode_ripple |
@@ -62,24 +58,26 @@ The preamplifier and comparator are simulated from their extracted layouts (layo
 | null_loop_fast_phase_margin (project row) | >= 60 deg in the fast mode at power-up | 93.7 to 94.0 deg | stability |
 | level_shifter_high, level_shifter_low (project rows) | >= 90% of VDDL, <= 100 mV | 100%, under 2 uV | level_shifter |
 | model_hysteresis (project row) | 40 to 80 mV between the model's trip points at tt | 61.1 mV | model |
-| gain_100, gain_300 (project rows) | 95 to 105 V/V, 285 to 315 V/V | 99.61 to 100.6, 294.6 to 303.0 | gain |
-| bandwidth_100, bandwidth_300 (project rows) | >= 60 kHz, >= 20 kHz | 75.3 to 94.0 kHz, 23.7 to 29.5 kHz | gain |
-| phase_margin_100, phase_margin_300 (project rows) | >= 60 deg, head and comparator attached | 97.4 to 122.2 deg, 112.6 to 126.4 deg | stability |
-| null_loop_corner_100, null_loop_corner_300 (project rows) | <= 20 Hz | 8.0 to 12.2 Hz, 7.9 to 11.8 Hz | stability |
+| gain_100, gain_300 (project rows) | 95 to 105 V/V, 285 to 315 V/V | 99.61 to 100.63, 294.6 to 303.0 | gain |
+| bandwidth_100, bandwidth_300 (project rows) | >= 60 kHz, >= 20 kHz | 75.3 to 94.1 kHz, 23.7 to 29.5 kHz | gain |
+| phase_margin_100, phase_margin_300 (project rows) | >= 60 deg, head and comparator attached | 110.8 to 125.5 deg, 112.6 to 126.3 deg | stability |
+| null_loop_corner_100, null_loop_corner_300 (project rows) | <= 20 Hz | 8.0 to 12.3 Hz, 7.9 to 11.8 Hz | stability |
 | null_loop_phase_margin_300 (project row) | >= 60 deg | 89.2 to 89.5 deg | stability |
-| output_offset_100, output_offset_300 (project rows) | within 3 mV | -0.76 to -0.21 mV, -1.92 to -0.27 mV | gain |
-| output_offset_300_mismatch (project row) | within 3 mV in 10 samples at tt | -0.95 to 0.80 mV (later run at tt; in the CI run sample 8 gave no value) | gain |
+| output_offset_100, output_offset_300 (project rows) | within 3 mV | -0.76 to -0.17 mV, -1.84 to -0.16 mV | gain |
+| output_offset_300_mismatch (project row) | within 3 mV in 10 samples at tt | -1.04 to 0.86 mV | gain |
 | noise_300 (project row) | <= 10 uV rms at 300, 100 Hz to 100 kHz, tt, an estimate from .noise | 7.65 uV | noise |
 | ripple_300 (project row) | no RX edge at 300 with 100 mV ripple, from either state | 0 | ripple |
 | level_up_high, level_up_low, level_up_static_current (project rows) | >= 95% of VDDA, <= 100 mV, <= 10 nA | 100%, under 0.1 uV, 0.21 nA at most (ff_hot) | level_up |
-| gain_change_ready, gain_change_ready_mismatch (project rows) | <= 100 us from a change of GAIN (0 to 2 and back) until released and within 5 mV, every corner and 10 samples | 55.6 to 66.2 us, 58.0 to 67.2 us in mismatch | gain_change |
+| gain_change_ready, gain_change_ready_mismatch (project rows) | <= 100 us from a change of GAIN (0 to 2 and back) until released and within 5 mV, every corner and 10 samples | 55.6 to 66.5 us, 58.0 to 68.7 us in mismatch | gain_change |
 | gain_change_edges (project row) | no RX edge on a quiet head after the release | 0 | gain_change |
 
-The drawn blocks also have configurations of their own (signoff/preamp.toml and signoff/comparator.toml): DRC in the kit's deck, LVS, gain and window on Magic's unmerged extraction, the layout rules of scripts/layout_rules.py and one planted fault each. The CI run at 3e04a5b was stopped before them; `signoff run signoff/preamp.toml --only drc,lvs` on the redrawn preamplifier of commit 09db711 passed DRC and LVS.
+signoff noted in that run that an operating point of the gain, stability, start-up and gain-change benches converged only by ngspice's transient fallback. Those fallbacks are the failed attempts that each of these decks makes before the one it keeps: the fallback is cut to 10 ns, which leaves START high, and the decks take an operating point only when it has the rail, START and ACQ settled (design notes, whole-channel operating point).
 
-Five planted faults stand in the configurations: in the channel a ladder unit drawn half as wide (hysteresis and model_hysteresis), a slip at the decoder's 70% boundary (logic_failures) and the plus side's 300 tap switch that never closes (gain_300; on a patched copy at tt gain_300 read 0.004 V/V), in the preamplifier a long input resistor (gain), and in the comparator a missing via (LVS). What is not met is listed in signoff/pending, which CI prints: ci_wall_time, model_agreement at ss_cold and ff_hot, the corner crossings, two 40 mV testbench records of the decoder and 29 of the 120 long records on the model (doc/long_records.md). Per-bench run times are printed after every sign-off run (scripts/bench_times.py). `make test` passed 302 tests on the final tree, run by hand outside CI.
+The drawn blocks also have configurations of their own (signoff/preamp.toml and signoff/comparator.toml): DRC in the kit's deck, LVS, gain and window on Magic's unmerged extraction, the layout rules of scripts/layout_rules.py and one planted fault each, all passed in that run.
 
-Two runs are kept outside CI and recorded in the datasheet: the blocks' benches on the extracted core at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md), and a card already passing when the rail comes up, on schematics from before the layout (`make powerup-card`, about 4 minutes). The crossings were not rerun on the final decks (pending row corner_crossings).
+Five planted faults stand in the configurations: in the channel a ladder unit drawn half as wide (hysteresis and model_hysteresis), a slip at the decoder's 70% boundary (logic_failures) and the plus side's 300 tap switch that never closes (gain_300), in the preamplifier a long input resistor (gain), and in the comparator a missing via (LVS); every one was caught in that run. What is not met is listed in signoff/pending, which CI prints: ci_wall_time, two 40 mV testbench records of the decoder and 29 of the 120 long records on the model (doc/long_records.md). Per-bench run times are printed after every sign-off run (scripts/bench_times.py); in that run the decode (3819 s over 18 runs), ripple (3507 s) and decode_ripple (1803 s) benches cost the most, out of 14019 s of runs in all.
+
+Two runs are kept outside CI and recorded in the datasheet: the blocks' benches on the extracted core at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md; its last run met 328 of 328 rows at thirteen crossings, every run with a value), and a card already passing when the rail comes up, on schematics from before the layout (`make powerup-card`, about 4 minutes).
 
 ## Set-up and use
 

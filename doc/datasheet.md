@@ -81,34 +81,34 @@ The bump also limits what the fast mode can recover from. Beyond about 250 mV fr
 
 ## Performance
 
-Figures from the sign-off run of `.ci/run` at commit 38b7473 (62.8 minutes, 3768 s), before the gain steps, with the preamplifier and comparator extracted; the Gain steps section and the README give the run at 3e04a5b, over tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The bench that printed each figure is named.
+Figures from the sign-off run of `.ci/run` at commit 88148d1 (37.9 minutes, 2272 s, alone on 8 cores of an AMD EPYC machine), with the preamplifier and comparator extracted, over tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), all at GAIN = 0 (30). The bench that printed each figure is named. The op-amp's own offset comes from the run at commit 38b7473, before the gain steps; the offset bench's figures of 88148d1 were not converted to it.
 
 | Parameter | tt | Over corners | Bench |
 |---|---|---|---|
-| Gain from the head EMF (V/V) | 29.81 | 29.77 to 29.83 | gain |
-| -3 dB bandwidth (kHz) | 322 | 272 to 363 | gain |
-| Output offset, OUT - VREF, null loop settled (mV) | -0.32 | -0.86 to -0.24 | gain |
-| Input-referred offset with the null loop, sigma of 40 samples (mV) | 0.028 | | offset |
-| The op-amp's own offset that the loop removes, sigma of 40 samples (mV) | 0.84 (1.96 at worst) | | offset |
-| Phase margin, head and comparator attached (deg) | 98.9 | 84.9 to 102.8 | stability |
-| Null-loop crossover in operation (Hz) | 8.4 | 6.7 to 9.9 | stability |
-| Null-loop phase margin in operation (deg) | 89.9 | 89.9 to 90.0 | stability |
-| Null-loop crossover and phase margin in the fast mode | 2.2 kHz, 94.5 deg | 1.6 to 2.7 kHz, 93.8 to 95.4 deg | stability |
+| Gain from the head EMF (V/V) | 29.96 | 29.91 to 30.00 | gain |
+| -3 dB bandwidth (kHz) | 374 | 325 to 403 | gain |
+| Output offset, OUT - VREF, null loop settled (mV) | -0.27 | -0.51 to -0.19 | gain |
+| Input-referred offset with the null loop, sigma of 40 samples (mV) | 0.026 | | offset |
+| The op-amp's own offset that the loop removes, sigma of 40 samples (mV), run at 38b7473 | 0.84 (1.96 at worst) | | offset |
+| Phase margin, head and comparator attached (deg) | 102.4 | 94.7 to 102.4 | stability |
+| Null-loop crossover in operation (Hz) | 9.7 | 8.2 to 11.3 | stability |
+| Null-loop phase margin in operation (deg) | 90.0 | 90.0 | stability |
+| Null-loop crossover and phase margin in the fast mode | 1.9 kHz, 93.9 deg | 1.5 to 2.0 kHz, 93.7 to 94.0 deg | stability |
 | Hysteresis window (mV) | 61.1 | 55.9 to 67.6 | hysteresis |
 | Trip points from VREF (mV) | +30.6, -30.5 | +28.0 to +34.0, -27.9 to -33.6 | hysteresis |
 | Comparator delay at 5 mV/us, up and down (us) | 0.23, 0.22 | 0.19 to 0.25 | hysteresis |
 | Comparator delay at 25 mV/us, up and down (us) | 0.18, 0.14 | 0.12 to 0.19 | hysteresis |
-| Analog supply current over the record (uA) | 152.8 | 149.2 to 156.4 | decode |
+| Analog supply current over the record (uA) | 163.8 | tt only | decode |
 | Least voltage across LADN (mV) | 509 | 340 to 664 | decode |
-| Bias settling after 95% of the rail (us) | 13.7 (10 us ramp) | 12.4 to 52.9 | startup |
+| Bias settling after 95% of the rail (us) | 13.7 (10 us ramp) | 12.4 to 52.6 | startup |
 | Ladder current (uA) | 9.99 | 9.92 to 10.04 | startup |
-| Ready after 95% of the rail (us) | 438 (10 us ramp) | 0 to 450 | startup |
+| Ready after 95% of the rail (us) | 439 (10 us ramp) | 0 to 450 | startup |
 | Comparator edges with 100 mV ripple, from either state | 0 | 0 | ripple |
 | Level shifter output, high and low | 100% of VDDL, under 2 uV | | level_shifter |
 
 The offset bench prints offset_mv, OUT - VREF referred to the head EMF with the null loop running, and null_hold_mv, how far the loop moved the hold capacitor from its replica's voltage. The correction acts inside the op-amp's first stage, so the op-amp's own offset no longer shows between its inputs, and the hold's move stands for it. The bench starts from power-up and reads both 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT.
 
-signoff's own table of the same run follows as it printed it (build/signoff/channel/spec/table.md), one line per row with the worst value, where it fell and the range over corners, samples and conditions. It words every transistor row "met on the schematic" although the preamplifier and comparator are their merged extraction, and lists bias, level_shifter and sg13g2_inv_1 as the cells simulated from their SPICE netlists.
+signoff's own table of the same run follows as it printed it (build/signoff/channel/spec/table.md), one line per row with the worst value, where it fell and the range over corners, samples and conditions. It words every transistor row "met on the schematic" although the preamplifier and comparator are their merged extraction, and lists level_up, bias, level_shifter and sg13g2_inv_1 as the cells simulated from their SPICE netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,20 +116,20 @@ signoff's own table of the same run follows as it printed it (build/signoff/chan
 | Four zeros and eight data bits at 20 kHz, 20 mV peak, decoded at every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | The same record decoded in every one of 10 mismatch samples at typical | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
 | The same record at 10 mV peak | at most 0 | 0 | bits | tt head_mv=10 | 0 | 0 | met on the schematic (stretch) |
-| Mean analog supply current over the decode record | at most 450 | 152.76 | uA | tt | 152.76 | 152.76 | met on the schematic |
-| Gain from the head source, through its series impedance | at least 28.5, at most 31.5 | 29.77 | V/V | ss_cold | 29.77 | 29.833 | met on the schematic |
-| -3 dB bandwidth from the head source | at least 150 | 272.14 | kHz | ss_hot | 272.14 | 362.55 | met on the schematic |
-| Input-referred offset of the preamplifier, sigma of 40 samples, untrimmed | at most 1.5 | 0.028216 | mV | tt, sigma of 40 samples | 0.028216 | 0.028216 | met on the schematic |
-| Phase margin of the preamplifier's loop, with the head and the comparator attached | at least 60 | 84.906 | deg | ff_hot | 84.906 | 102.76 | met on the schematic |
-| Phase margin of the preamplifier's offset-null loop | at least 60 | 89.937 | deg | ss_cold | 89.937 | 89.977 | met on the schematic |
+| Mean analog supply current over the decode record | at most 450 | 163.84 | uA | tt | 163.84 | 163.84 | met on the schematic |
+| Gain from the head source, through its series impedance | at least 28.5, at most 31.5 | 29.914 | V/V | ff_hot | 29.914 | 30.004 | met on the schematic |
+| -3 dB bandwidth from the head source | at least 150 | 324.8 | kHz | ss_hot | 324.8 | 403.25 | met on the schematic |
+| Input-referred offset of the preamplifier, sigma of 40 samples, untrimmed | at most 1.5 | 0.026381 | mV | tt, sigma of 40 samples | 0.026381 | 0.026381 | met on the schematic |
+| Phase margin of the preamplifier's loop, with the head and the comparator attached | at least 60 | 94.701 | deg | ff_hot | 94.701 | 102.42 | met on the schematic |
+| Phase margin of the preamplifier's offset-null loop | at least 60 | 90.023 | deg | tt | 90.023 | 90.035 | met on the schematic |
 | Hysteresis referred to the preamplifier output, untrimmed | at least 40, at most 80 | 67.602 | mV | ss_hot | 55.9 | 67.602 | met on the schematic |
-| The same window in every one of 20 mismatch samples | at least 40, at most 80 | 61.672 | mV | tt sample 9 | 60.662 | 61.672 | met on the schematic |
+| The same window in every one of 20 mismatch samples | at least 40, at most 80 | 61.855 | mV | tt sample 8 | 60.897 | 61.855 | met on the schematic |
 | Comparator edges in 200 us, head quiet, square ripple on the analog rail | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| Peak-to-peak ripple measured at the channel's analog supply pin | at least 100 | 106.85 | mV | ff_hot | 106.85 | 106.89 | met on the schematic |
+| Peak-to-peak ripple measured at the channel's analog supply pin | at least 100 | 106.85 | mV | ff_hot | 106.85 | 106.91 | met on the schematic |
 | The ripple test at 200 mV peak-to-peak | at most 0 | 0 | edges | tt ripple_mv=200 | 0 | 0 | met on the schematic (stretch) |
-| Bias settling after the analog rail reaches 95%, for a fast and a slow ramp | at most 100 | 52.854 | us | ss_hot ramp_us=1000 | 12.384 | 52.854 | met on the schematic |
-| Ladder current once the bias has started | at least 9, at most 11 | 9.9161 | uA | ss_cold ramp_us=10 | 9.9161 | 10.041 | met on the schematic |
-| Largest difference between model and transistor comparator edge times | at most 2 | 0.82388 | % of T0 | tt | 0.65595 | 0.82388 | met on the schematic |
+| Bias settling after the analog rail reaches 95%, for a fast and a slow ramp | at most 100 | 52.571 | us | ss_hot ramp_us=1000 | 12.384 | 52.571 | met on the schematic |
+| Ladder current once the bias has started | at least 9, at most 11 | 9.9162 | uA | ss_cold ramp_us=10 | 9.9162 | 10.041 | met on the schematic |
+| Largest difference between model and transistor comparator edge times | at most 2 | 0.70942 | % of T0 | ff_hot | 0.50846 | 0.70942 | met on the schematic |
 | Failed checks of the decoder bench in Icarus and Verilator, and unknown outputs in the reset test | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Decoded bits checked against the record, in the simulator that checked fewer | at least 1000 | 1748 | bits | tt | 1748 | 1748 | met |
 | Routing and antenna violations of the decoder after the kit's stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -137,16 +137,36 @@ signoff's own table of the same run follows as it printed it (build/signoff/chan
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1355 | ns | tt | 0.1355 | 0.1355 | met |
 | Four zeros and data 11101001 at 20 kHz, 20 mV peak, with 100 mV of square ripple on the analog rail | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | START falls for good, after the ladder current and VREF are usable | at most 0 | 0 | errors | tt ramp_us=10 | 0 | 0 | met on the schematic |
-| Time from 95% of the analog rail until the comparator is released and OUT - VREF stays within 5 mV of its settled value | at most 1000 | 449.92 | us | ss_cold ramp_us=10 | 0 | 449.92 | met on the schematic |
-| The same readiness in every one of 10 mismatch samples | at most 1000 | 445.73 | us | tt ramp_us=10 sample 5 | 127.88 | 445.73 | met on the schematic |
+| Time from 95% of the analog rail until the comparator is released and OUT - VREF stays within 5 mV of its settled value | at most 1000 | 450.15 | us | ss_cold ramp_us=10 | 0 | 450.15 | met on the schematic |
+| The same readiness in every one of 10 mismatch samples | at most 1000 | 440.98 | us | tt ramp_us=10 sample 10 | 126.97 | 440.98 | met on the schematic |
 | RX edges on a quiet head from the comparator's release to the end of the start-up run | at most 0 | 0 | edges | tt ramp_us=10 | 0 | 0 | met on the schematic |
 | The decode record, starting 1 ms after the analog rail reaches 95% on a 10 us ramp, from an unsettled null loop | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| OUT - VREF with the head quiet and the null loop settled | at least -3, at most 3 | -0.85636 | mV | ff_hot | -0.85636 | -0.24436 | met on the schematic |
-| Unity crossing of the offset-null loop in operation, which is the channel's high-pass corner | at most 20 | 9.9425 | Hz | ss_cold | 6.6792 | 9.9425 | met on the schematic |
-| Phase margin of the offset-null loop in its fast mode at power-up | at least 60 | 93.778 | deg | ff_hot | 93.778 | 95.435 | met on the schematic |
+| OUT - VREF with the head quiet and the null loop settled | at least -3, at most 3 | -0.50553 | mV | ff_hot | -0.50553 | -0.1919 | met on the schematic |
+| Unity crossing of the offset-null loop in operation, which is the channel's high-pass corner | at most 20 | 11.303 | Hz | ff_hot | 8.213 | 11.303 | met on the schematic |
+| Phase margin of the offset-null loop in its fast mode at power-up | at least 60 | 93.657 | deg | ss_cold | 93.657 | 93.979 | met on the schematic |
 | High level of the shifted comparator decision, so the standard cells see a full one | at least 90 | 100 | % of VDDL | ff_hot | 100 | 100 | met on the schematic |
 | Low level of the shifted comparator decision, under 10% of the lowest VDDL | at most 100 | 0.0013641 | mV | ff_hot | 2.3322e-05 | 0.0013641 | met on the schematic |
 | Window between the model's two trip points, fitted from the comparator's block run | at least 40, at most 80 | 61.135 | mV | tt | 61.135 | 61.135 | met on the schematic |
+| Gain at the 100 step, from the head source through its series impedance | at least 95, at most 105 | 100.63 | V/V | ss_hot | 99.612 | 100.63 | met on the schematic |
+| Gain at the 300 step, measured the same way | at least 285, at most 315 | 294.56 | V/V | ff_hot | 294.56 | 302.95 | met on the schematic |
+| -3 dB bandwidth from the head source at the 100 step | at least 60 | 75.301 | kHz | ss_hot | 75.301 | 94.107 | met on the schematic |
+| -3 dB bandwidth from the head source at the 300 step | at least 20 | 23.717 | kHz | ss_hot | 23.717 | 29.5 | met on the schematic |
+| Phase margin of the preamplifier's loop at the 100 step, head and comparator attached | at least 60 | 110.8 | deg | ss_hot | 110.8 | 125.46 | met on the schematic |
+| Phase margin of the preamplifier's loop at the 300 step, head and comparator attached | at least 60 | 112.62 | deg | ss_hot | 112.62 | 126.33 | met on the schematic |
+| Unity crossing of the offset-null loop at the 100 step | at most 20 | 12.25 | Hz | ff_hot | 7.9925 | 12.25 | met on the schematic |
+| Unity crossing of the offset-null loop at the 300 step | at most 20 | 11.786 | Hz | ff_hot | 7.8792 | 11.786 | met on the schematic |
+| Phase margin of the offset-null loop at the 300 step | at least 60 | 89.181 | deg | ff_hot | 89.181 | 89.458 | met on the schematic |
+| OUT - VREF at the 100 step with the head quiet and the null loop settled | at least -3, at most 3 | -0.76184 | mV | ss_hot | -0.76184 | -0.17435 | met on the schematic |
+| OUT - VREF at the 300 step with the head quiet and the null loop settled | at least -3, at most 3 | -1.838 | mV | ff_hot | -1.838 | -0.15798 | met on the schematic |
+| The same offset at the 300 step in every one of 10 mismatch samples | at least -3, at most 3 | -1.0383 | mV | tt sample 5 | -1.0383 | 0.86322 | met on the schematic |
+| Input-referred noise at the 300 step from 100 Hz to 100 kHz, an estimate from .noise | at most 10 | 7.6529 | uV rms | tt | 7.6529 | 7.6529 | met on the schematic |
+| Comparator edges in 200 us at the 300 step, head quiet, 100 mV square ripple on the analog rail | at most 0 | 0 | edges | tt gain_code=2 | 0 | 0 | met on the schematic |
+| Level of the selected step line on the analog rail, at every code | at least 95 | 100 | % of VDDA | tt | 100 | 100 | met on the schematic |
+| Level of the two other step lines, at every code | at most 100 | 7.553e-05 | mV | ff_hot | 4.355e-09 | 7.553e-05 | met on the schematic |
+| Current from both rails into the gain-select shifter between changes, which is leakage alone | at most 10 | 0.21446 | nA | ff_hot | 2.8604e-05 | 0.21446 | met on the schematic |
+| Time from a change of GAIN, 0 to 2 and 2 to 0, until the comparator is released and OUT - VREF is within 5 mV of its settled value at the new step | at most 100 | 66.452 | us | ff_hot | 55.64 | 66.452 | met on the schematic |
+| The same time after a change of GAIN, both directions, in every one of 10 mismatch samples | at most 100 | 68.71 | us | tt sample 4 | 58.032 | 68.71 | met on the schematic |
+| RX edges on a quiet head after the comparator's release, in both changes of GAIN | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 
 ## Gain steps
 
@@ -156,33 +176,33 @@ GAIN1 and GAIN0 select the preamplifier's gain from the head EMF: 30 (code 0, ou
 - **Offset.** The null loop's correction is a current into the op-amp's first stage, so one held voltage is right at every step, and a change of step leaves OUT off by the integrator's own offset times the change in noise gain (301/31 from 30 to 300), a few mV. A change to 300 runs the fast mode for the hold, which removes it; a change down leaves less than the integrator's offset.
 - **Change hold.** A rising step select starts its own timer in the bias, which holds the comparator through ACQ for about 60 us, and READY is low for that time. The hold after a change up covers the switches' charge, which drives OUT about 45 mV from VREF for a few us, and the fast mode's settling.
 
-The rows below come from the sign-off run of `.ci/run` at commit 3e04a5b on the extracted core, over tt, ss_cold, ss_hot and ff_hot, except the stability rows at tt and the mismatch offset, which come from `signoff sim` runs of the stability and gain benches at tt after that commit (README, Results, says why).
+The rows below come from the sign-off run of `.ci/run` at commit 88148d1 on the extracted core, over tt, ss_cold, ss_hot and ff_hot (README, Results).
 
 | Row | Limit | tt | Over corners | Bench |
 |---|---|---|---|---|
-| gain_100 (V/V) | 95 to 105 | 100.01 | 99.61 (ff_hot) to 100.6 (ss_hot) | gain |
+| gain_100 (V/V) | 95 to 105 | 100.01 | 99.61 (ff_hot) to 100.63 (ss_hot) | gain |
 | gain_300 (V/V) | 285 to 315 | 298.3 | 294.6 (ff_hot) to 303.0 (ss_hot) | gain |
-| bandwidth_100 (kHz) | at least 60 | 86.4 | 75.3 (ss_hot) to 94.0 (ss_cold) | gain |
+| bandwidth_100 (kHz) | at least 60 | 86.4 | 75.3 (ss_hot) to 94.1 (ss_cold) | gain |
 | bandwidth_300 (kHz) | at least 20 | 27.7 | 23.7 (ss_hot) to 29.5 (ss_cold) | gain |
-| phase_margin_100 (deg) | at least 60 | 122.2 | 97.4 (ff_hot) to 122.2 | stability |
-| phase_margin_300 (deg) | at least 60 | 123.3 | 112.6 (ss_hot) to 126.4 (ff_hot) | stability |
-| null_loop_corner_100 (Hz) | at most 20 | 9.16 | 7.99 (ss_hot) to 12.2 (ff_hot) | stability |
-| null_loop_corner_300 (Hz) | at most 20 | 8.99 | 7.88 (ss_cold) to 11.8 (ff_hot) | stability |
+| phase_margin_100 (deg) | at least 60 | 121.8 | 110.8 (ss_hot) to 125.5 (ff_hot) | stability |
+| phase_margin_300 (deg) | at least 60 | 123.2 | 112.6 (ss_hot) to 126.3 (ff_hot) | stability |
+| null_loop_corner_100 (Hz) | at most 20 | 9.16 | 7.99 (ss_hot) to 12.25 (ff_hot) | stability |
+| null_loop_corner_300 (Hz) | at most 20 | 8.99 | 7.88 (ss_cold) to 11.79 (ff_hot) | stability |
 | null_loop_phase_margin_300 (deg) | at least 60 | 89.3 | 89.2 to 89.5 | stability |
-| output_offset_100 (mV) | within 3 | -0.27 | -0.76 (ss_hot) to -0.21 (ss_cold) | gain |
-| output_offset_300 (mV) | within 3 | -0.28 | -1.92 (ff_hot) to -0.27 (ss_cold) | gain |
-| output_offset_300_mismatch (mV), 10 samples at tt | within 3 | -0.95 to 0.80 | | gain |
+| output_offset_100 (mV) | within 3 | -0.27 | -0.76 (ss_hot) to -0.17 (ss_cold) | gain |
+| output_offset_300 (mV) | within 3 | -0.33 | -1.84 (ff_hot) to -0.16 (ss_cold) | gain |
+| output_offset_300_mismatch (mV), 10 samples at tt | within 3 | -1.04 to 0.86 | | gain |
 | noise_300 (uV rms), an estimate from .noise | at most 10 | 7.65 | tt only | noise |
 | ripple_300 (edges) | 0 | 0 | 0 | ripple |
 | level_up_high (% of VDDA) | at least 95 | 100 | 100 | level_up |
-| level_up_low (mV) | at most 100 | under 0.001 | under 0.0001 | level_up |
-| level_up_static_current (nA) | at most 10 | 0.0016 | up to 0.21 (ff_hot) | level_up |
-| gain_change_ready (us), 0 to 2 and 2 to 0 | at most 100 | 61.3 up, 58.9 down | 55.6 (ss_hot) to 66.2 (ff_hot) | gain_change |
-| gain_change_ready_mismatch (us), 10 samples at tt | at most 100 | 58.0 to 67.2 | | gain_change |
+| level_up_low (mV) | at most 100 | under 0.00001 | under 0.0001 | level_up |
+| level_up_static_current (nA) | at most 10 | 0.008 | up to 0.21 (ff_hot) | level_up |
+| gain_change_ready (us), 0 to 2 and 2 to 0 | at most 100 | 61.4 up, 58.9 down | 55.6 (ss_hot) to 66.5 (ff_hot) | gain_change |
+| gain_change_ready_mismatch (us), 10 samples at tt | at most 100 | 58.0 to 68.7 | | gain_change |
 | gain_change_edges | 0 | 0 | 0 | gain_change |
 
 
-The gain-change bench (benches/gain_change.sp) starts from power-up at GAIN = 0, changes GAIN1 at 800 us from 0 to 1 (code 2) and at 1300 us back, with a quiet head, and measures from each change until READY has risen and OUT - VREF is within 5 mV of the settled loop at the new step, which is the operating point of the same deck at that step. At tt the change up releases the comparator 59.0 us after the edge and OUT enters the band at 61.3 us, after a peak of 44.7 mV from VREF during the hold; the change down releases at 58.9 us with OUT already in the band (gain-change bench, tt, sign-off run at 3e04a5b).
+The gain-change bench (benches/gain_change.sp) starts from power-up at GAIN = 0, changes GAIN1 at 800 us from 0 to 1 (code 2) and at 1300 us back, with a quiet head, and measures from each change until READY has risen and OUT - VREF is within 5 mV of the settled loop at the new step, which is the operating point of the same deck at that step. At tt the change up releases the comparator 59.0 us after the edge and OUT enters the band at 61.4 us, after a peak of 43.2 mV from VREF during the hold; the change down releases at 58.9 us with OUT already in the band (gain-change bench, tt, sign-off run at 88148d1).
 
 The input-referred noise at 300 is an estimate from .noise at tt over 100 Hz to 100 kHz (noise bench), as ngspice's devices are silent in transient; the pair's and its mirror's flicker noise make most of it.
 
@@ -269,7 +289,7 @@ The drawn blocks are in doc/preamp.png and doc/comparator.png, made from their G
 
 ## Corner crossings
 
-Each block's shortest benches were run once on the extracted core, outside CI, at the crossings of the supply and temperature ranges, of the passives against the transistors, and of the logic rail against the analog one (`make crossings` at commit 5d99689 with the gain and gain-change benches of the commit after it, results in doc/corner_crossings.md). With ss_hot and ff_hot, the supply and temperature crossings cover ss and ff transistors at both analog rails (3.0 and 3.6 V) and both ends of the temperature range, eight combinations in all. All 328 rows were met at the thirteen crossings, and every run gave its figures. The extremes over the crossings are below, from the extracted preamplifier and comparator.
+Each block's shortest benches were run once on the extracted core, outside CI, at the crossings of the supply and temperature ranges, of the passives against the transistors, and of the logic rail against the analog one (`make crossings` at commit 5d99689, with the start-up, gain and gain-change benches run again at 88148d1, where the other benches' decks are unchanged; results in doc/corner_crossings.md). With ss_hot and ff_hot, the supply and temperature crossings cover ss and ff transistors at both analog rails (3.0 and 3.6 V) and both ends of the temperature range, eight combinations in all. All 328 rows were met at the thirteen crossings, and every run gave its figures. The extremes over the crossings are below, from the extracted preamplifier and comparator.
 
 | Figure | Range over the crossings | Where the extremes fall |
 |---|---|---|
