@@ -45,12 +45,11 @@ Cready ready 0 2f
 * same guesses with 20 TOhm, as the gain bench does on a mismatch sample whose DC problem was too
 * poorly conditioned at 100 TOhm (10 and 1 TOhm attempts were dropped, as a fallback transient
 * after 10 TOhm ran into NaN three times in the other benches and ngspice's error there failed the
-* whole run), and the fourth and fifth take two
-* smaller sets of guesses at 100 TOhm, as the start-up bench does. The sixth leaves out the
-* comparator's inner nodes, as the gain bench does: with the snubber of twelve units the 300 step
-* at ss, 3.6 V and -40 C converged that way and failed from every other set (scratch runs). An
-* option line in the control block takes effect at once, and a reset brings back the deck's
-* 100 TOhm, so the uic run has it.
+* whole run), and the fourth and fifth take two smaller sets of guesses at 100 TOhm, as the
+* start-up bench does. The sixth leaves out the comparator's inner nodes, as the gain bench does:
+* with the snubber of twelve units the 300 step at ss, 3.6 V and -40 C converged that way and
+* failed from every other set (scratch runs). An option line in the control block takes effect at
+* once, and a reset brings back the deck's 100 TOhm, so the uic run has it.
 .param op_guesses=1
 .if (op_guesses > 0)
 .nodeset v(xchan.start)=0 v(xchan.acq)=0 v(xchan.fast)=0 v(xchan.xbias.good)={vdd}

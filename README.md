@@ -75,7 +75,7 @@ signoff noted in that run that an operating point of the gain, stability, start-
 
 The drawn blocks also have configurations of their own (signoff/preamp.toml and signoff/comparator.toml): DRC in the kit's deck, LVS, gain and window on Magic's unmerged extraction, the layout rules of scripts/layout_rules.py and one planted fault each, all passed in that run.
 
-Five planted faults stand in the configurations: in the channel a ladder unit drawn half as wide (hysteresis and model_hysteresis), a slip at the decoder's 70% boundary (logic_failures) and the plus side's 300 tap switch that never closes (gain_300), in the preamplifier a long input resistor (gain), and in the comparator a missing via (LVS); every one was caught in that run. What is not met is listed in signoff/pending, which CI prints: ci_wall_time, two 40 mV testbench records of the decoder and 29 of the 120 long records on the model (doc/long_records.md). Per-bench run times are printed after every sign-off run (scripts/bench_times.py); in that run the decode (3819 s over 18 runs), ripple (3507 s) and decode_ripple (1803 s) benches cost the most, out of 14019 s of runs in all.
+Five planted faults stand in the configurations: in the channel a ladder unit drawn half as wide (hysteresis and model_hysteresis), a slip at the decoder's 70% boundary (logic_failures) and the plus side's 300 tap switch that never closes (gain_300), in the preamplifier a long input resistor (gain), and in the comparator a missing via (LVS); every one was caught in that run. What is not met or not built is listed in signoff/pending, which CI prints: ci_wall_time, two 40 mV testbench records of the decoder, 29 of the 120 long records on the model (doc/long_records.md), and the automatic-ranging decode rows auto_decode_fast and auto_decode, which come with the ranging. Per-bench run times are printed after every sign-off run (scripts/bench_times.py); in that run the decode (3819 s over 18 runs), ripple (3507 s) and decode_ripple (1803 s) benches cost the most, out of 14019 s of runs in all.
 
 Two runs are kept outside CI and recorded in the datasheet: the blocks' benches on the extracted core at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md; its last run met 328 of 328 rows at thirteen crossings, every run with a value), and a card already passing when the rail comes up, on schematics from before the layout (`make powerup-card`, about 4 minutes).
 

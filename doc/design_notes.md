@@ -54,10 +54,10 @@ Failures met while building the channel, each with its cause and the fix that we
 - **The fast mode's operating point had a false solution.** With FAST forced high at ff, 3.0 V and 85 C the stability bench's operating point put the integrator's common source at -0.56 V and OUT 31 mV above VREF, a state where no current can balance, and the fast loop had no unity crossing. A guess for that node cured it on the deck without a shunt but not with 100 TOhm, and at ff_hot no shunt or guess did (scratch runs at both). The fast mode is now linearised with the hold node held at the slow loop's own voltage through the held loop's source, which gave 93.98 degrees at 1.98 kHz at ff_hot. The guess itself was taken out again after the sign-off run at commit 3e04a5b, where the 300 step's operating point at tt failed with it in the deck.
 - **A second operating point in the stability bench failed at -40 C.** The bench reads the output resistor from two operating points, with 0 and 10 uA in the series source. At ff, 3.0 and 3.6 V and -40 C the first converged and the second failed gmin and source stepping, and its 10 ns transient fallback left the node voltages from which the AC runs' own operating points then started, so they failed too and the main loop had no unity crossing (make crossings). A DC sweep of the source, whose second point would start from the first, failed the same way at 3.6 V. The bench now reads the resistance from a copy of the output resistor (rppd, 1 by 1 um, as in the preamplifier's extraction) carrying 10 uA at OUT's level, in the same operating point as the loop: at ff, 3.0 V and -40 C it gave the same phase margin as the two operating points had (57.66 degrees, signoff sim, scratch folders).
 - **The gain-change bench's 300 step failed every attempt at ss, 3.6 V and -40 C.** All five sets of guesses and shunts failed, the fallback left no rail, and the post script had no settled point (make crossings). Attempts on copies of that run, each an operating point at 300 (scratch runs): the held loop of the gain bench at the replica's voltage, with the full guesses, with the smaller set and with none; the settled point at 30, which converged, followed by GAIN1 raised and a second operating point from it; 1000 Newton iterations (itl1); 200 gmin and 200 source steps; and ngspice's transient fallback run for 300 us. All failed, each after 1.5 to 5 minutes. The deck's transient of that run was sound: after the change to 300 OUT - VREF went to 2.9 mV and drifted to 1.4 mV, and READY was released, so only the settled point that centres the band is missing. None was kept; the cause was the pivot tolerance, in the next note. The held loop's search is now one ngspice script, benches/held_loop.ctl, which the gain and stability decks source, in place of a copy in each.
-- **The cold operating points failed on SPARSE's pivot tolerance.** ngspice's SPARSE solver takes a pivot under pivtol, 1e-13 by default, as zero. At -40 C the nodes that only leakage holds, and the nodes that the 100 TOhm shunt holds (1e-14 S), have smaller pivots, so every shunt from 100 down to 10 TOhm left the matrix near singular there, and 1 TOhm only sometimes served. Tried on copies of the gain-change bench's operating point at 300, ss, 3.6 V and -40 C (scratch runs): 1 GOhm from the level_up's two NOR stack nodes to VDDA converged in 24 s, but the same nodes held low by added transistors failed, and so did ideal sources in place of level_up with the full guesses, so the stack nodes were not the cause and level_up was left as it was; a DC sweep of GAIN1 from the settled point at 30 failed at its second step, 20 mV on; KLU failed in 7 s; pivrel 0.1 failed; reltol 1e-3 failed; a settled point from the end of a power-up held at 300 sat 0.62 mV from the operating point at tt and its transient stopped on too small a time step at ss, 3.6 V and -40 C. pivtol 1e-15 and 1e-20 converged from the first set of guesses in 2.4 and 2.0 s, and the smaller set of guesses then failed in 8 s instead of minutes. The gain, stability and gain-change decks now set pivtol to 1e-20, under any node's leakage.
+- **The cold operating points failed on SPARSE's pivot tolerance.** ngspice's SPARSE solver takes a pivot under pivtol, 1e-13 by default, as zero. At -40 C the nodes that only leakage holds, and the nodes that the 100 TOhm shunt holds (1e-14 S), have smaller pivots, so every shunt from 100 down to 10 TOhm left the matrix near singular there, and 1 TOhm only sometimes served. Tried on copies of the gain-change bench's operating point at 300, ss, 3.6 V and -40 C (scratch runs): 1 GOhm from the level_up's two NOR stack nodes to VDDA converged in 24 s, but the same nodes held low by added transistors failed, and so did ideal sources in place of level_up with the full guesses, so the stack nodes were not the cause and level_up was left as it was; a DC sweep of GAIN1 from the settled point at 30 failed at its second step, 20 mV on; KLU failed in 7 s; pivrel 0.1 failed; reltol 1e-3 failed; a settled point from the end of a power-up held at 300 sat 0.62 mV from the operating point at tt and its transient stopped on too small a time step at ss, 3.6 V and -40 C. pivtol 1e-15 and 1e-20 converged from the first set of guesses in 2.4 and 2.0 s, and the smaller set of guesses then failed in 8 s instead of minutes. The gain, stability, gain-change and model preamp_ac decks now set pivtol to 1e-20, under the shunt's 1e-14 S.
 - **The held loop's first point was 0.1 V off the replica.** At ff, 3.6 V and -40 C the gain bench's held loop stopped at its first operating point, with the hold node 0.1 V below the replica. Single operating points of the 100 step there converged at the replica's own voltage (OUT 5.9 mV above VREF, 22 pA in the source) and 30 mV above it (-103 pA), but not 30 mV below it (scratch runs). The search now starts at the replica and steps away from it in growing steps, in the direction that the current's sign gives, until the sign changes, and checks the bias at every point.
 - **The held loop stopped after one step when it searched downwards.** The search that starts at the replica's voltage kept the last two points as its bracket in the order found, so when it stepped below the replica the bracket's width came out negative and passed the 10 uV test at once. On mismatch sample 4 at tt the gain bench then gave 6.82 mV at 300 (output_offset_300_mismatch missed), with 6.8 pA still in the source, where a scan of the held voltage put the zero 1 mV from VREF (scratch runs). The width is now taken as a magnitude, and the same sample gave 0.91 mV with -0.005 pA in the source.
-- **Operating points at -40 C turned on small changes.** After the snubber grew to twelve units, the 300 step's operating point in the gain-change bench failed again at ss, 3.6 V and -40 C from all five attempts, and the stability bench's at ff, 3.6 V and -40 C; which attempts converged changed with the comparator's inner guesses, with FAST from a source or from the bias, and even with the output resistor's copy beside the circuit (copies of those runs, scratch runs). The gain-change bench gained a sixth set of guesses without the comparator's inner nodes and then the held loop, and the stability bench tries eight variants of guesses, shunt and FAST before its held loop. Its 10 TOhm attempt was dropped, as its fallback transient ran into NaN at ff, 3.6 V and -40 C and ngspice's error there failed the run. A DC sweep of the temperature from 27 C down to -40 C reached the settled point from every set of guesses, but the AC analysis's own operating point after it fell into another state (START high), so it was not used.
+- **Operating points at -40 C turned on small changes.** After the snubber grew to twelve units, the 300 step's operating point in the gain-change bench failed again at ss, 3.6 V and -40 C from all five attempts, and the stability bench's at ff, 3.6 V and -40 C; which attempts converged changed with the comparator's inner guesses, with FAST from a source or from the bias, and even with the output resistor's copy beside the circuit (copies of those runs, scratch runs). The gain-change bench gained a sixth set of guesses without the comparator's inner nodes and then the held loop, and the stability bench makes six attempts that vary guesses, shunt and FAST before its held loop. Its 10 TOhm attempt was dropped, as its fallback transient ran into NaN at ff, 3.6 V and -40 C and ngspice's error there failed the run; the gain bench's 10 TOhm attempt then did the same at ff, 3.0 V and -40 C, so the gain and gain-change benches take 20 TOhm in place of their 10 and 1 TOhm attempts, and the model bench's preamplifier deck, whose single operating point failed at ff_hot with the new snubber, takes the gain bench's attempts. A DC sweep of the temperature from 27 C down to -40 C reached the settled point from every set of guesses, but the AC analysis's own operating point after it fell into another state (START high), so it was not used.
 - **A longer transient fallback was tried and dropped.** ngspice's `optran` with a 10 us ramp and 800 us of transient left the bias settled, but the gain bench's AC analysis on that state gave 36 kHz of bandwidth at ff, 3.6 V, -40 C.
 - **Whole-channel transient benches start from power-up.** The decode, decode_ripple and ripple benches ramp the rails in 10 us with `uic` and play the record or the ripple after the acquisition, so they never rest on the whole channel's operating point. The record's first reversal comes 1 ms after the rail reaches 95%, which also makes the decode bench the card that arrives 1 ms after power-up. The head record's PWL is zero until four cells before the first reversal, and the decoder's clock starts 50 us before the record, because PWL corners and clock edges set the time step (decode run from 290 s to about 240 s at tt).
 - **The offset bench missed its operating point on one sample from every set of guesses.** Sample 7 of 40 settled normally in a transient, while gmin and source stepping failed from three sets of starting guesses and from guesses taken at the end of that transient. The offset bench now also starts from power-up and takes its figures 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT (0.03 mV at the input).
