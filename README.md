@@ -26,6 +26,12 @@ The figures below come from the sign-off run of `.ci/run` at commit 88148d1, in 
 
 The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, level_up, the level shifters and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic" for that reason. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. Every row of the specification runs at GAIN = 0.
 
+The results rest on three conditions of the benches, which the datasheet gives with the runs behind them:
+
+- Every decode row plays alternating Lorentzian pulses whose PW50 is 0.15 of the bit cell (7.5 us at 20 kbit/s). No row runs another width, and the same record at 0.3 of the cell decoded without error at the four corners in one run outside CI.
+- The phase margins are for the head alone on INP and INN. Capacitance from either pin to ground lowers the margin at 30, and 1 pF a pin, as a pad adds, takes it below 60 deg (53.6 deg) at ff, 3.0 V and -40 C.
+- VDDL must be up no later than VDDA. A later VDDL delays READY until about 60 us after VDDL arrives, and OUT - VREF can then be outside 5 mV of its settled value when READY rises (at ss_cold the comparator was released with OUT still 1.7 V above VREF).
+
 | Row | Limit | Result, core extracted | Bench |
 |---|---|---|---|
 | decode_typical | 0 bit errors at tt | 0 | decode |
@@ -36,7 +42,7 @@ The preamplifier and comparator are simulated from their extracted layouts (layo
 | gain | 28.5 to 31.5 V/V | 29.91 to 30.00 | gain |
 | bandwidth | >= 150 kHz | 325 to 403 kHz | gain |
 | offset | sigma < 1.5 mV, 40 samples | 0.026 mV with the null loop | offset |
-| phase_margin | >= 60 deg | 94.7 to 102.4 deg | stability |
+| phase_margin | >= 60 deg, head alone on INP and INN | 94.7 to 102.4 deg | stability |
 | null_loop_phase_margin | >= 60 deg | 90.0 deg | stability |
 | hysteresis | 40 to 80 mV | 55.9 to 67.6 mV | hysteresis |
 | hysteresis_mismatch | 40 to 80 mV, 20 samples | 60.9 to 61.9 mV | hysteresis |
@@ -60,7 +66,7 @@ The preamplifier and comparator are simulated from their extracted layouts (layo
 | model_hysteresis (project row) | 40 to 80 mV between the model's trip points at tt | 61.1 mV | model |
 | gain_100, gain_300 (project rows) | 95 to 105 V/V, 285 to 315 V/V | 99.61 to 100.63, 294.6 to 303.0 | gain |
 | bandwidth_100, bandwidth_300 (project rows) | >= 60 kHz, >= 20 kHz | 75.3 to 94.1 kHz, 23.7 to 29.5 kHz | gain |
-| phase_margin_100, phase_margin_300 (project rows) | >= 60 deg, head and comparator attached | 110.8 to 125.5 deg, 112.6 to 126.3 deg | stability |
+| phase_margin_100, phase_margin_300 (project rows) | >= 60 deg, head alone on INP and INN, comparator attached | 110.8 to 125.5 deg, 112.6 to 126.3 deg | stability |
 | null_loop_corner_100, null_loop_corner_300 (project rows) | <= 20 Hz | 8.0 to 12.3 Hz, 7.9 to 11.8 Hz | stability |
 | null_loop_phase_margin_300 (project row) | >= 60 deg | 89.2 to 89.5 deg | stability |
 | output_offset_100, output_offset_300 (project rows) | within 3 mV | -0.76 to -0.17 mV, -1.84 to -0.16 mV | gain |

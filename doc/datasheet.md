@@ -1,6 +1,6 @@
 # canary-stripe datasheet
 
-canary-stripe reads one track of a magnetic-stripe card. The head's EMF, 20 mV peak at 20 kbit/s, is amplified 30 times against VREF, a continuous-time comparator with a 60 mV window turns over at each flux reversal, and an F-2F decoder clocked at 500 kHz gives the bits with a one-clock strobe. The channel is ready to read a card within 0.5 ms of the analog rail coming up. The preamplifier and comparator are drawn (layout/), pass DRC, LVS and their own rows, and every channel figure here is simulated on their extraction with capacitance; the bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. Figures that come from older schematic runs say so.
+canary-stripe reads one track of a magnetic-stripe card. The head's EMF, 20 mV peak at 20 kbit/s, is amplified 30 times against VREF, a continuous-time comparator with a 60 mV window turns over at each flux reversal, and an F-2F decoder clocked at 500 kHz gives the bits with a one-clock strobe. The decode figures use a head record of alternating Lorentzian pulses whose PW50 is 0.15 of the bit cell (7.5 us at 20 kbit/s), and no row runs another width. The comparator trips about 5% up a pulse's flank, so wider pulses move the edges with the pattern. The same record with a PW50 of 0.3 of the cell decoded without error at tt, ss_cold, ss_hot and ff_hot (decode bench with only the record's width changed, run once outside CI at commit 74f3b1b, no mismatch samples). The channel is ready to read a card within 0.5 ms of the analog rail coming up, provided that VDDL is up no later than VDDA (Power-up). The preamplifier and comparator are drawn (layout/), pass DRC, LVS and their own rows, and every channel figure here is simulated on their extraction with capacitance; the bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. Figures that come from older schematic runs say so.
 
 ## Current-driven ladder
 
@@ -11,10 +11,10 @@ The classic channel (Analog Interface of an F-2F Decoder Integrated Circuit, sec
 | Pin | Direction | Description |
 |---|---|---|
 | VDDA | supply | analog rail, 3.0 to 3.6 V |
-| VDDL | supply | logic rail, 1.08 to 1.32 V, for the level shifter's output and the standard cells |
+| VDDL | supply | logic rail, 1.08 to 1.32 V, for the level shifter's output and the standard cells. It must be up no later than VDDA (Power-up) |
 | VSS | supply | common ground |
 | IREF | input | 10 uA reference current into the IP |
-| INP, INN | input | head terminals; the head floats and takes its common mode from VREF |
+| INP, INN | input | head terminals; the head floats and takes its common mode from VREF. The phase margins hold for the head alone on these pins, and capacitance from either pin to ground lowers the margin at 30 (Performance) |
 | RX | output | the comparator's decision on VDDL, high while the head's last pulse was positive |
 | GAIN1, GAIN0 | input | the gain step from the 1.2 V logic: 0 selects 30, 1 selects 100, 2 and 3 select 300, all from the head EMF; 0 out of reset |
 | READY | output | on VDDL, low while the comparator is held: through the acquisition at power-up and for about 60 us after every change of GAIN |
@@ -45,7 +45,9 @@ The decoder has the ports below.
 
 ## Power-up
 
-The figures in this section come from the extracted core, in the sign-off run of `.ci/run` at commit 38b7473, before the gain steps, unless a run is named. t95 is the time at which the analog rail reaches 95%.
+VDDL must be up no later than VDDA. Every bench ramps the two rails together. Until VDDL is up, level_up selects no step, so the op-amp has no feedback and OUT sits 0.9 to 2.1 V from VREF. When VDDL arrives, the selected step's hold delays READY until about 60 us after it, and OUT - VREF can then be outside 5 mV of its settled value when READY rises. In the start-up bench with VDDL ramped 600 us after VDDA (10 us ramps, quiet head, GAIN = 0, run once outside CI at commit 74f3b1b at the four corners), the comparator was released 52 to 57 us after VDDL reached 95%. At tt, ss_hot and ff_hot OUT was then within 3.8 mV of its settled value and stayed so to the end of the run, but at ss_cold OUT was still 1.7 V above VREF at the release, so RX rose on a quiet head and OUT - VREF ended 5.7 mV from its settled value. With VDDL 200 us ahead of VDDA the same bench gave the figures of both rails together at tt.
+
+The figures in the rest of this section come from the extracted core, in the sign-off run of `.ci/run` at commit 38b7473, before the gain steps, unless a run is named. t95 is the time at which the analog rail reaches 95%.
 
 At power-up the bias starts and START falls 12 to 16 us after t95 on a 10 us ramp. The null loop's hold capacitor starts on the replica's voltage, so at tt OUT - VREF is within 3 mV of its settled value 10 us after t95 and within 0.3 mV of it from 20 us. In mismatch the fast mode still has the op-amp's own offset to remove, up to 1.96 mV at the input in 40 samples (about 60 mV at OUT). ACQ holds the comparator low meanwhile and falls about 430 us after START, after which the fast current fades out and the slow loop carries on from within about 2 mV of its own settled point.
 
@@ -90,7 +92,7 @@ Figures from the sign-off run of `.ci/run` at commit 88148d1 (37.9 minutes, 2272
 | Output offset, OUT - VREF, null loop settled (mV) | -0.27 | -0.51 to -0.19 | gain |
 | Input-referred offset with the null loop, sigma of 40 samples (mV) | 0.026 | | offset |
 | The op-amp's own offset that the loop removes, sigma of 40 samples (mV), run at 38b7473 | 0.84 (1.96 at worst) | | offset |
-| Phase margin, head and comparator attached (deg) | 102.4 | 94.7 to 102.4 | stability |
+| Phase margin, head alone on INP and INN, comparator attached (deg) | 102.4 | 94.7 to 102.4 | stability |
 | Null-loop crossover in operation (Hz) | 9.7 | 8.2 to 11.3 | stability |
 | Null-loop phase margin in operation (deg) | 90.0 | 90.0 | stability |
 | Null-loop crossover and phase margin in the fast mode | 1.9 kHz, 93.9 deg | 1.5 to 2.0 kHz, 93.7 to 94.0 deg | stability |
@@ -105,6 +107,8 @@ Figures from the sign-off run of `.ci/run` at commit 88148d1 (37.9 minutes, 2272
 | Ready after 95% of the rail (us) | 439 (10 us ramp) | 0 to 450 | startup |
 | Comparator edges with 100 mV ripple, from either state | 0 | 0 | ripple |
 | Level shifter output, high and low | 100% of VDDL, under 2 uV | | level_shifter |
+
+The phase margins are for the head alone on INP and INN, as in the stability bench, with no capacitance from either pin to ground beyond the channel's own wiring. With 1 pF from each pin to VSS, as a pad and its ESD add, the margin at 30 was 84.1 deg at tt (102.4 deg without them) and 53.6 deg at ff, 3.0 V and -40 C (69.3 deg without them, corner crossings), below 60 deg. At that crossing the margins at 100 and 300 fell from 101.9 and 116.6 deg to 75.4 and 86.7 deg. The null loop's crossovers and margins did not move. These come from the stability bench with only the two capacitors added, run once at tt and at that crossing outside CI at commit 74f3b1b.
 
 The offset bench prints offset_mv, OUT - VREF referred to the head EMF with the null loop running, and null_hold_mv, how far the loop moved the hold capacitor from its replica's voltage. The correction acts inside the op-amp's first stage, so the op-amp's own offset no longer shows between its inputs, and the hold's move stands for it. The bench starts from power-up and reads both 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT.
 
@@ -184,8 +188,8 @@ The rows below come from the sign-off run of `.ci/run` at commit 88148d1 on the 
 | gain_300 (V/V) | 285 to 315 | 298.3 | 294.6 (ff_hot) to 303.0 (ss_hot) | gain |
 | bandwidth_100 (kHz) | at least 60 | 86.4 | 75.3 (ss_hot) to 94.1 (ss_cold) | gain |
 | bandwidth_300 (kHz) | at least 20 | 27.7 | 23.7 (ss_hot) to 29.5 (ss_cold) | gain |
-| phase_margin_100 (deg) | at least 60 | 121.8 | 110.8 (ss_hot) to 125.5 (ff_hot) | stability |
-| phase_margin_300 (deg) | at least 60 | 123.2 | 112.6 (ss_hot) to 126.3 (ff_hot) | stability |
+| phase_margin_100 (deg), head alone on INP and INN | at least 60 | 121.8 | 110.8 (ss_hot) to 125.5 (ff_hot) | stability |
+| phase_margin_300 (deg), head alone on INP and INN | at least 60 | 123.2 | 112.6 (ss_hot) to 126.3 (ff_hot) | stability |
 | null_loop_corner_100 (Hz) | at most 20 | 9.16 | 7.99 (ss_hot) to 12.25 (ff_hot) | stability |
 | null_loop_corner_300 (Hz) | at most 20 | 8.99 | 7.88 (ss_cold) to 11.79 (ff_hot) | stability |
 | null_loop_phase_margin_300 (deg) | at least 60 | 89.3 | 89.2 to 89.5 | stability |
@@ -296,8 +300,8 @@ Each block's shortest benches were run once on the extracted core, outside CI, a
 | Bias settling (us) | 50.1 to 52.4 | ff at 3.0 V and -40 C, ff with wcs passives at 85 C |
 | Ready after 95% of the rail (us) | 345 to 548 | ss with bcs passives at 85 C, ss at 3.6 V and -40 C |
 | Hysteresis window (mV) | 54.6 to 67.9 | ff at 3.0 V and -40 C, ss at 3.6 V and 85 C |
-| Phase margin at 30 (deg) | 69.3 to 102.5 | ff at 3.0 V and -40 C, ff with wcs passives at 85 C |
-| Phase margin at 100 and 300 (deg) | 98.9 to 128.0 | ff at 3.6 V and -40 C (100), ss with bcs passives at -40 C (300) |
+| Phase margin at 30, head alone on INP and INN (deg) | 69.3 to 102.5 | ff at 3.0 V and -40 C, ff with wcs passives at 85 C |
+| Phase margin at 100 and 300, head alone on INP and INN (deg) | 98.9 to 128.0 | ff at 3.6 V and -40 C (100), ss with bcs passives at -40 C (300) |
 | Null-loop crossover in operation, 30, 100 and 300 (Hz) | 7.9 to 11.4 | ss at -40 C (300), ff at 3.6 V and -40 C (30) |
 | Fast-mode phase margin (deg) | 93.6 to 94.0 | |
 | Gain at 30, 100, 300 (V/V) | 29.89 to 30.01, 99.19 to 100.7, 292.4 to 303.2 | ss with bcs passives at -40 C, ff with wcs passives at 85 C, ss at 3.6 V and 85 C |
