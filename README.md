@@ -22,11 +22,11 @@ The comparator's window comes from a 10R, R/2, R/2, 10R rppd ladder. The classic
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` at commit 88148d1, in a clean clone with an empty HOME, alone on 8 cores of an AMD EPYC machine. It took 2272 s (37.9 minutes) from the build to the tests and ended SIGNOFF PASS on all three configurations: the channel's spec check met 53 of 53 items in 1776 s and its faults check caught 4 of 4 faults, the preamplifier and the comparator passed DRC, LVS, extraction, spec and faults, and `make test` passed 309 tests.
+The figures below come from the sign-off run of `.ci/run` at commit 88148d1, in a clean clone with an empty HOME, alone on 8 cores of an AMD EPYC machine. It took 2272 s (37.9 minutes) from the build to the tests and ended SIGNOFF PASS on all three configurations: the channel's spec check met 53 of 53 items in 1776 s and its faults check caught 4 of 4 faults, the preamplifier and the comparator passed DRC, LVS, extraction, spec and faults, and `make test` passed 309 tests. The latest run, at commit 6ec817e, which changed only the README and the datasheet, was made in the same way on 8 cores (`nproc`) of an AMD EPYC machine. It took 2399 s (40.0 minutes), with the channel's spec check 1867 s of it, ended SIGNOFF PASS on all three configurations with 309 tests passed, and printed the same signoff table line for line.
 
 The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, level_up, the level shifters and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic" for that reason. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. Every row of the specification runs at GAIN = 0.
 
-The results rest on three conditions of the benches, which the datasheet gives with the runs behind them:
+The results rest on three conditions of the benches. The figures beside each come from runs outside CI at commit 74f3b1b, each an existing bench with one change, which the datasheet describes:
 
 - Every decode row plays alternating Lorentzian pulses whose PW50 is 0.15 of the bit cell (7.5 us at 20 kbit/s). No row runs another width, and the same record at 0.3 of the cell decoded without error at the four corners in one run outside CI.
 - The phase margins are for the head alone on INP and INN. Capacitance from either pin to ground lowers the margin at 30, and 1 pF a pin, as a pad adds, takes it below 60 deg (53.6 deg) at ff, 3.0 V and -40 C.
@@ -81,7 +81,7 @@ signoff noted in that run that an operating point of the gain, stability, start-
 
 The drawn blocks also have configurations of their own (signoff/preamp.toml and signoff/comparator.toml): DRC in the kit's deck, LVS, gain and window on Magic's unmerged extraction, the layout rules of scripts/layout_rules.py and one planted fault each, all passed in that run.
 
-Five planted faults stand in the configurations: in the channel a ladder unit drawn half as wide (hysteresis and model_hysteresis), a slip at the decoder's 70% boundary (logic_failures) and the plus side's 300 tap switch that never closes (gain_300), in the preamplifier a long input resistor (gain), and in the comparator a missing via (LVS); every one was caught in that run. What is not met or not built is listed in signoff/pending, which CI prints: ci_wall_time, two 40 mV testbench records of the decoder, 29 of the 120 long records on the model (doc/long_records.md), and the automatic-ranging decode rows auto_decode_fast and auto_decode, which come with the ranging. Per-bench run times are printed after every sign-off run (scripts/bench_times.py); in that run the decode (3819 s over 18 runs), ripple (3507 s) and decode_ripple (1803 s) benches cost the most, out of 14019 s of runs in all.
+Five planted faults stand in the configurations: in the channel a ladder unit drawn half as wide (hysteresis and model_hysteresis), a slip at the decoder's 70% boundary (logic_failures) and the plus side's 300 tap switch that never closes (gain_300), in the preamplifier a long input resistor (gain), and in the comparator a missing via (LVS); every one was caught in that run. What is not met or not built is listed in signoff/pending, which CI prints: ci_wall_time, two 40 mV testbench records of the decoder, 29 of the 120 long records on the model (doc/long_records.md), and the automatic-ranging decode rows auto_decode_fast and auto_decode, which come with the ranging. Per-bench run times are printed after every sign-off run (scripts/bench_times.py); in the run at 88148d1 the decode (3819 s over 18 runs), ripple (3507 s) and decode_ripple (1803 s) benches cost the most, out of 14019 s of runs in all.
 
 Two runs are kept outside CI and recorded in the datasheet: the blocks' benches on the extracted core at the crossings of the supply, temperature and passive ranges (`make crossings`, which writes doc/corner_crossings.md; its last run met 328 of 328 rows at thirteen crossings, every run with a value), and a card already passing when the rail comes up, on schematics from before the layout (`make powerup-card`, about 4 minutes).
 

@@ -1,6 +1,6 @@
 # canary-stripe datasheet
 
-canary-stripe reads one track of a magnetic-stripe card. The head's EMF, 20 mV peak at 20 kbit/s, is amplified 30 times against VREF, a continuous-time comparator with a 60 mV window turns over at each flux reversal, and an F-2F decoder clocked at 500 kHz gives the bits with a one-clock strobe. The decode figures use a head record of alternating Lorentzian pulses whose PW50 is 0.15 of the bit cell (7.5 us at 20 kbit/s), and no row runs another width. The comparator trips about 5% up a pulse's flank, so wider pulses move the edges with the pattern. The same record with a PW50 of 0.3 of the cell decoded without error at tt, ss_cold, ss_hot and ff_hot (decode bench with only the record's width changed, run once outside CI at commit 74f3b1b, no mismatch samples). The channel is ready to read a card within 0.5 ms of the analog rail coming up, provided that VDDL is up no later than VDDA (Power-up). The preamplifier and comparator are drawn (layout/), pass DRC, LVS and their own rows, and every channel figure here is simulated on their extraction with capacitance; the bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. Figures that come from older schematic runs say so.
+canary-stripe reads one track of a magnetic-stripe card. The head's EMF, 20 mV peak at 20 kbit/s, is amplified 30 times against VREF, a continuous-time comparator with a 60 mV window turns over at each flux reversal, and an F-2F decoder clocked at 500 kHz gives the bits with a one-clock strobe. The decode figures use a head record of alternating Lorentzian pulses whose PW50 is 0.15 of the bit cell (7.5 us at 20 kbit/s), and no row runs another width. Wider pulses move the comparator's edges with the pattern, since it trips low on a pulse's flank (Channel model). The same record with a PW50 of 0.3 of the cell decoded without error at tt, ss_cold, ss_hot and ff_hot (decode bench with only the record's width changed, run once outside CI at commit 74f3b1b, no mismatch samples). The channel is ready to read a card within 0.5 ms of the analog rail coming up, provided that VDDL is up no later than VDDA (Power-up). The preamplifier and comparator are drawn (layout/), pass DRC, LVS and their own rows, and every channel figure here is simulated on their extraction with capacitance; the bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. Figures that come from older schematic runs say so.
 
 ## Current-driven ladder
 
@@ -45,7 +45,7 @@ The decoder has the ports below.
 
 ## Power-up
 
-VDDL must be up no later than VDDA. Every bench ramps the two rails together. Until VDDL is up, level_up selects no step, so the op-amp has no feedback and OUT sits 0.9 to 2.1 V from VREF. When VDDL arrives, the selected step's hold delays READY until about 60 us after it, and OUT - VREF can then be outside 5 mV of its settled value when READY rises. In the start-up bench with VDDL ramped 600 us after VDDA (10 us ramps, quiet head, GAIN = 0, run once outside CI at commit 74f3b1b at the four corners), the comparator was released 52 to 57 us after VDDL reached 95%. At tt, ss_hot and ff_hot OUT was then within 3.8 mV of its settled value and stayed so to the end of the run, but at ss_cold OUT was still 1.7 V above VREF at the release, so RX rose on a quiet head and OUT - VREF ended 5.7 mV from its settled value. With VDDL 200 us ahead of VDDA the same bench gave the figures of both rails together at tt.
+VDDL must be up no later than VDDA. Every bench ramps the two rails together. The figures of this paragraph come from the start-up bench with VDDL ramped 600 us after VDDA (10 us ramps, quiet head, GAIN = 0), run once outside CI at commit 74f3b1b at the four corners. Until VDDL is up, level_up selects no step, so the op-amp has no feedback and OUT sits 0.9 to 2.1 V from VREF. When VDDL arrives, the selected step's hold delays READY until about 60 us after it, and OUT - VREF can then be outside 5 mV of its settled value when READY rises. The comparator was released 52 to 57 us after VDDL reached 95%. At tt, ss_hot and ff_hot OUT was then within 3.8 mV of its settled value and stayed so to the end of the run, but at ss_cold OUT was still 1.7 V above VREF at the release, so RX rose on a quiet head and OUT - VREF ended 5.7 mV from its settled value. With VDDL 200 us ahead of VDDA the same bench gave the figures of both rails together at tt.
 
 The figures in the rest of this section come from the extracted core, in the sign-off run of `.ci/run` at commit 38b7473, before the gain steps, unless a run is named. t95 is the time at which the analog rail reaches 95%.
 
@@ -108,7 +108,7 @@ Figures from the sign-off run of `.ci/run` at commit 88148d1 (37.9 minutes, 2272
 | Comparator edges with 100 mV ripple, from either state | 0 | 0 | ripple |
 | Level shifter output, high and low | 100% of VDDL, under 2 uV | | level_shifter |
 
-The phase margins are for the head alone on INP and INN, as in the stability bench, with no capacitance from either pin to ground beyond the channel's own wiring. With 1 pF from each pin to VSS, as a pad and its ESD add, the margin at 30 was 84.1 deg at tt (102.4 deg without them) and 53.6 deg at ff, 3.0 V and -40 C (69.3 deg without them, corner crossings), below 60 deg. At that crossing the margins at 100 and 300 fell from 101.9 and 116.6 deg to 75.4 and 86.7 deg. The null loop's crossovers and margins did not move. These come from the stability bench with only the two capacitors added, run once at tt and at that crossing outside CI at commit 74f3b1b.
+The stability bench has no capacitance from INP or INN to ground beyond the channel's own wiring. With 1 pF from each pin to VSS, as a pad and its ESD add, the margin at 30 was 84.1 deg at tt (102.4 deg without them) and 53.6 deg at ff, 3.0 V and -40 C (69.3 deg without them, corner crossings), below 60 deg. At that crossing the margins at 100 and 300 fell from 101.9 and 116.6 deg to 75.4 and 86.7 deg. The null loop's crossovers and margins did not move. These come from the stability bench with only the two capacitors added, run once at tt and at that crossing outside CI at commit 74f3b1b.
 
 The offset bench prints offset_mv, OUT - VREF referred to the head EMF with the null loop running, and null_hold_mv, how far the loop moved the hold capacitor from its replica's voltage. The correction acts inside the op-amp's first stage, so the op-amp's own offset no longer shows between its inputs, and the hold's move stands for it. The bench starts from power-up and reads both 1 ms after the ramp, when the slow loop is within about 1 mV of its own settled point at OUT.
 
