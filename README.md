@@ -28,7 +28,7 @@ The preamplifier and comparator are simulated from their extracted layouts (layo
 
 The results rest on three conditions of the benches. The figures beside each come from runs outside CI at commit 74f3b1b, each an existing bench with one change, which the datasheet describes:
 
-- Every decode row plays alternating Lorentzian pulses whose PW50 is 0.15 of the bit cell (7.5 us at 20 kbit/s). No row runs another width, and the same record at 0.3 of the cell decoded without error at the four corners in one run outside CI.
+- Every decode row plays alternating Lorentzian pulses whose PW50 is 0.15 of the bit cell (7.5 us at 20 kbit/s). No row runs another width, and wider pulses are not covered: at 0.3 of the cell the decode record decoded at the four corners, but records with data 11101001 and 10111001 misread at tt.
 - The phase margins are for the head alone on INP and INN. Capacitance from either pin to ground lowers the margin at 30, and 1 pF a pin, as a pad adds, takes it below 60 deg (53.6 deg) at ff, 3.0 V and -40 C.
 - VDDL must be up no later than VDDA. A later VDDL delays READY until about 60 us after VDDL arrives, and OUT - VREF can then be outside 5 mV of its settled value when READY rises (at ss_cold the comparator was released with OUT still 1.7 V above VREF).
 

@@ -1,6 +1,6 @@
 # canary-stripe datasheet
 
-canary-stripe reads one track of a magnetic-stripe card. The head's EMF, 20 mV peak at 20 kbit/s, is amplified 30 times against VREF, a continuous-time comparator with a 60 mV window turns over at each flux reversal, and an F-2F decoder clocked at 500 kHz gives the bits with a one-clock strobe. The decode figures use a head record of alternating Lorentzian pulses whose PW50 is 0.15 of the bit cell (7.5 us at 20 kbit/s), and no row runs another width. Wider pulses move the comparator's edges with the pattern, since it trips low on a pulse's flank (Channel model). The same record with a PW50 of 0.3 of the cell decoded without error at tt, ss_cold, ss_hot and ff_hot (decode bench with only the record's width changed, run once outside CI at commit 74f3b1b, no mismatch samples). The channel is ready to read a card within 0.5 ms of the analog rail coming up, provided that VDDL is up no later than VDDA (Power-up). The preamplifier and comparator are drawn (layout/), pass DRC, LVS and their own rows, and every channel figure here is simulated on their extraction with capacitance; the bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. Figures that come from older schematic runs say so.
+canary-stripe reads one track of a magnetic-stripe card. The head's EMF, 20 mV peak at 20 kbit/s, is amplified 30 times against VREF, a continuous-time comparator with a 60 mV window turns over at each flux reversal, and an F-2F decoder clocked at 500 kHz gives the bits with a one-clock strobe. The decode figures use a head record of alternating Lorentzian pulses whose PW50 is 0.15 of the bit cell (7.5 us at 20 kbit/s), and no row runs another width. Wider pulses move the comparator's edges with the pattern, since it trips low on a pulse's flank (Channel model). At a PW50 of 0.3 of the cell the result depends on the data. The decode record decoded without error at tt, ss_cold, ss_hot and ff_hot (decode bench with only the record's width changed, run once outside CI at commit 74f3b1b, no mismatch samples), but records with data 11101001 and 10111001 misread at tt, so pulses wider than 0.15 of the cell are not covered. The channel is ready to read a card within 0.5 ms of the analog rail coming up, provided that VDDL is up no later than VDDA (Power-up). The preamplifier and comparator are drawn (layout/), pass DRC, LVS and their own rows, and every channel figure here is simulated on their extraction with capacitance; the bias, the level shifter and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. Figures that come from older schematic runs say so.
 
 ## Current-driven ladder
 
