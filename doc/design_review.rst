@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, the first transistor cut was r
    * - 1
      - T0 taken from the last zero. A zero after a one measures about 44 us because of intersymbol interference, so the next one's mid-cell edge at about 31 us misses a limit of 31 us and the pattern 1-0-1 is misread at typical.
      - high
-     - T0 is the mean of the last four whole cells, ones included, boundary to boundary. The decode record's data 10110010 holds 1-0-1.
+     - T0 is the mean of the last four whole cells, ones included, boundary to boundary. The decode record's data 10110010 holds 1-0-1. The datasheet gives 0.15 of the cell as the PW50 the rows cover; at 0.3 some data misread at tt. The model's margin against PW50 up to 0.3 is not built (pending row pw50_margin_map).
      - rows decode_typical and decode; testbench cases isi_6us and the Lorentzian records
      - 0 bit errors at all four corners
    * - 2

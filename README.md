@@ -22,7 +22,7 @@ The comparator's window comes from a 10R, R/2, R/2, 10R rppd ladder. The classic
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` at commit 88148d1, in a clean clone with an empty HOME, alone on 8 cores of an AMD EPYC machine. It took 2272 s (37.9 minutes) from the build to the tests and ended SIGNOFF PASS on all three configurations: the channel's spec check met 53 of 53 items in 1776 s and its faults check caught 4 of 4 faults, the preamplifier and the comparator passed DRC, LVS, extraction, spec and faults, and `make test` passed 309 tests. The latest run, at commit 6ec817e, which changed only the README and the datasheet, was made in the same way on 8 cores (`nproc`) of an AMD EPYC machine. It took 2399 s (40.0 minutes), with the channel's spec check 1867 s of it, ended SIGNOFF PASS on all three configurations with 309 tests passed, and printed the same signoff table line for line.
+The figures below come from the sign-off run of `.ci/run` at commit 88148d1, in a clean clone with an empty HOME, alone on 8 cores of an AMD EPYC machine. It took 2272 s (37.9 minutes) from the build to the tests and ended SIGNOFF PASS on all three configurations: the channel's spec check met 53 of 53 items in 1776 s and its faults check caught 4 of 4 faults, the preamplifier and the comparator passed DRC, LVS, extraction, spec and faults, and `make test` passed 309 tests. The latest run, at commit 4175ecd, which changed only the README and the datasheet, was made in the same way on 8 cores (`nproc`) of an AMD EPYC machine. It took 3886 s (64.8 minutes), with the channel's spec check 3141 s of it, and ended SIGNOFF PASS on all three configurations (53 of 53 spec items and 4 of 4 faults on the channel) with 309 tests passed. Its transistor runs took 24630 s, against 14836 s for the same decks in the run at commit 6ec817e (40.0 minutes in all).
 
 The preamplifier and comparator are simulated from their extracted layouts (layout/, doc/preamp.png and doc/comparator.png, from `make layout`): Magic's extraction with capacitance, read by `signoff extract` and merged by scripts/merge_parallel.py into the schematic's form (parallel fingers into multi-finger transistors, capacitor units into one device with m, couplings under 0.1 fF moved to ground). The bias, level_up, the level shifters and the wiring between the blocks are schematics with junction areas and estimated wire capacitors. signoff's table words every row "met on the schematic" for that reason. A range spans the four corners (tt, ss_cold, ss_hot, ff_hot) unless the row says otherwise, and the bench that printed it is named. Every row of the specification runs at GAIN = 0.
 
